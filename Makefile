@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile   PERTIF build, simulations and tests
+# ----------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+CORNER     ?= tt
+
+.PHONY: all build netlists seq typical test signoff review clean
+
+all: build
+
+build: netlists seq
+
+# ----------------------------------------------------------------------------
+# Leaf cells and sequencer
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch scripts/netlist.tcl scripts/xschemrc
+	tclsh scripts/netlist.tcl build/xschem $<
+
+seq: build/seq/pertif_seq.spice
+
+build/seq/pertif_seq.v: rtl/pertif_seq.sv scripts/synth_seq.tcl
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl
+
+build/seq/pertif_seq.spice: build/seq/pertif_seq.v scripts/seq_spice.tcl
+	tclsh scripts/seq_spice.tcl build/seq/pertif_seq.v build/seq/pertif_seq.spice
+
+# ----------------------------------------------------------------------------
+# Simulations
+# ----------------------------------------------------------------------------
+typical: build
+	signoff sim signoff/pertif.toml system --corner tt
+
+review: build
+	mkdir -p build/review
+	for bench in gbias_vg buffer_dc pd_midcount; do \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim review/pertif_review.toml $$bench --corner $$corner \
+	      | tee build/review/$$bench.$$corner.txt || exit 1; \
+	  done; \
+	done
+
+signoff: build
+	signoff run signoff/pertif.toml
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,357 @@
+# ----------------------------------------------------------------------------
+# pertif_bench.tcl   Deck writing, ngspice runs and waveform measurements
+# ----------------------------------------------------------------------------
+
+namespace eval pertif {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable amplitude 50e-9
+    variable f_signal  100e3
+}
+
+# ----------------------------------------------------------------------------
+# Environment from the sign-off command
+# ----------------------------------------------------------------------------
+proc pertif::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# Mismatch rows set no ambient current; they run with none.
+proc pertif::ambient {} {
+    if {[info exists ::env(SIGNOFF_IAMB)]} {
+        return $::env(SIGNOFF_IAMB)
+    }
+    return 0
+}
+
+# ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+proc pertif::code_bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "trim code '$code' is not 0 to 15"
+    }
+    return [list [expr {$code & 1}] [expr {($code >> 1) & 1}] \
+                [expr {($code >> 2) & 1}] [expr {($code >> 3) & 1}]]
+}
+
+# Header, cells and assembly; temp overrides the corner's temperature.
+proc pertif::preamble {title {temp ""}} {
+    variable root
+    set text "$title\n"
+    append text ".include [pertif::setting HEADER]\n"
+    append text ".include [pertif::setting NETLIST]\n"
+    append text ".include [file join $root netlist pertif.spice]\n"
+    if {$temp ne ""} {
+        append text ".temp $temp\n"
+    }
+    append text ".param iamb=[pertif::ambient]\n"
+    return $text
+}
+
+# Supplies, PTAT reference, photodiode and static pins through 1 kOhm.
+proc pertif::stimulus {code} {
+    set text ""
+    append text "vdda  vdda 0 {vdd}\n"
+    append text "vddd  vddd 0 {vddd}\n"
+    append text "vrsup vrsup 0 {vdd}\n"
+    append text "biref vrsup iref i={100n*(temper+273.15)/300.15}\n"
+    append text "cph   in 0 5p\n"
+    append text "rph   in 0 100meg\n"
+    foreach bit [pertif::code_bits $code] index {0 1 2 3} {
+        append text "vt$index t${index}s 0 {vdd*$bit}\n"
+        append text "rt$index t${index}s trim$index 1k\n"
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+proc pertif::run {name text} {
+    set dir [pertif::setting DIR]
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $init
+
+    set deck [file join $dir $name.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck >& $log}]
+    cd $here
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on $name, see $log"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|aborted|no such vector} $line]} {
+            error "ngspice reported '[string trim $line]' in $name, see $log"
+        }
+    }
+    return $output
+}
+
+# Value of each line "name = number" for the names asked; a name that is
+# missing, or whose value is not a number, is an error.
+proc pertif::figures {text names} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "figure $name has no number: '$value'"
+        }
+        dict lappend figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "no figure $name"
+        }
+    }
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+# f0 of every code; the lower code wins a tie.
+proc pertif::nearest_code {f0_by_code target} {
+    if {[dict size $f0_by_code] == 0} {
+        error "no f0 to search"
+    }
+    set best ""
+    foreach code [lsort -integer [dict keys $f0_by_code]] {
+        set f0 [dict get $f0_by_code $code]
+        if {![string is double -strict $f0] || $f0 <= 0} {
+            error "code $code has no f0: '$f0'"
+        }
+        set distance [expr {abs($f0 - $target)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+# AC sweep of the 16 codes at the given temperature; returns code -> f0 in kHz.
+proc pertif::sweep_codes {temp} {
+    set text [pertif::preamble "PERTIF trim search" $temp]
+    append text [pertif::stimulus 0]
+    append text [pertif::filter_dut]
+    append text "iph 0 in dc {iamb} ac 1\n"
+    append text ".control\nset num_threads=1\n"
+    for {set code 0} {$code < 16} {incr code} {
+        foreach bit [pertif::code_bits $code] index {0 1 2 3} {
+            set level [expr {$bit ? [pertif::setting VDD] : 0}]
+            append text "alter vt$index dc = $level\n"
+        }
+        append text "ac dec 400 10k 1meg\n"
+        append text "let z = db(v(outp)-v(outn))\n"
+        append text "let fpeak = -1\n"
+        append text "meas ac fpeak max_at z\n"
+        append text "echo \"f0_code$code = \$&fpeak\"\n"
+        append text "destroy all\n"
+    }
+    append text ".endc\n.end\n"
+    set names {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend names f0_code$code
+    }
+    set figures [pertif::figures [pertif::run search $text] $names]
+    set result [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set result $code [expr {[dict get $figures f0_code$code] / 1e3}]
+    }
+    return $result
+}
+
+proc pertif::search {} {
+    return [pertif::nearest_code [pertif::sweep_codes 27] 100.0]
+}
+
+# Core and buffers with PRE low and PD low, outputs loaded by 2 pF.
+proc pertif::filter_dut {} {
+    set text ""
+    append text "vpd  pds 0 0\nrpd  pds pd 1k\n"
+    append text "vpre pres 0 0\nrpre pres pre 1k\n"
+    append text "xcore vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc pertif_core\n"
+    append text "xbufp vdda 0 vbp vbpc pd in outp xp xp pertif_fvf\n"
+    append text "xbufn vdda 0 vbp vbpc pd q outn xn xn pertif_fvf\n"
+    append text "csp outp 0 2p\ncsn outn 0 2p\n"
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+# wrdata file of one or more vectors: time value [time value ...] per line.
+proc pertif::read_wave {path {columns 1}} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set times {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set wave($column) {}
+    }
+    set count 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * $columns} {
+            error "$path: expected [expr {2 * $columns}] fields: '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path: not a number: '$field'"
+            }
+        }
+        lappend times [lindex $fields 0]
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend wave($column) [lindex $fields [expr {2 * $column + 1}]]
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "$path: no waveform"
+    }
+    set result [list $times]
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend result $wave($column)
+    }
+    return $result
+}
+
+# Amplitude of harmonics 1..count of f over the last periods of a uniform wave.
+proc pertif::harmonics {times values f periods count} {
+    set stop [lindex $times end]
+    set start [expr {$stop - $periods / $f}]
+    if {$start < [lindex $times 0]} {
+        error "waveform shorter than $periods periods"
+    }
+    set amplitudes {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set re 0.0
+        set im 0.0
+        set n 0
+        foreach t $times v $values {
+            if {$t < $start - 1e-15 || $t >= $stop - 1e-15} {
+                continue
+            }
+            set phase [expr {2.0 * acos(-1) * $k * $f * $t}]
+            set re [expr {$re + $v * cos($phase)}]
+            set im [expr {$im + $v * sin($phase)}]
+            incr n
+        }
+        if {$n < 4 * $count} {
+            error "too few samples ($n) for $count harmonics"
+        }
+        lappend amplitudes [expr {2.0 * hypot($re, $im) / $n}]
+    }
+    return $amplitudes
+}
+
+# THD in percent from the amplitudes of harmonics 1 to 9.
+proc pertif::thd_pct {amplitudes} {
+    if {[llength $amplitudes] != 9} {
+        error "THD needs harmonics 1 to 9, got [llength $amplitudes]"
+    }
+    set fundamental [lindex $amplitudes 0]
+    if {![string is double -strict $fundamental] || $fundamental <= 0} {
+        error "no fundamental"
+    }
+    set sum 0.0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        set sum [expr {$sum + $amplitude * $amplitude}]
+    }
+    return [expr {100.0 * sqrt($sum) / $fundamental}]
+}
+
+# First time the wave rises through level after start.
+proc pertif::rise_time {times values level start} {
+    set previous_t ""
+    foreach t $times v $values {
+        if {$t >= $start && $previous_t ne "" && $previous_v < $level && $v >= $level} {
+            return [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "no rising edge through $level after $start"
+}
+
+proc pertif::mean {times values from to} {
+    set sum 0.0
+    set n 0
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            set sum [expr {$sum + $v}]
+            incr n
+        }
+    }
+    if {$n == 0} {
+        error "no samples from $from to $to"
+    }
+    return [expr {$sum / $n}]
+}
+
+# Largest |value - reference| from..to.
+proc pertif::deviation {times values reference from to} {
+    set worst ""
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            set distance [expr {abs($v - $reference)}]
+            if {$worst eq "" || $distance > $worst} {
+                set worst $distance
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "no samples from $from to $to"
+    }
+    return $worst
+}
+
+# ----------------------------------------------------------------------------
+# Single-code runs at the corner's temperature
+# ----------------------------------------------------------------------------
+proc pertif::f0_at {code} {
+    set text [pertif::preamble "PERTIF f0 at code $code"]
+    append text [pertif::stimulus $code]
+    append text [pertif::filter_dut]
+    append text "iph 0 in dc {iamb} ac 1\n"
+    append text ".control\nset num_threads=1\n"
+    append text "ac dec 1000 20k 500k\n"
+    append text "let z = db(v(outp)-v(outn))\n"
+    append text "let fpeak = -1\n"
+    append text "meas ac fpeak max_at z\n"
+    append text "echo \"f0_hz = \$&fpeak\"\n"
+    append text ".endc\n.end\n"
+    set figures [pertif::figures [pertif::run f0 $text] f0_hz]
+    return [expr {[dict get $figures f0_hz] / 1e3}]
+}
+
+# Run a bench body; any failure ends the command with exit status 1.
+proc pertif::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# system.tcl   Whole circuit woken by the sequencer, then a tone burst
+# ----------------------------------------------------------------------------
+source [file join [file dirname [info script]] lib pertif_bench.tcl]
+
+# wake count and timeline, seconds
+set count       48
+set release     10e-6
+set burst       110e-6
+set stop        200e-6
+
+pertif::main {
+    set code [pertif::search]
+    set vdd [pertif::setting VDD]
+
+    set text [pertif::preamble "PERTIF whole circuit at code $code"]
+    append text [pertif::stimulus $code]
+    append text "iph 0 in dc 0 sin({iamb} $pertif::amplitude $pertif::f_signal $burst)\n"
+    append text "vclk clks 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)\nrclk clks clk 1k\n"
+    append text "vpd pds 0 pwl(0 {vddd} $release {vddd} [expr {$release + 5e-9}] 0)\nrpd pds pd 1k\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append text "vc$bit c${bit}s 0 {vddd*[expr {($count >> $bit) & 1}]}\nrc$bit c${bit}s count$bit 1k\n"
+    }
+    append text "xdut vdda 0 vddd 0 in iref trim0 trim1 trim2 trim3\n"
+    append text "+ count0 count1 count2 count3 count4 count5 clk pd ready outp outn pertif\n"
+    append text "csp outp 0 2p\ncsn outn 0 2p\n"
+    append text ".control\nset num_threads=1\n"
+    append text "save outp outn ready\n"
+    append text "tran 20n $stop 0 20n\n"
+    append text "linearize\n"
+    append text "let diff = v(outp)-v(outn)\n"
+    append text "wrdata system.dat diff v(ready)\n"
+    append text ".endc\n.end\n"
+    pertif::run system $text
+
+    lassign [pertif::read_wave [file join [pertif::setting DIR] system.dat] 2] times diff ready
+    set t_ready [pertif::rise_time $times $ready [expr {$vdd / 2}] $release]
+    set baseline [pertif::mean $times $diff [expr {$burst - 10e-6}] $burst]
+    set settle [pertif::deviation $times $diff $baseline $t_ready $burst]
+    set tone [lindex [pertif::harmonics $times $diff $pertif::f_signal 5 1] 0]
+
+    puts "trim_code = $code"
+    puts "ready_us = [expr {($t_ready - $release) * 1e6}]"
+    puts "settle_mv = [expr {$settle * 1e3}]"
+    puts "tone_dbohm = [expr {20 * log10($tone / $pertif::amplitude)}]"
+}

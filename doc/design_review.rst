@@ -1,0 +1,94 @@
+=====================
+PERTIF design review
+=====================
+
+The plan was reviewed before design work by reading and hand calculation, against the
+specification and its locked rows. Each finding was worked as a concrete failing case at the
+worst corner. The table below gives the case, its severity, the fix taken into the design (or
+the reason for none) and the run or row that shows it. A second review of the plan added the
+cases R-1 and R-2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - A trim law I1 = Ib (1 + code/4) gives an upper span of 23 to 24 % once M1 leaves ideal
+       weak inversion and carries 100 nA of ambient current, against a 25 % row.
+     - serious
+     - I1 = Iu (2 + code) with Iu = 0.30 uA, ideal span +30 % / -55 %. M1 is sized for an
+       inversion coefficient near 0.04 at code 8.
+     - rows trim_span_up, trim_span_down (ac bench, both ambients)
+   * - DR-2
+     - With the gate-bias diode's source on the replica node, the replica carries I1/N plus
+       the diode current, so VG - V(P) moves by 27 to 77 mV over the codes at ss_cold and the
+       bandwidth spread reaches 14 to 27 %.
+     - serious
+     - A matched NMOS sink takes the diode current out of the replica node, so the replica
+       carries exactly I1/10. The replica never sees the ambient current.
+     - rows bandwidth_spread, bandwidth_spread_mismatch; ``make review`` run gbias_vg
+   * - DR-3
+     - With the clock running in power-down, nine sequencer flip-flops draw about 250 nA
+       through their clock pins and leak 25 to 55 nA at ff_hot, and VDDD was not measured.
+     - serious
+     - pertif_pgate switches the sequencer supply off with a pfet_01v8 header while PD is
+       high, forces PRE high and READY low from the VDDA side and holds the sequencer reset
+       until its supply is up. The current rows measure VDDA plus VDDD.
+     - rows powerdown_current, active_current; ``make review`` run pd_midcount
+   * - DR-4
+     - A follower input device with its body on VSSA has a gain of 1/n (0.71 to 0.80), so
+       the peak falls to 97 to 98 dBOhm at tt, and its output at ff_hot, code 0, drops below
+       the 4 UT that the shunt device needs.
+     - serious
+     - The input device sits in its own p-well with its body on its source, and its current
+       density is at least 30 times below M1's.
+     - rows peak_transimpedance, buffer_stability; ``make review`` run buffer_dc
+   * - DR-5
+     - M2 and M3 give about 0.4 % second harmonic at 0.2 V overdrive, so with M1's 0.56 %
+       only 0.2 % is left for the third harmonic and the buffers.
+     - minor
+     - M2 and M3 are budgeted 0.45 % and kept at 0.2 V overdrive or more.
+     - row thd
+   * - DR-6
+     - Precharge at code 0 takes 45 us at tt and 61 us at ss_cold, COUNT of 58 to 63 puts
+       READY past 60 us, and COUNT = 0 was undefined.
+     - minor
+     - The wake timeline uses the codes that the trim picks (5 to 11), COUNT is at most 56,
+       COUNT = 0 releases PRE on the first clock after the synchroniser, and the system bench
+       uses COUNT = 48.
+     - rows wake_ready, wake_settled
+   * - DR-7
+     - With n = 1.43, gm1 = 80 uS needs 3.0 uA, not 2.8 uA.
+     - minor
+     - Budgets corrected. The active budget is 4.6 uA with the sequencer.
+     - row active_current
+   * - DR-8
+     - The mirror that makes I1 from 100 nA multiplies the noise of its front devices by
+       about 30, about 146 uVrms at 0.2 V overdrive, 154 uVrms in all against the 150 uVrms
+       stretch row.
+     - minor
+     - Front devices at 0.35 V overdrive or more. A gate-line low-pass shorted during PRE is
+       not built yet and stands in the pending list.
+     - stretch row output_noise
+   * - R-1
+     - At ss_cold, with the bodies of M2, M3 and the gate-bias diode on VSSA, the body effect
+       raises VG to about 1.57 V against the 1.42 V that the 1.62 V supply allows, and only
+       about 0.05 V of overdrive is left.
+     - serious
+     - M2, M3 and the diode sit in isolated p-wells with their bodies on the replica node R,
+       which tracks V(P). The diode's source is a single PMOS unit with no cascode.
+     - ``make review`` run gbias_vg at ss_cold; row thd
+   * - R-2
+     - Capacitance between P and Q adds gm1 Cx to the bandwidth term, and gm1 runs from
+       16 to 130 uS over the codes, so 0.5 pF of wiring between the nodes moves the spread
+       past 15 % on the extracted core while the schematic passes.
+     - serious
+     - The schematic carries a 20 fF P-to-Q coupling estimate. A configuration of kind
+       analog for pertif_core, running the filter rows on the extracted netlist with
+       coupling capacitance, comes with the layout and stands in the pending list.
+     - pending key layout_core

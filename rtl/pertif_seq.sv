@@ -1,0 +1,49 @@
+// ----------------------------------------------------------------------------
+// pertif_seq.sv   Wake-up sequencer for precharge and ready
+// ----------------------------------------------------------------------------
+
+module pertif_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic [5:0] count,
+    output logic       pre,
+    output logic       ready
+);
+
+    logic       pd_meta;
+    logic       pd_sync;
+    logic [5:0] cycles;
+
+    // pd synchroniser, reset asleep
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_meta <= 1'b1;
+            pd_sync <= 1'b1;
+        end else begin
+            pd_meta <= pd;
+            pd_sync <= pd_meta;
+        end
+    end
+
+    // precharge count and ready
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycles <= '0;
+            pre    <= 1'b1;
+            ready  <= 1'b0;
+        end else if (pd_sync) begin
+            cycles <= '0;
+            pre    <= 1'b1;
+            ready  <= 1'b0;
+        end else if (pre) begin
+            if (cycles == count)
+                pre <= 1'b0;
+            else
+                cycles <= cycles + 6'd1;
+        end else begin
+            ready <= 1'b1;
+        end
+    end
+
+endmodule

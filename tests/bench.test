@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# bench.test   Measurements of the command benches
+# ----------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] benches lib pertif_bench.tcl]
+
+# sampled sum of sines: {harmonic amplitude ...}
+proc wave {f components {periods 6} {points 200}} {
+    set times {}
+    set values {}
+    set n [expr {$periods * $points}]
+    for {set i 0} {$i < $n} {incr i} {
+        set t [expr {$i / ($f * $points)}]
+        set v 0.0
+        foreach {k a} $components {
+            set v [expr {$v + $a * sin(2 * acos(-1) * $k * $f * $t + 0.3 * $k)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+test figures-1 {lines name = number, other lines passed over} -body {
+    pertif::figures "noise\npeak_dbohm = 1.005e+02\nbw_khz = 50\nbw_khz = 52.5\nf0 = 4.7e+04 with= 1.0e+02\n" \
+        {peak_dbohm bw_khz}
+} -result {peak_dbohm 1.005e+02 bw_khz {50 52.5}}
+
+test figures-2 {a garbled value fails} -body {
+    pertif::figures "f0_hz = 1.0e5\nthd_pct = nan-ish\n" {f0_hz thd_pct}
+} -returnCodes error -match glob -result {figure thd_pct has no number*}
+
+test figures-3 {a missing figure fails} -body {
+    pertif::figures "a = 1\n" {a f0_hz}
+} -returnCodes error -result {no figure f0_hz}
+
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+test nearest-1 {nearest of unequal distances, higher code nearer} -body {
+    pertif::nearest_code {0 80.0 1 95.0 2 104.0} 100.0
+} -result 2
+
+test nearest-2 {the same values in the other order} -body {
+    pertif::nearest_code {0 104.0 1 95.0 2 80.0} 100.0
+} -result 0
+
+test nearest-3 {a tie goes to the lower code} -body {
+    pertif::nearest_code {5 102.0 4 98.0} 100.0
+} -result 4
+
+test nearest-4 {a code without f0 fails} -body {
+    pertif::nearest_code {0 95.0 1 -1} 100.0
+} -returnCodes error -match glob -result {code 1 has no f0*}
+
+test nearest-5 {nothing to search fails} -body {
+    pertif::nearest_code {} 100.0
+} -returnCodes error -result {no f0 to search}
+
+test bits-1 {code 11 is bits 1 1 0 1, LSB first} -body {
+    pertif::code_bits 11
+} -result {1 1 0 1}
+
+test bits-2 {code 16 fails} -body {
+    pertif::code_bits 16
+} -returnCodes error -match glob -result {*not 0 to 15}
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+test harmonics-1 {amplitude of the fundamental} -body {
+    lassign [wave 100e3 {1 2.0e-3}] times values
+    set a [lindex [pertif::harmonics $times $values 100e3 5 1] 0]
+    expr {abs($a - 2.0e-3) < 2e-6}
+} -result 1
+
+test thd-1 {one percent second harmonic} -body {
+    lassign [wave 100e3 {1 5.0e-3 2 5.0e-5}] times values
+    set thd [pertif::thd_pct [pertif::harmonics $times $values 100e3 5 9]]
+    expr {abs($thd - 1.0) < 0.01}
+} -result 1
+
+test thd-2 {second and third add as a root sum of squares} -body {
+    lassign [wave 100e3 {1 1.0 2 0.006 3 0.008}] times values
+    set thd [pertif::thd_pct [pertif::harmonics $times $values 100e3 5 9]]
+    expr {abs($thd - 1.0) < 0.01}
+} -result 1
+
+test thd-3 {ninth harmonic counts, tenth does not} -body {
+    lassign [wave 100e3 {1 1.0 9 0.02 10 0.5} 6 400] times values
+    set thd [pertif::thd_pct [pertif::harmonics $times $values 100e3 5 9]]
+    expr {abs($thd - 2.0) < 0.02}
+} -result 1
+
+test thd-4 {fewer than nine harmonics fail} -body {
+    pertif::thd_pct {1.0 0.01}
+} -returnCodes error -match glob -result {THD needs harmonics 1 to 9*}
+
+test thd-5 {no fundamental fails} -body {
+    pertif::thd_pct {0 0.1 0 0 0 0 0 0 0}
+} -returnCodes error -result {no fundamental}
+
+test harmonics-2 {a wave shorter than the window fails} -body {
+    lassign [wave 100e3 {1 1.0} 2] times values
+    pertif::harmonics $times $values 100e3 5 9
+} -returnCodes error -match glob -result {waveform shorter*}
+
+# ----------------------------------------------------------------------------
+# Wake-up measurements
+# ----------------------------------------------------------------------------
+test rise-1 {rising edge after a falling one} -body {
+    set times  {0 1 2 3 4 5}
+    set values {1.8 1.8 0 0 1.8 1.8}
+    pertif::rise_time $times $values 0.9 0
+} -result 3.5
+
+test rise-2 {an edge before the start is skipped} -body {
+    pertif::rise_time {0 1 2 3 4 5 6} {0 1.8 1.8 0 0 1.8 1.8} 0.9 1.5
+} -result 4.5
+
+test rise-3 {no rising edge fails} -body {
+    pertif::rise_time {0 1 2} {1.8 0.9 0} 0.9 0
+} -returnCodes error -match glob -result {no rising edge*}
+
+test mean-1 {mean over a window} -body {
+    pertif::mean {0 1 2 3 4} {9 1 2 3 9} 1 3
+} -result 2.0
+
+test deviation-1 {largest excursion below the reference} -body {
+    pertif::deviation {0 1 2 3} {0.0 -3.0 2.0 0.0} 0.0 0 3
+} -result 3.0
+
+test deviation-2 {largest excursion above the reference} -body {
+    pertif::deviation {0 1 2 3} {0.0 2.0 -3.0 0.0 } 1.0 0 3
+} -result 4.0
+
+test deviation-3 {an empty window fails} -body {
+    pertif::deviation {0 1} {0 0} 0 5 6
+} -returnCodes error -match glob -result {no samples*}
+
+# ----------------------------------------------------------------------------
+# Files and environment
+# ----------------------------------------------------------------------------
+test wave-1 {two vectors of a wrdata file} -body {
+    lassign [pertif::read_wave [file join $here cases wave_two_columns.dat] 2] t a b
+    list [llength $t] [lindex $a 2] [lindex $b 1]
+} -result {3 -3.000000e-03 1.800000e+00}
+
+test wave-2 {a garbled line fails} -body {
+    pertif::read_wave [file join $here cases wave_garbled.dat]
+} -returnCodes error -match glob -result {*not a number*}
+
+test wave-3 {a missing file fails} -body {
+    pertif::read_wave [file join $here cases no_such_wave.dat]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test wave-4 {the wrong column count fails} -body {
+    pertif::read_wave [file join $here cases wave_two_columns.dat] 1
+} -returnCodes error -match glob -result {*expected 2 fields*}
+
+test setting-1 {a missing setting fails} -body {
+    unset -nocomplain ::env(SIGNOFF_NOSUCH)
+    pertif::setting NOSUCH
+} -returnCodes error -result {SIGNOFF_NOSUCH is not set}
+
+cleanupTests

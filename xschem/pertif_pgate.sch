@@ -1,0 +1,599 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pertif_pgate.sch   Sequencer power gate, reset delay and output isolation} -420 -820 0 0 0.4 0.4 {}
+T {Sequencer supply header} -20 -720 0 0 0.3 0.3 {}
+T {Reset release after VDDS is up} -20 -420 0 0 0.3 0.3 {}
+T {PRE and READY forced from VDDA} -20 -100 0 0 0.3 0.3 {}
+T {Powered nets enter the VDDS domain on gates only, to avoid feeding the off rail through a diffusion.} -420 760 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -740 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} -400 -710 0 0 {name=p2 lab=VSSA}
+C {devices/iopin.sym} -400 -680 0 0 {name=p3 lab=VDDD}
+C {devices/iopin.sym} -400 -650 0 0 {name=p4 lab=VSSD}
+C {devices/ipin.sym} -400 -620 0 0 {name=p5 lab=PD}
+C {devices/iopin.sym} -400 -590 0 0 {name=p6 lab=VDDS}
+C {devices/opin.sym} -400 -560 0 0 {name=p7 lab=RSTN}
+C {devices/ipin.sym} -400 -530 0 0 {name=p8 lab=PRE_SEQ}
+C {devices/ipin.sym} -400 -500 0 0 {name=p9 lab=READY_SEQ}
+C {devices/opin.sym} -400 -470 0 0 {name=p10 lab=PRE}
+C {devices/opin.sym} -400 -440 0 0 {name=p11 lab=READY}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MH
+L=0.35
+W=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l1 lab=PDH}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l2 lab=VDDD}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l3 lab=VDDD}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l4 lab=VDDS}
+T {W=8 for about 1 kOhm on,
+L=0.35 because L=0.15 leaks
+30 nA/um at ff 70 C} -40 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -600 0 0 {name=CS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -630 0 1 {name=l5 lab=VDDS}
+C {devices/lab_pin.sym} 180 -570 0 1 {name=l6 lab=VSSD}
+T {0.8 pF holds VDDS
+through clock edges} 200 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -660 0 0 {name=MB1P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 -660 0 0 {name=l7 lab=PD}
+C {devices/lab_pin.sym} 400 -690 0 1 {name=l8 lab=VDDD}
+C {devices/lab_pin.sym} 400 -660 0 1 {name=l9 lab=VDDD}
+C {devices/lab_pin.sym} 400 -630 0 1 {name=l10 lab=PDN}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -540 0 0 {name=MB1N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 -540 0 0 {name=l11 lab=PD}
+C {devices/lab_pin.sym} 400 -570 0 1 {name=l12 lab=PDN}
+C {devices/lab_pin.sym} 400 -540 0 1 {name=l13 lab=VSSD}
+C {devices/lab_pin.sym} 400 -510 0 1 {name=l14 lab=VSSD}
+T {Header gate buffer on VDDD, so the
+header sees exactly VDDD when off.
+L=0.5 for pA leakage} 340 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -660 0 0 {name=MB2P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 -660 0 0 {name=l15 lab=PDN}
+C {devices/lab_pin.sym} 640 -690 0 1 {name=l16 lab=VDDD}
+C {devices/lab_pin.sym} 640 -660 0 1 {name=l17 lab=VDDD}
+C {devices/lab_pin.sym} 640 -630 0 1 {name=l18 lab=PDH}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -540 0 0 {name=MB2N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 -540 0 0 {name=l19 lab=PDN}
+C {devices/lab_pin.sym} 640 -570 0 1 {name=l20 lab=PDH}
+C {devices/lab_pin.sym} 640 -540 0 1 {name=l21 lab=VSSD}
+C {devices/lab_pin.sym} 640 -510 0 1 {name=l22 lab=VSSD}
+C {devices/capa.sym} 800 -600 0 0 {name=C1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 -630 0 1 {name=l23 lab=PDH}
+C {devices/lab_pin.sym} 800 -570 0 1 {name=l24 lab=VSSD}
+T {wire load estimate} 820 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -360 0 0 {name=MRC1
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 -360 0 0 {name=l25 lab=PD}
+C {devices/lab_pin.sym} -140 -390 0 1 {name=l26 lab=VDDS}
+C {devices/lab_pin.sym} -140 -360 0 1 {name=l27 lab=VDDS}
+C {devices/lab_pin.sym} -140 -330 0 1 {name=l28 lab=CHARGE}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=MRC2
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -360 0 0 {name=l113 lab=PD}
+C {devices/lab_pin.sym} 20 -390 0 1 {name=l114 lab=CHARGE}
+C {devices/lab_pin.sym} 20 -360 0 1 {name=l115 lab=VDDS}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l116 lab=DELAY}
+T {two L=20 in series (the model
+stops at L=20), about 0.3 uA
+into CD for about 1 us} -420 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=MRD
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -240 0 0 {name=l29 lab=PD}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l30 lab=DELAY}
+C {devices/lab_pin.sym} 20 -240 0 1 {name=l31 lab=VSSD}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l32 lab=VSSD}
+T {clears CD while PD} -170 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -300 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -330 0 1 {name=l33 lab=DELAY}
+C {devices/lab_pin.sym} 180 -270 0 1 {name=l34 lab=VSSD}
+T {about 0.3 pF} 200 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -360 0 0 {name=MR1P
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 -360 0 0 {name=l35 lab=DELAY}
+C {devices/lab_pin.sym} 400 -390 0 1 {name=l36 lab=VDDS}
+C {devices/lab_pin.sym} 400 -360 0 1 {name=l37 lab=VDDS}
+C {devices/lab_pin.sym} 400 -330 0 1 {name=l38 lab=DELAYB}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -240 0 0 {name=MR1N
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 -240 0 0 {name=l39 lab=DELAY}
+C {devices/lab_pin.sym} 400 -270 0 1 {name=l40 lab=DELAYB}
+C {devices/lab_pin.sym} 400 -240 0 1 {name=l41 lab=VSSD}
+C {devices/lab_pin.sym} 400 -210 0 1 {name=l42 lab=VSSD}
+T {L=1 limits the crowbar
+current on the slow ramp} 340 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -360 0 0 {name=MR2P
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 -360 0 0 {name=l43 lab=DELAYB}
+C {devices/lab_pin.sym} 640 -390 0 1 {name=l44 lab=VDDS}
+C {devices/lab_pin.sym} 640 -360 0 1 {name=l45 lab=VDDS}
+C {devices/lab_pin.sym} 640 -330 0 1 {name=l46 lab=RSTN}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -240 0 0 {name=MR2N
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 -240 0 0 {name=l47 lab=DELAYB}
+C {devices/lab_pin.sym} 640 -270 0 1 {name=l48 lab=RSTN}
+C {devices/lab_pin.sym} 640 -240 0 1 {name=l49 lab=VSSD}
+C {devices/lab_pin.sym} 640 -210 0 1 {name=l50 lab=VSSD}
+T {drives ten reset pins} 580 -200 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 -300 0 0 {name=C2
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 -330 0 1 {name=l51 lab=RSTN}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l52 lab=VSSD}
+T {wire load estimate} 820 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA1P
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l53 lab=PD}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l54 lab=VDDA}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l55 lab=VDDA}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l56 lab=PDB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MA1N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 120 0 0 {name=l57 lab=PD}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l58 lab=PDB}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l59 lab=VSSA}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l60 lab=VSSA}
+T {MA1P at L=20 with CPB holds PDB low
+about 100 ns after PD falls, so PRE
+stays high until the sequencer is up.
+Other VDDA gates at L=0.5 or more
+for pA leakage at ff 70 C} -170 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 60 0 0 {name=CPB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 30 0 1 {name=l117 lab=PDB}
+C {devices/lab_pin.sym} 160 90 0 1 {name=l118 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MA8P
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 260 0 0 {name=l119 lab=PDB}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l120 lab=VDDA}
+C {devices/lab_pin.sym} 220 260 0 1 {name=l121 lab=VDDA}
+C {devices/lab_pin.sym} 220 290 0 1 {name=l122 lab=PDL}
+C {sky130_fd_pr/nfet_01v8.sym} 200 380 0 0 {name=MA8N
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 380 0 0 {name=l123 lab=PDB}
+C {devices/lab_pin.sym} 220 350 0 1 {name=l124 lab=PDL}
+C {devices/lab_pin.sym} 220 380 0 1 {name=l125 lab=VSSA}
+C {devices/lab_pin.sym} 220 410 0 1 {name=l126 lab=VSSA}
+T {L=1 limits the crowbar
+current on the slow ramp} 140 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -20 0 0 {name=MA2P
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 -20 0 0 {name=l61 lab=PDL}
+C {devices/lab_pin.sym} 400 -50 0 1 {name=l62 lab=VDDA}
+C {devices/lab_pin.sym} 400 -20 0 1 {name=l63 lab=VDDA}
+C {devices/lab_pin.sym} 400 10 0 1 {name=l64 lab=NORMID}
+T {PDL next to VDDA, so a
+floating PRE_SEQ draws
+nothing while PD} 440 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 80 0 0 {name=MA3P
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 80 0 0 {name=l65 lab=PRE_SEQ}
+C {devices/lab_pin.sym} 400 50 0 1 {name=l66 lab=NORMID}
+C {devices/lab_pin.sym} 400 80 0 1 {name=l67 lab=VDDA}
+C {devices/lab_pin.sym} 400 110 0 1 {name=l68 lab=PREB}
+C {sky130_fd_pr/nfet_01v8.sym} 380 200 0 0 {name=MA2N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 200 0 0 {name=l69 lab=PRE_SEQ}
+C {devices/lab_pin.sym} 400 170 0 1 {name=l70 lab=PREB}
+C {devices/lab_pin.sym} 400 200 0 1 {name=l71 lab=VSSA}
+C {devices/lab_pin.sym} 400 230 0 1 {name=l72 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 540 200 0 0 {name=MA3N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 200 0 0 {name=l73 lab=PDL}
+C {devices/lab_pin.sym} 560 170 0 1 {name=l74 lab=PREB}
+C {devices/lab_pin.sym} 560 200 0 1 {name=l75 lab=VSSA}
+C {devices/lab_pin.sym} 560 230 0 1 {name=l76 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 760 0 0 0 {name=MA4P
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 0 0 0 {name=l77 lab=PREB}
+C {devices/lab_pin.sym} 780 -30 0 1 {name=l78 lab=VDDA}
+C {devices/lab_pin.sym} 780 0 0 1 {name=l79 lab=VDDA}
+C {devices/lab_pin.sym} 780 30 0 1 {name=l80 lab=PRE}
+C {sky130_fd_pr/nfet_01v8.sym} 760 120 0 0 {name=MA4N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 120 0 0 {name=l81 lab=PREB}
+C {devices/lab_pin.sym} 780 90 0 1 {name=l82 lab=PRE}
+C {devices/lab_pin.sym} 780 120 0 1 {name=l83 lab=VSSA}
+C {devices/lab_pin.sym} 780 150 0 1 {name=l84 lab=VSSA}
+T {W=0.84 P for a
+balanced edge} 720 170 0 0 0.2 0.2 {}
+C {devices/capa.sym} 940 60 0 0 {name=C3
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 940 30 0 1 {name=l85 lab=PRE}
+C {devices/lab_pin.sym} 940 90 0 1 {name=l86 lab=VSSA}
+T {wire load estimate} 960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 380 0 0 {name=MA5P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 380 0 0 {name=l87 lab=READY_SEQ}
+C {devices/lab_pin.sym} 400 350 0 1 {name=l88 lab=VDDA}
+C {devices/lab_pin.sym} 400 380 0 1 {name=l89 lab=VDDA}
+C {devices/lab_pin.sym} 400 410 0 1 {name=l90 lab=READYB}
+C {sky130_fd_pr/pfet_01v8.sym} 540 380 0 0 {name=MA6P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 380 0 0 {name=l91 lab=PDB}
+C {devices/lab_pin.sym} 560 350 0 1 {name=l92 lab=VDDA}
+C {devices/lab_pin.sym} 560 380 0 1 {name=l93 lab=VDDA}
+C {devices/lab_pin.sym} 560 410 0 1 {name=l94 lab=READYB}
+C {sky130_fd_pr/nfet_01v8.sym} 380 500 0 0 {name=MA5N
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 500 0 0 {name=l95 lab=READY_SEQ}
+C {devices/lab_pin.sym} 400 470 0 1 {name=l96 lab=READYB}
+C {devices/lab_pin.sym} 400 500 0 1 {name=l97 lab=VSSA}
+C {devices/lab_pin.sym} 400 530 0 1 {name=l98 lab=NANDMID}
+C {sky130_fd_pr/nfet_01v8.sym} 380 620 0 0 {name=MA6N
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 360 620 0 0 {name=l99 lab=PDB}
+C {devices/lab_pin.sym} 400 590 0 1 {name=l100 lab=NANDMID}
+C {devices/lab_pin.sym} 400 620 0 1 {name=l101 lab=VSSA}
+C {devices/lab_pin.sym} 400 650 0 1 {name=l102 lab=VSSA}
+T {PDB next to VSSA, so a
+floating READY_SEQ draws
+nothing while PD} 440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 380 0 0 {name=MA7P
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 380 0 0 {name=l103 lab=READYB}
+C {devices/lab_pin.sym} 780 350 0 1 {name=l104 lab=VDDA}
+C {devices/lab_pin.sym} 780 380 0 1 {name=l105 lab=VDDA}
+C {devices/lab_pin.sym} 780 410 0 1 {name=l106 lab=READY}
+C {sky130_fd_pr/nfet_01v8.sym} 760 500 0 0 {name=MA7N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 500 0 0 {name=l107 lab=READYB}
+C {devices/lab_pin.sym} 780 470 0 1 {name=l108 lab=READY}
+C {devices/lab_pin.sym} 780 500 0 1 {name=l109 lab=VSSA}
+C {devices/lab_pin.sym} 780 530 0 1 {name=l110 lab=VSSA}
+C {devices/capa.sym} 940 440 0 0 {name=C4
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 940 410 0 1 {name=l111 lab=READY}
+C {devices/lab_pin.sym} 940 470 0 1 {name=l112 lab=VSSA}
+T {wire load estimate} 960 430 0 0 0.2 0.2 {}
