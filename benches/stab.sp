@@ -6,31 +6,33 @@ PERTIF output follower loop stability
 * "Striving for small-signal stability", IEEE Circuits and Devices Magazine,
 * 2001), so the loading at the break is kept. VINJ closes the loop at DC.
 
+.param iamb=0
+.include netlist/pertif.spice
+
 * ----------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, reference and core at code 8
 * ----------------------------------------------------------------------------
 VDDA   vdda   0      {vdd}
-VBENCH vbench 0      {vdd}
-BIREF  vbench iref   I = 100n * (temper + 273.15) / 300.15
-RPD    pd     0      1k
-RPDB   pdb    vdda   1k
+VRSUP  vrsup  0      {vdd}
+BIREF  vrsup  iref   I = 100n * (temper + 273.15) / 300.15
+VPD    pds    0      0
+RPD    pds    pd     1k
+VPRE   pres   0      0
+RPRE   pres   pre    1k
+VT3    t3s    0      {vdd}
+RT3    t3s    trim3  1k
+RT0    trim0  0      1k
+RT1    trim1  0      1k
+RT2    trim2  0      1k
 
-XBIAS  vdda 0 iref pd pdb vbn vbnc vbp vbpc pertif_bias
-
-* ----------------------------------------------------------------------------
-* M1 stand-ins at code 8 on nodes P and Q
-* ----------------------------------------------------------------------------
-IP     vbench p      3u
-XM1P   p p 0 0 sky130_fd_pr__nfet_01v8 L=2 W=500 nf=50
-+      ad=72.5 as=75.4 pd=514.5 ps=535.08
-CP     p      0      30p
+* photodiode
+IPH    0      p      dc {iamb}
+CPH    p      0      5p
+RPH    p      0      100meg
 ISIGP  0      p      dc 0 ac 0
-
-IQ     vbench q      3u
-XM1Q   q q 0 0 sky130_fd_pr__nfet_01v8 L=2 W=500 nf=50
-+      ad=72.5 as=75.4 pd=514.5 ps=535.08
-CQ     q      0      30p
 ISIGQ  0      q      dc 0 ac 0
+
+XCORE  vdda 0 p q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc pertif_core
 
 * ----------------------------------------------------------------------------
 * Followers, loads and loop probes

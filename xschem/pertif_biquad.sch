@@ -11,9 +11,9 @@ C {devices/iopin.sym} -380 -440 0 0 {name=p3 lab=VG}
 C {devices/iopin.sym} -380 -420 0 0 {name=p4 lab=R}
 C {devices/iopin.sym} -380 -400 0 0 {name=p5 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=500
+W=540
 L=4
-nf=50
+nf=54
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-T {W/L 125 keeps IC near 0.04 at code 8; L=4 halves gds, which widens the band} 90 -20 0 0 0.2 0.2 {}
+T {W/L 135 keeps IC near 0.04 at code 8; 54 fingers of 10 um, nine times the replica; L=4 halves gds, which widens the band} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2A[3:0]
 W=0.5
 L=15

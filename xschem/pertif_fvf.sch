@@ -17,8 +17,8 @@ T {pertif_fvf.sch   Flipped voltage follower with isolated-well input} -900 -700
 T {Input device MIN sits in its own p-well (deep n-well) with the well on OUT.
 X and SG are joined in the assembly and kept apart only to open the loop.} -900 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -420 -440 0 0 {name=MP1
-L=16
-W=1
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,8 +35,8 @@ C {devices/lab_pin.sym} -440 -440 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -400 -470 0 1 {name=l3 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -400 -440 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} -420 -320 0 0 {name=MC1
-L=2
-W=1
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} -440 -320 0 0 {name=l6 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} -400 -350 0 1 {name=l7 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} -400 -320 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} -260 -440 0 0 {name=MP2
-L=16
-W=1
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} -280 -440 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -240 -470 0 1 {name=l11 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -240 -440 0 1 {name=l12 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} -260 -320 0 0 {name=MC2
-L=2
-W=1
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} -280 -320 0 0 {name=l14 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} -240 -350 0 1 {name=l15 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} -240 -320 0 1 {name=l16 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -440 0 0 {name=MP3
-L=16
-W=1
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} -120 -440 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -80 -470 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -80 -440 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -320 0 0 {name=MC3
-L=2
-W=1
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,8 +125,8 @@ C {devices/lab_pin.sym} -120 -320 0 0 {name=l22 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} -80 -350 0 1 {name=l23 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} -80 -320 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 T {MP1-MP3: three bias-line units, 0.3 uA into X
-W=1 L=16 copies the VBP unit exactly} 0 -470 0 0 0.3 0.3 {}
-T {MC1-MC3: cascode units on VBPC, W=1 L=2
+W=0.42 L=4 copies the VBP unit exactly} 0 -470 0 0 0.3 0.3 {}
+T {MC1-MC3: cascode units on VBPC, W=0.5 L=1
 high output resistance keeps the loop gain} 0 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -260 -140 0 0 {name=MIN
 L=0.5

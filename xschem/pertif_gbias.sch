@@ -12,8 +12,8 @@ C {devices/iopin.sym} -380 -420 0 0 {name=p4 lab=VBN}
 C {devices/iopin.sym} -380 -400 0 0 {name=p5 lab=R}
 C {devices/iopin.sym} -380 -380 0 0 {name=p6 lab=VG}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP
-W=1
-L=16
+W=0.42
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,9 +69,9 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l11 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=R}
 T {second diode string, matched to M2 and M3} 590 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MR
-W=50
+W=60
 L=4
-nf=5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,10 +86,10 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=R}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l14 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l15 sig_type=std_logic lab=R}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=VSSA}
-T {M1/10 at I1/10, so V(R) follows V(P) over the codes} 90 180 0 0 0.2 0.2 {}
+T {M1/9 at I1/9: six of M1's fingers, so V(R) follows V(P) over the codes} 90 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MS
-W=1
-L=16
+W=0.42
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 520 170 0 1 {name=l17 sig_type=std_logic lab=R}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l18 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l19 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l20 sig_type=std_logic lab=VSSA}
-T {one unit sinks the diode current, so MR carries exactly I1/10} 590 180 0 0 0.2 0.2 {}
+T {one unit sinks the diode current, so MR carries exactly I1/9} 590 180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 450 0 0 {name=CWG
 m=1
 value=5f
