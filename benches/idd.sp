@@ -43,7 +43,7 @@ csn    outn 0 2p
 .control
 set num_threads=1
 save vdda#branch vddd#branch ready
-tran 10n 40u 0 20n
+tran 10n 40u 0 5n
 let tready = -1
 meas tran tready when v(ready)=0.9 rise=1
 meas tran ia avg vdda#branch from=30u to=40u

@@ -26,7 +26,7 @@ pertif::main {
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
     append text ".control\nset num_threads=1\n"
     append text "save outp outn ready\n"
-    append text "tran 20n $stop 0 20n\n"
+    append text "tran 20n $stop 0 5n\n"
     append text "linearize\n"
     append text "let diff = v(outp)-v(outn)\n"
     append text "wrdata system.dat diff v(ready)\n"

@@ -43,7 +43,7 @@ csn    outn 0 2p
 .control
 set num_threads=1
 save ready xdut.pre xdut.vdds xdut.rstn
-tran 20n 105u 0 20n
+tran 20n 105u 0 5n
 let half = 0.5*v(vdda)
 meas tran tready when v(ready)=half[0] rise=1
 meas tran ready_mid max v(ready) from=10u to=40u
