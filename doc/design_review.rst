@@ -30,7 +30,7 @@ cases R-1 and R-2.
        bandwidth spread reaches 14 to 27 %.
      - serious
      - A matched NMOS sink takes the diode current out of the replica node, so the replica
-       carries exactly I1/10. The replica never sees the ambient current.
+       carries exactly the copy current, I1/9. The replica never sees the ambient current.
      - rows bandwidth_spread, bandwidth_spread_mismatch; ``make review`` run gbias_vg
    * - DR-3
      - With the clock running in power-down, nine sequencer flip-flops draw about 250 nA
@@ -82,7 +82,7 @@ cases R-1 and R-2.
      - serious
      - M2, M3 and the diode sit in isolated p-wells with their bodies on the replica node R,
        which tracks V(P). The diode's source is a single PMOS unit with no cascode.
-     - ``make review`` run gbias_vg at ss_cold; row thd
+     - ``make review`` run gbias_vg at ss_cold (overdrive 0.24 V); row thd
    * - R-2
      - Capacitance between P and Q adds gm1 Cx to the bandwidth term, and gm1 runs from
        16 to 130 uS over the codes, so 0.5 pF of wiring between the nodes moves the spread

@@ -53,10 +53,13 @@ foreach amb 0 100n
     let vgp = (v(xcore.vg) - v(in))*1e3
     let vrp = (v(xcore.r) - v(in))*1e3
     let vp = v(in)*1e3
+    let vhead = (v(vdda) - v(xcore.vg))*1e3
     echo "ambient $amb code $code"
     echo "vp_mv = $&vp"
     echo "vg_minus_vp_mv = $&vgp"
     echo "vr_minus_vp_mv = $&vrp"
+    echo "vdd_minus_vg_mv = $&vhead"
+    show m.xcore.xbiquad.xm2a[3].msky130_fd_pr__nfet_01v8 : vth vgs vds vdsat
     destroy all
   end
 end

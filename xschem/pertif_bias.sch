@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 520 30 0 1 {name=l21 sig_type=std_logic lab=VBNC,dn1,dn2
 C {devices/lab_pin.sym} 520 90 0 1 {name=l22 sig_type=std_logic lab=dn1,dn2,dn3,VSSA}
 C {devices/lab_pin.sym} 480 60 0 0 {name=l23 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 520 60 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {four units in series: VBNC one VGS plus about 0.19 V, so MN1 to MN3 keep 0.19 V} 590 40 0 0 0.2 0.2 {}
+T {four units in series: VBNC one VGS plus about 0.14 V, so MN1 to MN3 keep 0.14 V (4 UT) at tt} 590 40 0 0 0.2 0.2 {}
 T {VBP branch} 980 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MP2[2:0]
 W=0.42
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 1520 -230 0 1 {name=l41 sig_type=std_logic lab=VDDA,dp1,
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l42 sig_type=std_logic lab=dp1,dp2,dp3,VBPC}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l43 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-T {four units in series: the PMOS mains keep about 0.3 V across them} 1590 -220 0 0 0.2 0.2 {}
+T {four units in series: the PMOS mains keep about 0.2 V across them at tt} 1590 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=MNC3
 W=0.5
 L=1

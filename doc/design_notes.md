@@ -34,3 +34,41 @@ failed with "RHS invalid". The bench keeps such values in control-language varia
 The trim search read every line of the form "name = value" and stopped at
 "f0 = 4.70e+04 with= 1.01e+02", which `meas` itself prints. The command benches now read only the
 figure names they ask for, and fail if one of them is missing or not a number.
+
+## 6 A wide PMOS unit carries less current than the same width in narrow units
+
+A single pfet_01v8 of W = 3 um, L = 16 um, meant as three 1 um bias units, gave 182 nA where
+three separate W = 1 um devices gave 299 nA (scratch operating-point run, tt). The two widths
+fall in different model bins. Every current unit is now a separate identical device, repeated as
+an instance array, and each leg's current is a whole number of units.
+
+## 7 The bias lines did not wake
+
+With current units of W = 1 um, L = 16 um, the VBP gate line carried about 23 pF of gate
+capacitance and was charged by 100 nA. After PD fell the lines took more than 200 us to settle,
+and the active supply current read 0.31 uA at 30 to 40 us (idd bench, tt, schematic). The units
+are now W = 0.42 um, L = 4 um, at 100 nA each, which cuts the gate area by a factor of 9, and the
+VBP diode branch carries 300 nA. The lines now settle 4 to 6 us after PD falls (idd deck, tt,
+v(xdut.xcore.vbp) probed).
+
+## 8 Output noise rose with the smaller units
+
+The short units of note 7 have more 1/f noise per unit of current than the long ones. The
+integrated output noise rose from 113 uVrms to 292 uVrms (noise bench, tt, schematic), over the
+150 uVrms stretch row. The mirror that makes I1 from 100 nA multiplies its front devices' noise
+(design review DR-8). The planned fix, a gate-line low-pass that is shorted during PRE, is not
+built yet and stands in the pending list.
+
+## 9 READY pulsed at reset release
+
+In the system bench, READY went high for 0.6 us at 10.9 us, just after the sequencer reset was
+released, and the wake time read 0.89 us at iamb = 100 nA (system bench, tt, schematic). The
+same deck run by hand with a 5 ns maximum step showed no pulse, and with a 20 ns maximum step
+showed it again: a flip-flop's internal node stepped over its switching point. The whole-circuit
+transients (system, idd, pd_midcount) now take a 5 ns maximum step.
+
+## 10 Replica ratio
+
+The gate bias replica is set by the copy legs of the trim DAC, which give I1/9 (3-unit series
+stacks, ratio 9.4 by simulation). M1 was resized to W = 540 um in 54 fingers and the replica to
+W = 60 um in 6 fingers, so that their width ratio is the same 9.
