@@ -16,7 +16,7 @@ pertif::main {
     set text [pertif::preamble "PERTIF whole circuit at code $code"]
     append text [pertif::stimulus $code]
     append text "iph 0 in dc 0 sin({iamb} $pertif::amplitude $pertif::f_signal $burst)\n"
-    append text "vclk clks 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)\nrclk clks clk 1k\n"
+    append text [pertif::clock_source]
     append text "vpd pds 0 pwl(0 {vddd} $release {vddd} [expr {$release + 5e-9}] 0)\nrpd pds pd 1k\n"
     for {set bit 0} {$bit < 6} {incr bit} {
         append text "vc$bit c${bit}s 0 {vddd*[expr {($count >> $bit) & 1}]}\nrc$bit c${bit}s count$bit 1k\n"

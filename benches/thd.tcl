@@ -10,7 +10,7 @@ pertif::main {
     append text [pertif::stimulus $code]
     append text [pertif::filter_dut]
     append text "iph 0 in dc 0 sin({iamb} $pertif::amplitude $pertif::f_signal)\n"
-    append text ".options reltol=1e-5 abstol=1e-15 vntol=1e-8\n"
+    append text ".options reltol=1e-4 abstol=1e-15 vntol=1e-8\n"
     append text ".control\nset num_threads=1\n"
     append text "save outp outn\n"
     append text "tran 10n 200u 0 10n\n"

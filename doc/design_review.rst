@@ -38,7 +38,9 @@ cases R-1 and R-2.
      - serious
      - pertif_pgate switches the sequencer supply off with a pfet_01v8 header while PD is
        high, forces PRE high and READY low from the VDDA side and holds the sequencer reset
-       until its supply is up. The current rows measure VDDA plus VDDD.
+       until its supply is up. CLK reaches the flip-flops through a buffer on the switched
+       supply, so in power-down it meets two gates only. The current rows measure VDDA plus
+       VDDD.
      - rows powerdown_current, active_current; ``make review`` run pd_midcount
    * - DR-4
      - A follower input device with its body on VSSA has a gain of 1/n (0.71 to 0.80), so

@@ -169,4 +169,70 @@ test setting-1 {a missing setting fails} -body {
     pertif::setting NOSUCH
 } -returnCodes error -result {SIGNOFF_NOSUCH is not set}
 
+# ----------------------------------------------------------------------------
+# CLK source
+# ----------------------------------------------------------------------------
+# time (ns) and level (fraction of vddd) of each PWL point
+proc clock_points {text} {
+    set body [string map {"\n+" " "} $text]
+    if {![regexp {pwl\((.*)\)\s*r=500n} $body -> list]} {
+        error "no pwl ... r=500n in the clock lines"
+    }
+    set points {}
+    foreach {t v} $list {
+        if {![regexp {^([0-9.]+)n?$} $t -> time]} { error "bad time $t" }
+        if {$v eq "0"} {
+            set level 0
+        } elseif {![regexp {^vddd\*([0-9.]+)$} $v -> level]} {
+            error "bad level $v"
+        }
+        lappend points $time $level
+    }
+    return $points
+}
+
+proc level_at {points time} {
+    foreach {t v} $points {
+        if {abs($t - $time) < 1e-6} { return $v }
+    }
+    error "no point at $time ns"
+}
+
+test clock-1 {rising edge from 500 ns, half way at 502.5 ns, high from 505 ns} -body {
+    set p [clock_points [pertif::clock_source]]
+    list [level_at $p 500] [level_at $p 502.5] [level_at $p 505] [level_at $p 510]
+} -result {0 0.5 1 1}
+
+test clock-2 {falling edge from 1000 ns, low from 1005 ns to the repeat} -body {
+    set p [clock_points [pertif::clock_source]]
+    list [level_at $p 1000] [level_at $p 1002.5] [level_at $p 1005] [level_at $p 1500]
+} -result {1 0.5 0 0}
+
+test clock-3 {times rise strictly, points at most 0.25 ns apart on the edges} -body {
+    set p [clock_points [pertif::clock_source]]
+    set last -1
+    set widest 0
+    foreach {t v} $p {
+        if {$t <= $last} { error "time $t after $last" }
+        if {($t > 500 && $t <= 510) || ($t > 1000 && $t <= 1010)} {
+            set widest [expr {max($widest, $t - $last)}]
+        }
+        set last $t
+    }
+    expr {$widest <= 0.25 + 1e-9}
+} -result 1
+
+foreach deck {benches/idd.sp benches/pd.sp review/pd_midcount.sp} {
+    test clock-deck-[file tail $deck] "$deck carries the typed-out CLK source" -body {
+        set channel [open [file join [file dirname $here] $deck]]
+        set text [read $channel]
+        close $channel
+        expr {[string first [pertif::clock_source] $text] >= 0}
+    } -result 1
+}
+
+test clock-4 {a level outside vddd expressions fails} -body {
+    clock_points "vclk clks 0 pwl( 0 0 500n 1.8 ) r=500n"
+} -returnCodes error -result {bad level 1.8}
+
 cleanupTests

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {pertif_pgate.sch   Sequencer power gate, reset delay and output isolation} -420 -820 0 0 0.4 0.4 {}
+T {pertif_pgate.sch   Sequencer power gate, clock buffer, reset delay and output isolation} -420 -820 0 0 0.4 0.4 {}
 T {Sequencer supply header} -20 -720 0 0 0.3 0.3 {}
 T {Reset release after VDDS is up} -20 -420 0 0 0.3 0.3 {}
 T {PRE and READY forced from VDDA} -20 -100 0 0 0.3 0.3 {}
@@ -21,6 +21,8 @@ C {devices/ipin.sym} -400 -530 0 0 {name=p8 lab=PRE_SEQ}
 C {devices/ipin.sym} -400 -500 0 0 {name=p9 lab=READY_SEQ}
 C {devices/opin.sym} -400 -470 0 0 {name=p10 lab=PRE}
 C {devices/opin.sym} -400 -440 0 0 {name=p11 lab=READY}
+C {devices/ipin.sym} -400 -410 0 0 {name=p12 lab=CLK}
+C {devices/opin.sym} -400 -380 0 0 {name=p13 lab=CLKS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MH
 L=0.35
 W=8
@@ -597,3 +599,94 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 940 410 0 1 {name=l111 lab=READY}
 C {devices/lab_pin.sym} 940 470 0 1 {name=l112 lab=VSSA}
 T {wire load estimate} 960 430 0 0 0.2 0.2 {}
+T {Clock buffer on VDDS} 1160 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MC1P
+L=1
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l201 lab=CLK}
+C {devices/lab_pin.sym} 1220 -630 0 1 {name=l202 lab=VDDS}
+C {devices/lab_pin.sym} 1220 -600 0 1 {name=l203 lab=VDDS}
+C {devices/lab_pin.sym} 1220 -570 0 1 {name=l204 lab=CLKB}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -480 0 0 {name=MC1N
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -480 0 0 {name=l205 lab=CLK}
+C {devices/lab_pin.sym} 1220 -510 0 1 {name=l206 lab=CLKB}
+C {devices/lab_pin.sym} 1220 -480 0 1 {name=l207 lab=VSSD}
+C {devices/lab_pin.sym} 1220 -450 0 1 {name=l208 lab=VSSD}
+T {CLK arrives through 1 kOhm with
+5 ns edges, and flip-flops clocked
+that slowly miscount (design notes).
+L=1 limits the crowbar current of
+each slow edge; the output edge
+into MC2 is far faster.} 1160 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=MC2P
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l209 lab=CLKB}
+C {devices/lab_pin.sym} 1520 -630 0 1 {name=l210 lab=VDDS}
+C {devices/lab_pin.sym} 1520 -600 0 1 {name=l211 lab=VDDS}
+C {devices/lab_pin.sym} 1520 -570 0 1 {name=l212 lab=CLKS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -480 0 0 {name=MC2N
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 -480 0 0 {name=l213 lab=CLKB}
+C {devices/lab_pin.sym} 1520 -510 0 1 {name=l214 lab=CLKS}
+C {devices/lab_pin.sym} 1520 -480 0 1 {name=l215 lab=VSSD}
+C {devices/lab_pin.sym} 1520 -450 0 1 {name=l216 lab=VSSD}
+T {W=1.68 and 0.84 at minimum L
+drive ten clock pins and the
+wire, about 40 fF, with short
+edges} 1460 -420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 -540 0 0 {name=C5
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 -570 0 1 {name=l217 lab=CLKS}
+C {devices/lab_pin.sym} 1700 -510 0 1 {name=l218 lab=VSSD}
+T {wire load estimate} 1720 -550 0 0 0.2 0.2 {}

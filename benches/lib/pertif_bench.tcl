@@ -67,6 +67,44 @@ proc pertif::stimulus {code} {
     return $text
 }
 
+# CLK source: 1 MHz, first rising edge at 0.5 us, 5 ns linear edges, 1 kOhm
+# series resistor.  Extra PWL points every 0.25 ns for 10 ns from the start of
+# each edge lie on the same ramps and levels, so the waveform is the plain
+# trapezoid; they only make ngspice stop there.  With 5 ns steps across the
+# clock buffer's switching, Newton iterations flipped the sequencer's latches
+# (design notes, "The sequencer miscounted").  The plain decks carry the same
+# lines, typed out by scripts/clock_pwl.tcl.
+proc pertif::clock_source {} {
+    set edge   5.0
+    set window 10.0
+    set grid   0.25
+    set points [list 0 0]
+    foreach {start from to} {500.0 0 1 1000.0 1 0} {
+        set steps [expr {int(round($window / $grid))}]
+        for {set i 0} {$i <= $steps} {incr i} {
+            set t [expr {$i * $grid}]
+            set fraction [expr {min(1.0, $t / $edge)}]
+            set level [expr {$from + ($to - $from) * $fraction}]
+            lappend points [format %gn [expr {$start + $t}]] \
+                [format "{vddd*%g}" $level]
+        }
+    }
+    lappend points 1500n 0
+    set text "vclk  clks 0 pwl("
+    set line $text
+    set lines {}
+    foreach {t v} $points {
+        if {[string length $line] > 88} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $t $v"
+    }
+    append line " ) r=500n"
+    lappend lines $line
+    return "[join $lines \n]\nrclk  clks clk 1k\n"
+}
+
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------

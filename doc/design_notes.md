@@ -72,3 +72,32 @@ transients (system, idd, pd_midcount) now take a 5 ns maximum step.
 The gate bias replica is set by the copy legs of the trim DAC, which give I1/9 (3-unit series
 stacks, ratio 9.4 by simulation). M1 was resized to W = 540 um in 54 fingers and the replica to
 W = 60 um in 6 fingers, so that their width ratio is the same 9.
+
+## 11 The sequencer miscounted
+
+The first whole sign-off run (`signoff run signoff/pertif.toml`, schematic) passed the system
+bench at tt, but at ss_cold READY rose 82 us after PD fell and the tone read 48.2 dBOhm, since PRE
+was still high during the burst; at ff_hot READY never rose. Runs of pertif_seq alone at tt, with
+CLK straight from the 5 ns source, counted 0, 1, 0, 3, 4, 7, 0 instead of 0 to 48. Two causes were
+found. First, the ten flip-flop clock pins took the 5 ns edges directly. Second, ngspice flipped
+latch nodes of the kit's flip-flops in steps of about 0.4 ns during a clock edge, with the
+flip-flop's own clock input still low: the count changed with reltol, abstol, trtol and the
+integration method, so the solver, not the circuit, chose the state. The fixes: pertif_pgate now
+buffers CLK on the switched supply VDDS (two inverters, CLKS drives the sequencer), and the CLK
+source of every whole-circuit bench carries PWL points every 0.25 ns for 10 ns from each edge, on
+the same 5 ns ramps, so that ngspice steps finely there. With both, pertif_seq with pertif_pgate
+counted 0 to 48 and raised READY about 52 us after PD fell at tt, ss_cold and ff_hot (runs by
+hand, 5 ns maximum step, schematic). The same runs showed VDDS dipping by 130 to 230 mV at the
+clock edges through the 1 kOhm header; that is left as it is in this cut and stands in the pending
+list (`vdds_droop`).
+
+## 12 No operating point for the distortion bench at ss_cold
+
+In the first whole sign-off run, the thd bench at ss_cold with 100 nA of ambient current stopped
+before its transient: gmin and source stepping failed at reltol = 1e-5, with the IREF node at
+50 V in the last iteration (thd bench, schematic). The same deck found its operating point with
+reltol = 1e-4, through gmin stepping. At tt and 100 nA the THD read 0.584816 % with either
+tolerance (runs of the thd deck by hand, schematic), so the bench now runs at reltol = 1e-4 and
+keeps abstol = 1e-15 and vntol = 1e-8. The bias may still have a hard-to-find operating point
+at the slow corner; its start-up bench from a cold supply is in the pending list
+(`bias_startup`).
