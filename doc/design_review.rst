@@ -94,3 +94,70 @@ cases R-1 and R-2.
        analog for pertif_core, running the filter rows on the extracted netlist with
        coupling capacitance, comes with the layout and stands in the pending list.
      - pending key layout_core
+
+Review runs
+===========
+
+``make review`` runs the three decks in review/ with ``signoff sim`` at tt, ss_cold and ff_hot
+and keeps the printed figures in build/review. The figures below come from that run on the
+schematics (code 8 unless the run sets the codes); none comes from an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 12 12 12
+
+   * - Run
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gbias_vg
+     - VG - V(P) over codes 0, 8 and 15 at 0 and 100 nA (DR-2), mV
+     - 788.0 to 795.0
+     - 812.3 to 819.1
+     - 767.0 to 773.9
+   * - gbias_vg
+     - VDDA - VG, across the PMOS unit that feeds the diode (R-1), mV
+     - 541 to 627
+     - 300 to 378
+     - 792 to 890
+   * - buffer_dc
+     - V(P) at code 0, mV
+     - 378.5
+     - 423.4
+     - 316.5
+   * - buffer_dc
+     - OUTP = OUTN = shunt drain-source voltage at code 0 (DR-4), mV
+     - 83.7
+     - 72.2
+     - 101.4
+   * - pd_midcount
+     - READY after the second release of PD, which was raised 20 us into the count (DR-3), us
+     - 52.5
+     - 53.5
+     - 52.5
+   * - pd_midcount
+     - highest READY before the second release, mV
+     - 0.9
+     - 0.5
+     - 1.1
+   * - pd_midcount
+     - PRE 5 us after PD rose again, V
+     - 1.80
+     - 1.62
+     - 1.98
+   * - pd_midcount
+     - switched supply VDDS and sequencer reset 8 us after PD rose again, V
+     - 0.94, 0.00
+     - 0.92, 0.00
+     - 0.89, 0.00
+
+DR-2: VG - V(P) moves by 7 mV over the codes at every corner, against 27 to 77 mV in the
+plan's circuit. R-1: with the triode pair's bodies on R, VG - V(P) is 812 to 819 mV at ss_cold;
+an operating point of one L = 15 um, W = 0.5 um nfet_01v8 at ss, 0 C and no body bias gives
+VT = 571 mV, so M2 and M3 keep 0.24 V of overdrive, and the PMOS unit that feeds the diode keeps
+300 mV or more across it. DR-3: PD raised in the middle of the count forces PRE high and READY low,
+switches VDDS off and holds the reset, and the count starts again on the next release.
+DR-4 is met for the gain (row peak_transimpedance) but not for the output level: at code 0 the
+shunt device has 72 to 101 mV across it where 4 UT is 94 to 118 mV. That case stays open in
+the pending list under ``buffer_headroom``.

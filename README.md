@@ -16,7 +16,8 @@ M3) set the bandwidth and the mid-band gain, so the 4-bit trim of M1's current m
                                                                  Q: C2, M1 gate  ──► pertif_fvf ──► OUTN
     PD ──► pertif_pdsw: P and Q clamped, bias lines pulled off
     PD ──► pertif_pgate: VDDD header off, PRE forced high, READY forced low
-    CLK, COUNT[5:0] ──► pertif_seq ──► PRE (P shorted to Q), READY
+    CLK ──► pertif_pgate clock buffer on the switched supply ──► CLKS
+    CLKS, COUNT[5:0] ──► pertif_seq ──► PRE (P shorted to Q), READY
 
 The signal is v(OUTP) - v(OUTN). P and Q sit at the same DC level, the VGS of M1 at I1 plus the
 ambient photocurrent, so the difference carries no ambient term.
@@ -41,26 +42,26 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 ## 3 Results
 
 The table gives each row of the specification at the typical corner (tt, 1.8 V, 27 C) from the
-schematic, with the bench that made it. Every figure comes from `signoff sim signoff/pertif.toml
-BENCH --corner tt` on the schematics with their estimated wire loads, at 0 and 100 nA of ambient
-current where the row asks for both. No figure here comes from an extracted layout or from the
-model, neither of which exists yet. The other corners are in section 4.
+schematic, with the bench that made it. Every figure comes from one run of `signoff run
+signoff/pertif.toml` (spec check, schematics with their estimated wire loads), at 0 and 100 nA of
+ambient current where the row asks for both. No figure here comes from an extracted layout or
+from the model, neither of which exists yet. The other corners are in section 4.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
-| f0_trimmed | 85 to 115 kHz | 98.5 to 100.8 kHz at code 8 | trim |
+| f0_trimmed | 85 to 115 kHz | 98.5 to 100.8 kHz at code 8 (0, 27 and 70 C) | trim |
 | peak_transimpedance | 96 to 104 dBOhm | 100.9 to 101.2 dBOhm | ac |
 | bandwidth | 35 to 70 kHz | 50.3 to 53.7 kHz | ac |
 | bandwidth_spread | at most 15 % | 3.3 % (0 nA), 6.3 % (100 nA) | ac |
 | trim_span_down | at least 25 % | 51.0 % | ac |
 | trim_span_up | at least 25 % | 28.1 % | ac |
-| thd | at most 1 % | 0.59 % | thd |
-| powerdown_current | at most 50 nA | 0.06 nA | pd |
+| thd | at most 1 % | 0.57 % (0 nA), 0.58 % (100 nA) | thd |
+| powerdown_current | at most 50 nA | 0.07 nA | pd |
 | wake_ready | at most 60 us | 52.5 us (0 and 100 nA) | system |
 | wake_settled | at most 2 mV | 0.16 mV (0 nA), 0.16 mV (100 nA) | system |
-| active_current | at most 6 uA | 4.57 uA | idd |
+| active_current | at most 6 uA | 4.62 uA | idd |
 | main_typical | 96 to 104 dBOhm | 101.04 dBOhm (0 nA), 101.09 dBOhm (100 nA) | system |
-| buffer_stability | at least 45 deg | 52.6 deg | stab |
+| buffer_stability | at least 45 deg | 52.6 deg (worse of the two buffers) | stab |
 | peak_transimpedance_mismatch | 96 to 104 dBOhm | 99.8 to 102.1 dBOhm, 20 samples | ac |
 | bandwidth_mismatch | 35 to 70 kHz | 47.5 to 60.8 kHz, 20 samples | ac |
 | bandwidth_spread_mismatch | at most 15 % | at most 6.5 %, 20 samples | ac |
@@ -71,7 +72,31 @@ model, neither of which exists yet. The other corners are in section 4.
 
 ## 4 Corners
 
-CORNERS
+Every transistor row at the three corners of the specification, from the same run as section 3
+(schematic): tt is 1.8 V and 27 C, ss_cold is the ss models at 1.62 V and 0 C with high resistor
+and capacitor values, ff_hot is the ff models at 1.98 V and 70 C with low ones. Each cell gives the
+range over the codes, ambient currents and temperatures that the row runs. The mismatch rows run
+at tt only, and active_current and main_typical are defined there.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0_trimmed | 85 to 115 kHz | 98.5 to 100.8 | 100.1 to 102.0 | 99.2 to 102.2 |
+| peak_transimpedance | 96 to 104 dBOhm | 101.0 to 101.3 | 101.2 to 101.5 | 100.9 to 101.1 |
+| bandwidth | 35 to 70 kHz | 50.3 to 53.7 | 44.4 to 47.6 | 56.4 to 59.8 |
+| bandwidth_spread | at most 15 % | 3.3 to 6.3 | 3.8 to 7.0 | 3.0 to 5.7 |
+| trim_span_down | at least 25 % | 51.0 to 53.2 | 50.5 to 53.0 | 51.0 to 53.0 |
+| trim_span_up | at least 25 % | 28.1 | 28.1 to 28.8 | 28.1 to 28.8 |
+| thd | at most 1 % | 0.57 to 0.58 | 0.60 to 0.61 | 0.54 to 0.56 |
+| powerdown_current | at most 50 nA | 0.07 | 0.05 | 0.11 |
+| wake_ready | at most 60 us | 52.5 | 53.5 | 52.5 |
+| wake_settled | at most 2 mV | 0.16 | 0.13 | 0.19 to 0.20 |
+| main_corners | 96 to 104 dBOhm | 101.0 to 101.1 | 101.2 | 100.9 to 101.0 |
+| buffer_stability | at least 45 deg | 52.6 | 54.7 | 50.5 |
+| output_noise (stretch) | at most 150 uVrms | 291.6 | 271.8 | 326.3 |
+
+All rows but the stretch row output_noise are met at the three corners on the schematic. What the
+schematic does not yet show, the extracted core and the crossings of the ranges, stands in
+signoff/pending.
 
 ## 5 Use
 
