@@ -6,10 +6,8 @@ source [file join [file dirname [info script]] lib pertif_bench.tcl]
 pertif::main {
     set code [pertif::search]
 
-    set text [pertif::preamble "PERTIF distortion at code $code"]
-    append text [pertif::stimulus $code]
-    append text [pertif::filter_dut]
-    append text "iph 0 in dc 0 sin({iamb} $pertif::amplitude $pertif::f_signal)\n"
+    set text [pertif::filter_deck "PERTIF distortion at code $code" $code \
+                  "dc 0 sin({iamb} $pertif::amplitude $pertif::f_signal)"]
     append text ".options reltol=1e-4 abstol=1e-15 vntol=1e-8\n"
     append text ".control\nset num_threads=1\n"
     append text "save outp outn\n"

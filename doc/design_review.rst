@@ -84,23 +84,27 @@ cases R-1 and R-2.
      - serious
      - M2, M3 and the diode sit in isolated p-wells with their bodies on the replica node R,
        which tracks V(P). The diode's source is a single PMOS unit with no cascode.
-     - ``make review`` run gbias_vg at ss_cold (overdrive 0.24 V); row thd
+     - rows triode_overdrive (239.5 mV at ss_cold) and diode_feed_headroom (299.6 mV at
+       ss_cold), bench gbias; planted fault triode_bodies_on_vssa; row thd
    * - R-2
      - Capacitance between P and Q adds gm1 Cx to the bandwidth term, and gm1 runs from
        16 to 130 uS over the codes, so 0.5 pF of wiring between the nodes moves the spread
        past 15 % on the extracted core while the schematic passes.
      - serious
      - The schematic carries a 20 fF P-to-Q coupling estimate. A configuration of kind
-       analog for pertif_core, running the filter rows on the extracted netlist with
-       coupling capacitance, comes with the layout and stands in the pending list.
+       analog for pertif_core, running the f0, peak, bandwidth, spread, THD and noise rows
+       on the extracted netlist with coupling capacitances at every corner, comes with the
+       layout and stands in the pending list.
      - pending key layout_core
 
 Review runs
 ===========
 
-``make review`` runs the three decks in review/ with ``signoff sim`` at tt, ss_cold and ff_hot
-and keeps the printed figures in build/review. The figures below come from that run on the
-schematics (code 8 unless the run sets the codes); none comes from an extracted layout.
+``make review`` runs the three benches of review/pertif_review.toml with ``signoff sim`` at tt,
+ss_cold and ff_hot and keeps the printed figures in build/review. The figures below come from
+that run on the schematics (code 8 unless the run sets the codes); none comes from an extracted
+layout. Run gbias_vg is the command bench benches/gbias.tcl, which signoff/pertif.toml also runs as
+bench gbias for the row triode_overdrive.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +160,11 @@ DR-2: VG - V(P) moves by 7 mV over the codes at every corner, against 27 to 77 m
 plan's circuit. R-1: with the triode pair's bodies on R, VG - V(P) is 812 to 819 mV at ss_cold;
 an operating point of one L = 15 um, W = 0.5 um nfet_01v8 at ss, 0 C and no body bias gives
 VT = 571 mV, so M2 and M3 keep 0.24 V of overdrive, and the PMOS unit that feeds the diode keeps
-300 mV or more across it. DR-3: PD raised in the middle of the count forces PRE high and READY low,
+300 mV or more across it. With the bodies on VSSA instead (planted fault triode_bodies_on_vssa, run
+by ``signoff run signoff/pertif.toml --only faults``), VG - V(P) rises to 901 to 921 mV at
+ss_cold and the PMOS unit keeps only 197.7 mV, below the 200 mV of row diode_feed_headroom; M2
+and M3 still keep 229.9 mV of overdrive there, because the single PMOS unit with no cascode
+still delivers its current. DR-3: PD raised in the middle of the count forces PRE high and READY low,
 switches VDDS off and holds the reset, and the count starts again on the next release.
 DR-4 is met for the gain (row peak_transimpedance) but not for the output level: at code 0 the
 shunt device has 72 to 101 mV across it where 4 UT is 94 to 118 mV. That case stays open in

@@ -235,4 +235,47 @@ test clock-4 {a level outside vddd expressions fails} -body {
     clock_points "vclk clks 0 pwl( 0 0 500n 1.8 ) r=500n"
 } -returnCodes error -result {bad level 1.8}
 
+# ----------------------------------------------------------------------------
+# Device values from ngspice `show`
+# ----------------------------------------------------------------------------
+# two show blocks in the layout ngspice prints them; VGS - VT is 263.4 mV for
+# m2 and 213.4 mV for m3
+proc show_block {key vgs vth} {
+    return "device $key\n BSIM4v5: Berkeley Short Channel IGFET Model-4\n     device m.xcore.xbiquad.x${key}a\[\n      model xcore.xbiquad.x${key}a\[3\]\n        vgs              $vgs\n        vth              $vth\n\n"
+}
+set two_devices "Circuit: gate bias\n[show_block m2 0.794168 0.530752][show_block m3 0.744168 0.530752]"
+
+test device-1 {values after the marker, up to the blank line} -body {
+    pertif::device_values $two_devices "device m3" {vth vgs}
+} -result {vgs 0.744168 vth 0.530752}
+
+test device-2 {a parameter of the next block is not taken} -body {
+    pertif::device_values "device m2\n        vgs  0.79\n\ndevice m3\n        vth  0.53\n" "device m2" {vgs vth}
+} -returnCodes error -result {no vth after 'device m2'}
+
+test device-3 {a missing marker fails} -body {
+    pertif::device_values $two_devices "device m4" {vgs vth}
+} -returnCodes error -result {no line 'device m4'}
+
+test device-4 {a garbled value fails} -body {
+    pertif::device_values "device m2\n        vgs  0.79\n        vth  nan-ish\n" "device m2" {vgs vth}
+} -returnCodes error -match glob -result {vth after 'device m2' has no number*}
+
+test overdrive-1 {lowest VGS - VT in mV, the lower device second} -body {
+    format %.1f [pertif::overdrive_mv $two_devices {m2 m3}]
+} -result 213.4
+
+test overdrive-2 {lowest VGS - VT in mV, the lower device first} -body {
+    set text "[show_block m2 0.744168 0.530752][show_block m3 0.794168 0.530752]"
+    format %.1f [pertif::overdrive_mv $text {m2 m3}]
+} -result 213.4
+
+test overdrive-3 {a device below threshold gives a negative overdrive} -body {
+    format %.1f [pertif::overdrive_mv [show_block m2 0.430752 0.530752] {m2}]
+} -result -100.0
+
+test overdrive-4 {no devices fails} -body {
+    pertif::overdrive_mv $two_devices {}
+} -returnCodes error -result {no devices}
+
 cleanupTests

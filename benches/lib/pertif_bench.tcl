@@ -187,10 +187,7 @@ proc pertif::nearest_code {f0_by_code target} {
 
 # AC sweep of the 16 codes at the given temperature; returns code -> f0 in kHz.
 proc pertif::sweep_codes {temp} {
-    set text [pertif::preamble "PERTIF trim search" $temp]
-    append text [pertif::stimulus 0]
-    append text [pertif::filter_dut]
-    append text "iph 0 in dc {iamb} ac 1\n"
+    set text [pertif::filter_deck "PERTIF trim search" 0 "dc {iamb} ac 1" $temp]
     append text ".control\nset num_threads=1\n"
     for {set code 0} {$code < 16} {incr code} {
         foreach bit [pertif::code_bits $code] index {0 1 2 3} {
@@ -230,6 +227,16 @@ proc pertif::filter_dut {} {
     append text "xbufp vdda 0 vbp vbpc pd in outp xp xp pertif_fvf\n"
     append text "xbufn vdda 0 vbp vbpc pd q outn xn xn pertif_fvf\n"
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
+    return $text
+}
+
+# Deck up to its control block: header, stimulus at the code, filter and the
+# photodiode current source "iph 0 in SOURCE".
+proc pertif::filter_deck {title code source {temp ""}} {
+    set text [pertif::preamble $title $temp]
+    append text [pertif::stimulus $code]
+    append text [pertif::filter_dut]
+    append text "iph 0 in $source\n"
     return $text
 }
 
@@ -370,10 +377,7 @@ proc pertif::deviation {times values reference from to} {
 # Single-code runs at the corner's temperature
 # ----------------------------------------------------------------------------
 proc pertif::f0_at {code} {
-    set text [pertif::preamble "PERTIF f0 at code $code"]
-    append text [pertif::stimulus $code]
-    append text [pertif::filter_dut]
-    append text "iph 0 in dc {iamb} ac 1\n"
+    set text [pertif::filter_deck "PERTIF f0 at code $code" $code "dc {iamb} ac 1"]
     append text ".control\nset num_threads=1\n"
     append text "ac dec 1000 20k 500k\n"
     append text "let z = db(v(outp)-v(outn))\n"
@@ -383,6 +387,49 @@ proc pertif::f0_at {code} {
     append text ".endc\n.end\n"
     set figures [pertif::figures [pertif::run f0 $text] f0_hz]
     return [expr {[dict get $figures f0_hz] / 1e3}]
+}
+
+# Values that an ngspice `show DEVICE : P1 P2 ...` printed right after the
+# line `marker`: lines "P value" up to the first blank line.  A missing
+# marker, a missing parameter or a value that is not a number is an error.
+proc pertif::device_values {text marker params} {
+    set lines [split $text \n]
+    set start [lsearch -exact $lines $marker]
+    if {$start < 0} {
+        error "no line '$marker'"
+    }
+    set values [dict create]
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[string trim $line] eq ""} {
+            break
+        }
+        if {[regexp {^\s*([a-z_0-9]+)\s+(\S+)\s*$} $line -> name value] && $name in $params} {
+            if {![string is double -strict $value]} {
+                error "$name after '$marker' has no number: '$value'"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $params {
+        if {![dict exists $values $name]} {
+            error "no $name after '$marker'"
+        }
+    }
+    return $values
+}
+
+# Lowest VGS - VT in mV over the devices whose show blocks follow the
+# lines "device KEY" in an ngspice output, one KEY per device.
+proc pertif::overdrive_mv {text keys} {
+    set overdrive {}
+    foreach key $keys {
+        set values [pertif::device_values $text "device $key" {vgs vth}]
+        lappend overdrive [expr {([dict get $values vgs] - [dict get $values vth]) * 1e3}]
+    }
+    if {[llength $overdrive] == 0} {
+        error "no devices"
+    }
+    return [tcl::mathfunc::min {*}$overdrive]
 }
 
 # Run a bench body; any failure ends the command with exit status 1.

@@ -70,6 +70,15 @@ from the model, neither of which exists yet. The other corners are in section 4.
 | model_f0 | at most 3 % | not built | model |
 | sequencer rows | 0 failures, 0 violations, no negative slack | not built | seq, flow |
 
+Two rows are the project's own, beside the specification's (design review R-1), both at codes 0,
+8 and 15 and 0 and 100 nA of ambient current, from bench gbias (`signoff sim signoff/pertif.toml
+gbias --corner tt`, schematic):
+
+| Row | Limit | tt figure | Bench |
+|---|---|---|---|
+| triode_overdrive, VGS - VT of M2 and M3 | at least 200 mV | 255.6 to 264.5 mV | gbias |
+| diode_feed_headroom, VDDA - VG | at least 200 mV | 541.0 to 627.4 mV | gbias |
+
 ## 4 Corners
 
 Every transistor row at the three corners of the specification, from the same run as section 3
@@ -93,6 +102,11 @@ at tt only, and active_current and main_typical are defined there.
 | main_corners | 96 to 104 dBOhm | 101.0 to 101.1 | 101.2 | 100.9 to 101.0 |
 | buffer_stability | at least 45 deg | 52.6 | 54.7 | 50.5 |
 | output_noise (stretch) | at most 150 uVrms | 291.6 | 271.8 | 326.3 |
+| triode_overdrive (own row) | at least 200 mV | 255.6 to 264.5 | 239.5 to 248.3 | 291.6 to 300.4 |
+| diode_feed_headroom (own row) | at least 200 mV | 541.0 to 627.4 | 299.6 to 378.3 | 791.9 to 890.4 |
+
+The two own rows come from `signoff sim signoff/pertif.toml gbias --corner CORNER` at each corner
+(schematic); the others from the run of section 3.
 
 All rows but the stretch row output_noise are met at the three corners on the schematic. What the
 schematic does not yet show, the extracted core and the crossings of the ranges, stands in
