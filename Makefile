@@ -39,7 +39,12 @@ typical: build
 
 review: build
 	mkdir -p build/review
-	for bench in gbias_vg buffer_dc pd_midcount; do \
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/pertif.toml gbias --corner $$corner \
+	    --out build/signoff/review.gbias \
+	    | tee build/review/gbias.$$corner.txt || exit 1; \
+	done
+	for bench in buffer_dc pd_midcount; do \
 	  for corner in tt ss_cold ff_hot; do \
 	    signoff sim review/pertif_review.toml $$bench --corner $$corner \
 	      | tee build/review/$$bench.$$corner.txt || exit 1; \

@@ -31,7 +31,7 @@ cases R-1 and R-2.
      - serious
      - A matched NMOS sink takes the diode current out of the replica node, so the replica
        carries exactly the copy current, I1/9. The replica never sees the ambient current.
-     - rows bandwidth_spread, bandwidth_spread_mismatch; ``make review`` run gbias_vg
+     - rows bandwidth_spread, bandwidth_spread_mismatch; ``make review`` run gbias
    * - DR-3
      - With the clock running in power-down, nine sequencer flip-flops draw about 250 nA
        through their clock pins and leak 25 to 55 nA at ff_hot, and VDDD was not measured.
@@ -100,11 +100,11 @@ cases R-1 and R-2.
 Review runs
 ===========
 
-``make review`` runs the three benches of review/pertif_review.toml with ``signoff sim`` at tt,
-ss_cold and ff_hot and keeps the printed figures in build/review. The figures below come from
-that run on the schematics (code 8 unless the run sets the codes); none comes from an extracted
-layout. Run gbias_vg is the command bench benches/gbias.tcl, which signoff/pertif.toml also runs as
-bench gbias for the row triode_overdrive.
+``make review`` runs, with ``signoff sim`` at tt, ss_cold and ff_hot, bench gbias of
+signoff/pertif.toml (the bench of the rows triode_overdrive and diode_feed_headroom) and the two
+benches of review/pertif_review.toml, and keeps the printed figures in build/review. The figures
+below come from that run on the schematics (code 8 unless the run sets the codes); none comes
+from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -115,12 +115,12 @@ bench gbias for the row triode_overdrive.
      - tt
      - ss_cold
      - ff_hot
-   * - gbias_vg
+   * - gbias
      - VG - V(P) over codes 0, 8 and 15 at 0 and 100 nA (DR-2), mV
      - 788.0 to 795.0
      - 812.3 to 819.1
      - 767.0 to 773.9
-   * - gbias_vg
+   * - gbias
      - VDDA - VG, across the PMOS unit that feeds the diode (R-1), mV
      - 541 to 627
      - 300 to 378

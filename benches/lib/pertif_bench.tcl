@@ -90,8 +90,7 @@ proc pertif::clock_source {} {
         }
     }
     lappend points 1500n 0
-    set text "vclk  clks 0 pwl("
-    set line $text
+    set line "vclk  clks 0 pwl("
     set lines {}
     foreach {t v} $points {
         if {[string length $line] > 88} {
