@@ -372,6 +372,45 @@ proc pertif::deviation {times values reference from to} {
     return $worst
 }
 
+# Time after start from which the wave stays within band of final: the
+# first sample after the last one outside the band.  A wave still outside
+# the band at its end, or with no samples after start, fails.
+proc pertif::settle_time {times values final band start} {
+    set last_out ""
+    set n 0
+    foreach t $times v $values {
+        if {$t < $start} {
+            continue
+        }
+        incr n
+        if {abs($v - $final) > $band} {
+            set last_out $n
+        }
+        lappend kept $t
+    }
+    if {$n == 0} {
+        error "no samples after $start"
+    }
+    if {$last_out eq ""} {
+        return 0.0
+    }
+    if {$last_out == $n} {
+        error "not settled within $band of $final by the end of the wave"
+    }
+    return [expr {[lindex $kept $last_out] - $start}]
+}
+
+# A figure that must reach a floor, such as the current of a bias that started.
+proc pertif::require_at_least {name value floor} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "$name has no number: '$value'"
+    }
+    if {!($value >= $floor)} {
+        error "$name is $value, below $floor"
+    }
+    return $value
+}
+
 # ----------------------------------------------------------------------------
 # Single-code runs at the corner's temperature
 # ----------------------------------------------------------------------------
