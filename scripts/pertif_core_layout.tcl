@@ -1,0 +1,487 @@
+# ----------------------------------------------------------------------------
+# pertif_core_layout.tcl   Magic layout of the PERTIF core
+# ----------------------------------------------------------------------------
+# Run from build/layout with magic -dnull -noconsole and the kit's magicrc.
+
+source [file join [file dirname [info script]] layout_procs.tcl]
+
+# ----------------------------------------------------------------------------
+# M1 row: M1 in two halves around the replica MR, dummies at the ends
+# ----------------------------------------------------------------------------
+set m1_width      10.0
+set m1_length     4.0
+set finger_pitch  [expr {$m1_length + 0.29}]
+set row_gap       1.0
+set m1_row        {dummy_left 2 m1_left 27 replica 6 m1_right 27 dummy_right 2}
+
+# Heights above the row centre: drain bar, gate bar, source bus
+set drain_bar     {5.6 7.6}
+set gate_bar      {-6.4 -5.16}
+set source_bus    {-2.0 2.0}
+set strip_half    0.25
+
+# With gate contacts at the bottom only, the kit centres the device's box,
+# not its diffusion, so the diffusion sits this far above the cell origin.
+set bottom_gate_shift 0.155
+
+proc strip_x {x_left index} {
+    return [expr {$x_left + 0.145 + $index * $::finger_pitch}]
+}
+
+# Strip roles: even strips are sources counted from the end away from the
+# replica, so that both halves of M1 mirror about it.
+proc strip_role {device index fingers} {
+    if {$device eq "m1_right"} {set index [expr {$fingers - $index}]}
+    return [expr {$index % 2 == 0 ? "source" : "drain"}]
+}
+
+# Draws the row with its left diffusion edge at x0 and its centre at yc.
+# Returns a dict of the spans needed by the wiring around it.
+proc draw_m1_row {x0 yc} {
+    global m1_width m1_length finger_pitch row_gap m1_row
+    global drain_bar gate_bar source_bus strip_half
+    set spans [dict create]
+    set x $x0
+    foreach {device fingers} $m1_row {
+        set width [expr {$fingers * $finger_pitch + 0.29}]
+        place_device sky130_fd_pr__nfet_01v8 $device [expr {$x + $width / 2.0}] \
+            [expr {$yc - $::bottom_gate_shift}] \
+            w $m1_width l $m1_length nf $fingers guard 0 topc 0 botc 1
+        set gate_left  [expr {$x + 0.29 + 0.02}]
+        set gate_right [expr {$x + $width - 0.29 - 0.02}]
+        dict set spans $device [list $x [expr {$x + $width}] $gate_left $gate_right]
+
+        # gate bar through the bottom contacts
+        paint_rect m1 $gate_left [expr {$yc + [lindex $gate_bar 0]}] \
+            $gate_right [expr {$yc + [lindex $gate_bar 1]}]
+
+        for {set index 0} {$index <= $fingers} {incr index} {
+            set xs [strip_x $x $index]
+            set role [strip_role $device $index $fingers]
+            paint_rect m1 [expr {$xs - $strip_half}] [expr {$yc - 5.0}] \
+                [expr {$xs + $strip_half}] [expr {$yc + 5.0}]
+            if {$device in {m1_left m1_right} && $role eq "drain"} {
+                # drain up into the P bar
+                paint_rect m1 [expr {$xs - $strip_half}] [expr {$yc + 4.9}] \
+                    [expr {$xs + $strip_half}] [expr {$yc + [lindex $drain_bar 0]}]
+            } elseif {$device eq "replica" && $role eq "drain" || \
+                      $device in {dummy_left dummy_right}} {
+                # diode-connected replica and dummies: strip down into the gate bar
+                paint_rect m1 [expr {$xs - $strip_half}] [expr {$yc + [lindex $gate_bar 0]}] \
+                    [expr {$xs + $strip_half}] [expr {$yc - 4.9}]
+            }
+            if {$role eq "source" || $device in {dummy_left dummy_right}} {
+                draw_via via1 [expr {$xs - 0.13}] [expr {$yc + [lindex $source_bus 0] + 0.1}] \
+                    [expr {$xs + 0.13}] [expr {$yc + [lindex $source_bus 1] - 0.1}]
+            }
+        }
+        set x [expr {$x + $width + $row_gap}]
+    }
+    set x_end [expr {$x - $row_gap}]
+    dict set spans row [list $x0 $x_end]
+
+    # P bar over both halves, continuous over the replica
+    set first_drain [strip_x [lindex [dict get $spans m1_left] 0] 1]
+    set last_drain  [strip_x [lindex [dict get $spans m1_right] 0] \
+        [expr {[dict get $m1_row m1_right] - 1}]]
+    paint_rect m1 [expr {$first_drain - $strip_half}] [expr {$yc + [lindex $drain_bar 0]}] \
+        [expr {$last_drain + $strip_half}] [expr {$yc + [lindex $drain_bar 1]}]
+
+    # source bus over the whole row
+    paint_rect m2 [expr {$x0 - 2.0}] [expr {$yc + [lindex $source_bus 0]}] \
+        [expr {$x_end + 2.0}] [expr {$yc + [lindex $source_bus 1]}]
+
+    # ring
+    set ring [list [expr {$x0 - 1.2}] [expr {$yc - 7.2}] [expr {$x_end + 1.2}] [expr {$yc + 8.4}]]
+    ptap_ring {*}$ring
+    foreach xr [list [lindex $ring 0] [lindex $ring 2]] {
+        paint_rect m1 [expr {$xr - 0.2}] [expr {$yc - 1.6}] [expr {$xr + 0.2}] [expr {$yc + 1.6}]
+        draw_via via1 [expr {$xr - 0.13}] [expr {$yc - 1.5}] [expr {$xr + 0.13}] [expr {$yc + 1.5}]
+    }
+    dict set spans ring $ring
+    return $spans
+}
+
+# ----------------------------------------------------------------------------
+# Triode row: M2, M3 and the gate-bias diodes in the isolated p-well
+# ----------------------------------------------------------------------------
+# Each row is one string of four 0.5/15 devices sharing their contacts, from
+# P (or VG) on the left to Q (or R) on the right.  Neighbouring rows share
+# their gate contacts, so every gate in the block is one VG poly net.
+set string_width   0.5
+set string_length  15.0
+set string_pitch   [expr {$string_length + 0.29}]
+set string_devices 4
+set string_rows    {M2A M3A M2B M3B M2C MDA MDB M3C M2D M3D M2E M3E}
+set string_row_pitch 1.05
+set dummy_offset   1.75
+set tap_margin     1.6
+set well_margin    2.5
+
+proc string_row_y {y0 row} {
+    return [expr {$y0 + $row * $::string_row_pitch}]
+}
+
+proc draw_string {owner x_left yc} {
+    global string_width string_length string_pitch string_devices
+    for {set index 0} {$index < $string_devices} {incr index} {
+        set name ${owner}_[expr {$string_devices - 1 - $index}]
+        set cx [expr {$x_left + $string_pitch / 2.0 + $index * $string_pitch}]
+        if {[info exists ::string_cell]} {
+            copy_device $::string_cell $name $cx $yc
+        } else {
+            place_device sky130_fd_pr__nfet_01v8 $name $cx $yc \
+                w $string_width l $string_length nf 1 guard 0
+            set ::string_cell [device_cell $name]
+        }
+    }
+}
+
+# x_left is the centre of the strings' left contacts, y0 the centre of the
+# lowest active row.  Returns a dict of the block's wiring points.
+proc draw_triode_block {x_left y0} {
+    global string_rows string_row_pitch dummy_offset tap_margin well_margin
+    global string_pitch string_devices
+    set x_right [expr {$x_left + $string_devices * $string_pitch}]
+    set rows [llength $string_rows]
+    set y_top [string_row_y $y0 [expr {$rows - 1}]]
+    set dummy_low  [expr {$y0 - $dummy_offset}]
+    set dummy_high [expr {$y_top + $dummy_offset}]
+    set ring [list [expr {$x_left - 2.6}] [expr {$dummy_low - $tap_margin}] \
+                   [expr {$x_right + 2.6}] [expr {$dummy_high + $tap_margin}]]
+    set ring_right [lindex $ring 2]
+
+    # strings
+    set row 0
+    foreach owner $string_rows {
+        draw_string $owner $x_left [string_row_y $y0 $row]
+        incr row
+    }
+    draw_string DUMLO $x_left $dummy_low
+    draw_string DUMHI $x_left $dummy_high
+
+    # gate bars, one per shared contact row
+    set gate_left  [expr {$x_left + 0.165}]
+    set gate_right [expr {$x_right - 0.165}]
+    for {set row -1} {$row < $rows} {incr row} {
+        set yg [expr {[string_row_y $y0 $row] + 0.525}]
+        paint_rect m1 $gate_left [expr {$yg - 0.115}] $gate_right [expr {$yg + 0.115}]
+    }
+
+    # string ends
+    set row 0
+    foreach owner $string_rows {
+        set yc [string_row_y $y0 $row]
+        if {[string match MD* $owner]} {
+            # diode: drain onto the gate bar above, source to the tap ring (R)
+            paint_rect m1 [expr {$x_left - 0.115}] $yc [expr {$x_left + 0.3}] [expr {$yc + 0.64}]
+            paint_rect m1 [expr {$x_right - 0.115}] [expr {$yc - 0.25}] \
+                [expr {$ring_right + 0.115}] [expr {$yc + 0.25}]
+        } else {
+            paint_rect m1 [expr {$x_left - 1.25}] [expr {$yc - 0.25}] \
+                [expr {$x_left + 0.115}] [expr {$yc + 0.25}]
+            draw_via via1 [expr {$x_left - 1.13}] [expr {$yc - 0.13}] \
+                [expr {$x_left - 0.87}] [expr {$yc + 0.13}]
+            paint_rect m1 [expr {$x_right - 0.115}] [expr {$yc - 0.25}] \
+                [expr {$x_right + 1.25}] [expr {$yc + 0.25}]
+            draw_via via1 [expr {$x_right + 0.87}] [expr {$yc - 0.13}] \
+                [expr {$x_right + 1.13}] [expr {$yc + 0.13}]
+        }
+        incr row
+    }
+
+    # dummies: everything on R
+    foreach yd [list $dummy_low $dummy_high] {
+        paint_rect m1 [expr {$x_left - 0.115}] [expr {$yd - 0.64}] \
+            [expr {$ring_right + 0.115}] [expr {$yd + 0.64}]
+    }
+
+    # P and Q buses
+    set bus_low  [expr {$y0 - 0.4}]
+    set bus_high [expr {$y_top + 0.4}]
+    paint_rect m2 [expr {$x_left - 1.4}] $bus_low [expr {$x_left - 0.6}] $bus_high
+    paint_rect m2 [expr {$x_right + 0.6}] $bus_low [expr {$x_right + 1.4}] $bus_high
+
+    # VG out of the block on metal3, from the gate bar between the top two rows
+    set yv [expr {[string_row_y $y0 [expr {$rows - 2}]] + 0.525}]
+    paint_rect m1 $gate_right [expr {$yv - 0.115}] [expr {$x_right + 2.0}] [expr {$yv + 0.115}]
+    via_stack m1 m3 [expr {$x_right + 1.6}] [expr {$yv - 0.35}] [expr {$x_right + 2.3}] [expr {$yv + 0.35}]
+
+    # body tap ring (R) and deep n-well (VDDA)
+    ptap_ring {*}$ring
+    set well [list [expr {[lindex $ring 0] - $well_margin}] [expr {[lindex $ring 1] - $well_margin}] \
+                   [expr {[lindex $ring 2] + $well_margin}] [expr {[lindex $ring 3] + $well_margin}]]
+    deep_nwell {*}$well
+
+    return [dict create x_left $x_left x_right $x_right y_bottom $y0 y_top $y_top \
+        dummy_high $dummy_high vg_y $yv ring $ring well $well]
+}
+
+# ----------------------------------------------------------------------------
+# Capacitor array: C1 and C2 in rows C1, C2, C2, C1
+# ----------------------------------------------------------------------------
+# Rows 0 and 3 hold C1 (P), rows 1 and 2 hold C2 (Q); the P channels run
+# below row 0 and above row 3, the Q channel between rows 1 and 2.  The
+# three spare slots are dummies with both plates on VSSA.
+set cap_size      25.0
+set cap_pitch_x   27.5
+set cap_pitch_y   26.5
+set cap_columns   9
+set channel_height 3.0
+set channel_gap   0.7
+set cap_owners [concat \
+    [lrepeat 9 C1] \
+    [lrepeat 4 C2] DUMMY [lrepeat 4 C2] \
+    [lrepeat 4 C2] DUMMY [lrepeat 4 C2] \
+    [lrepeat 4 C1] DUMMY [lrepeat 4 C1]]
+
+# Unit geometry from the kit's cell, relative to the unit origin
+set cap_top_plate {-13.035 -12.305 11.575 12.305}
+set cap_bottom_m3 {-13.43 -12.7 13.43 12.7}
+set cap_bottom_m4 {12.93 -12.64 13.41 12.64}
+
+# x0 is the centre of the first column, y0 the lower edge of the m3 plane,
+# and the lower row reaches down to p_reach for the P channel below.
+proc draw_cap_array {x0 y0 p_reach} {
+    global cap_size cap_pitch_x cap_pitch_y cap_columns cap_owners
+    global channel_height channel_gap cap_top_plate cap_bottom_m3 cap_bottom_m4
+    set half_m3 [lindex $cap_bottom_m3 3]
+    set row0 [expr {$y0 + $half_m3}]
+    set row1 [expr {$row0 + $cap_pitch_y}]
+    set row2 [expr {$row1 + $cap_pitch_y + $channel_height + 2 * $channel_gap}]
+    set row3 [expr {$row2 + $cap_pitch_y}]
+    set rows [list $row0 $row1 $row2 $row3]
+    set units [unit_array sky130_fd_pr__cap_mim_m3_1 [list w $cap_size l $cap_size] \
+        $cap_owners $x0 $cap_pitch_x $cap_columns $rows cap]
+
+    set x_first [expr {$x0 + [lindex $cap_bottom_m3 0]}]
+    set x_last  [expr {$x0 + ($cap_columns - 1) * $cap_pitch_x + [lindex $cap_bottom_m3 2]}]
+    set y_last  [expr {$row3 + $half_m3}]
+    set plate_half [lindex $cap_top_plate 3]
+
+    # channels
+    set q_low  [expr {($row1 + $row2 - $channel_height) / 2.0}]
+    set q_high [expr {$q_low + $channel_height}]
+    set p_top_low  [expr {$row3 + $plate_half + $channel_gap}]
+    set p_top_high [expr {$p_top_low + $channel_height}]
+
+    # bottom plates: one metal3 plane on VSSA
+    paint_rect m3 $x_first $y0 $x_last $y_last
+
+    foreach unit $units {
+        lassign $unit owner name cx cy
+        set px1 [expr {$cx + [lindex $cap_top_plate 0] + 1.0}]
+        set px2 [expr {$cx + [lindex $cap_top_plate 2] - 1.0}]
+        set top    [expr {$cy + $plate_half}]
+        set bottom [expr {$cy - $plate_half}]
+        switch $owner {
+            DUMMY {
+                paint_rect m4 [expr {$cx + [lindex $cap_top_plate 2] - 1.0}] [expr {$cy - 4.0}] \
+                    [expr {$cx + [lindex $cap_bottom_m4 2]}] [expr {$cy + 4.0}]
+            }
+            C1 {
+                if {$cy == $row0} {
+                    paint_rect m4 $px1 $p_reach $px2 [expr {$bottom + 0.5}]
+                } else {
+                    paint_rect m4 $px1 [expr {$top - 0.5}] $px2 [expr {$p_top_low + 0.5}]
+                }
+            }
+            C2 {
+                if {$cy == $row1} {
+                    paint_rect m4 $px1 [expr {$top - 0.5}] $px2 [expr {$q_low + 0.5}]
+                } else {
+                    paint_rect m4 $px1 [expr {$q_high - 0.5}] $px2 [expr {$bottom + 0.5}]
+                }
+            }
+        }
+    }
+    return [dict create x_first $x_first x_last $x_last y_bottom $y0 y_top $y_last \
+        q_channel [list $q_low $q_high] p_top [list $p_top_low $p_top_high] units $units]
+}
+
+# ----------------------------------------------------------------------------
+# Gate-bias feed MP and sink MS
+# ----------------------------------------------------------------------------
+set bias_unit_width  0.42
+set bias_unit_length 4.0
+set bias_strip       [expr {$bias_unit_length / 2.0 + 0.145}]
+set bias_ring_m1     {2.6 2.83}
+
+# One device terminal up to metal3: strip (or gate pad) via metal1 and 2.
+proc terminal_up {x y {top m3}} {
+    draw_via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_rect m2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+    if {$top eq "m3"} {
+        draw_via via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        paint_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# A 0.42/4 device in its own guard ring: drain on the left strip, source on
+# the right strip tied to the ring, gate out through the bottom contact.
+# Returns the drain, gate and ring contact points.
+proc draw_bias_device {type name cx cy} {
+    global bias_unit_width bias_unit_length bias_strip bias_ring_m1
+    place_device $type $name $cx $cy w $bias_unit_width l $bias_unit_length nf 1 \
+        guard 1 viagl 100 viagr 100
+    set drain_x  [expr {$cx - $bias_strip}]
+    set source_x [expr {$cx + $bias_strip}]
+    paint_rect m1 [expr {$drain_x - 0.2}] [expr {$cy - 0.21}] [expr {$drain_x + 0.2}] [expr {$cy + 0.21}]
+    paint_rect m1 [expr {$source_x - 0.115}] [expr {$cy - 0.21}] \
+        [expr {$cx + [lindex $bias_ring_m1 1]}] [expr {$cy + 0.21}]
+    paint_rect m1 [expr {$cx - 0.5}] [expr {$cy - 0.9}] [expr {$cx + 0.5}] [expr {$cy - 0.415}]
+    set ring_x [expr {$cx + ([lindex $bias_ring_m1 0] + [lindex $bias_ring_m1 1]) / 2.0}]
+    return [dict create drain [list $drain_x $cy] gate [list $cx [expr {$cy - 0.63}]] \
+        ring [list $ring_x $cy]]
+}
+
+# ----------------------------------------------------------------------------
+# Filter cell: biquad and gate bias
+# ----------------------------------------------------------------------------
+set m1_row_x      10.0
+set m1_row_y      35.2
+set strings_x     12.0
+set strings_y     7.0
+set cap_x         20.0
+set p_spine       {0.0 3.0}
+set q_spine       {294.0 297.0}
+set vssa_trunk    {299.0 303.0}
+set rail_vssa     {-6.0 -4.0}
+set rail_vdda     {-3.0 -1.0}
+set r_line        {25.6 26.4}
+set feed_x        90.0
+set sink_xy       {104.0 22.5}
+set filter_bottom -8.0
+
+proc draw_filter {} {
+    global m1_row_x m1_row_y strings_x strings_y cap_x p_spine q_spine vssa_trunk
+    global rail_vssa rail_vdda r_line feed_x sink_xy filter_bottom
+    global drain_bar gate_bar source_bus
+    set yM $m1_row_y
+
+    set row [draw_m1_row $m1_row_x $yM]
+    set triode [draw_triode_block $strings_x $strings_y]
+    set caps [draw_cap_array $cap_x [expr {$yM + 9.0}] [expr {$yM + [lindex $drain_bar 1] - 0.5}]]
+    set x_right [dict get $triode x_right]
+    set array_right [dict get $caps x_last]
+    lassign $q_spine q1 q2
+    lassign $p_spine p1 p2
+    lassign $vssa_trunk v1 v2
+
+    # P: bar to the lower channel, channels to the spine, strings to the spine
+    set p_low  [expr {$yM + [lindex $drain_bar 0] - 0.2}]
+    set p_high [expr {$yM + [lindex $drain_bar 1] + 0.2}]
+    paint_rect m4 $p1 $p_low $array_right $p_high
+    for {set x 30.0} {$x < $array_right - 10.0} {set x [expr {$x + 50.0}]} {
+        via_stack m1 m4 $x [expr {$yM + [lindex $drain_bar 0]}] \
+            [expr {$x + 2.0}] [expr {$yM + [lindex $drain_bar 1]}]
+    }
+    lassign [dict get $caps p_top] top_low top_high
+    paint_rect m4 $p1 $top_low $array_right $top_high
+    set p_tap [expr {$strings_y + 1.8}]
+    paint_rect m4 $p1 $p_tap $p2 $top_high
+    paint_rect m3 $p1 $p_tap [expr {$strings_x - 0.6}] [expr {$p_tap + 0.8}]
+    draw_via via2 [expr {$strings_x - 1.25}] [expr {$p_tap + 0.1}] \
+        [expr {$strings_x - 0.75}] [expr {$p_tap + 0.7}]
+    draw_via via3 [expr {$p1 + 0.3}] [expr {$p_tap + 0.1}] [expr {$p2 - 0.3}] [expr {$p_tap + 0.7}]
+
+    # Q: gate bars of both halves and the strings' bus to the spine and channel
+    set q_low  [expr {$yM + [lindex $gate_bar 0]}]
+    set q_high [expr {$q_low + 0.8}]
+    set left_end  [lindex [dict get $row m1_left] 3]
+    set right_start [lindex [dict get $row m1_right] 2]
+    set right_end [lindex [dict get $row m1_right] 3]
+    paint_rect m2 [expr {$left_end - 1.2}] $q_low $q2 $q_high
+    foreach x [list [expr {$left_end - 0.9}] [expr {$right_start + 0.3}] [expr {$right_end - 0.9}]] {
+        draw_via via1 $x [expr {$q_low + 0.1}] [expr {$x + 0.6}] [expr {$q_high - 0.1}]
+    }
+    via_stack m2 m4 $q1 $q_low $q2 $q_high
+    lassign [dict get $caps q_channel] channel_low channel_high
+    paint_rect m4 [dict get $caps x_first] $channel_low $q2 $channel_high
+    paint_rect m4 $q1 $q_low $q2 $channel_high
+    paint_rect m2 [expr {$x_right + 0.6}] [expr {$strings_y - 0.4}] [expr {$x_right + 1.4}] $q_high
+    draw_via via1 [expr {$x_right + 0.7}] [expr {$q_low + 0.1}] [expr {$x_right + 1.3}] [expr {$q_high - 0.1}]
+
+    # R: replica gate bar down to the strings' upper dummy and the sink
+    lassign $r_line r1 r2
+    set replica [dict get $row replica]
+    set rx [expr {[lindex $replica 2] + 3.0}]
+    paint_rect m1 $rx $r1 [expr {$rx + 1.0}] [expr {$yM + [lindex $gate_bar 0]}]
+    draw_via via1 [expr {$rx + 0.2}] [expr {$r1 + 0.1}] [expr {$rx + 0.8}] [expr {$r2 - 0.1}]
+    paint_rect m2 [expr {$x_right + 1.6}] $r1 [expr {$rx + 1.0}] $r2
+    set yd [dict get $triode dummy_high]
+    paint_rect m2 [expr {$x_right + 1.6}] [expr {$yd - 0.3}] [expr {$x_right + 2.3}] $r2
+    draw_via via1 [expr {$x_right + 1.75}] [expr {$yd - 0.2}] [expr {$x_right + 2.15}] [expr {$yd + 0.2}]
+
+    # VG: strings to the feed drain on metal3
+    set yv [dict get $triode vg_y]
+    set feed [draw_bias_device sky130_fd_pr__pfet_01v8 MP $feed_x $yv]
+    lassign [dict get $feed drain] dx dy
+    terminal_up $dx $dy
+    paint_rect m3 [expr {$x_right + 1.6}] [expr {$yv - 0.35}] [expr {$dx + 0.3}] [expr {$yv + 0.35}]
+
+    # sink: drain to R, gate out to the bottom
+    set sink [draw_bias_device sky130_fd_pr__nfet_01v8 MS {*}$sink_xy]
+    lassign [dict get $sink drain] sx sy
+    terminal_up $sx $sy m2
+    paint_rect m2 [expr {$sx - 0.25}] $sy [expr {$sx + 0.25}] $r2
+
+    # supplies: rails on metal3 along the bottom, VSSA trunk on the right
+    lassign $rail_vssa s1 s2
+    lassign $rail_vdda d1 d2
+    paint_rect m3 $p1 $s1 $v2 $s2
+    paint_rect m3 $p1 $d1 $q2 $d2
+    paint_rect m3 $v1 $s1 $v2 [dict get $caps y_top]
+    paint_rect m3 $array_right [dict get $caps y_bottom] $v2 [dict get $caps y_top]
+    paint_rect m2 [expr {[lindex [dict get $row row] 1] + 1.0}] [expr {$yM + [lindex $source_bus 0]}] \
+        $v2 [expr {$yM + [lindex $source_bus 1]}]
+    draw_via via2 [expr {$v1 + 0.2}] [expr {$yM + [lindex $source_bus 0] + 0.2}] \
+        [expr {$v2 - 0.2}] [expr {$yM + [lindex $source_bus 1] - 0.2}]
+
+    # deep n-well ring on the left down to VDDA
+    set well [dict get $triode well]
+    set wx [expr {[lindex $well 0] - 0.03}]
+    paint_rect m1 [expr {$wx - 0.2}] [expr {$d1 + 0.2}] [expr {$wx + 0.2}] [expr {[lindex $well 1] + 0.7}]
+    draw_via via1 [expr {$wx - 0.13}] [expr {$d1 + 0.4}] [expr {$wx + 0.13}] [expr {$d2 - 0.4}]
+    paint_rect m2 [expr {$wx - 0.3}] [expr {$d1 + 0.2}] [expr {$wx + 0.3}] [expr {$d2 - 0.2}]
+    draw_via via2 [expr {$wx - 0.15}] [expr {$d1 + 0.4}] [expr {$wx + 0.15}] [expr {$d2 - 0.4}]
+
+    # feed and sink rings to the rails, gates to the bottom edge
+    foreach {device rail} [list $feed $rail_vdda $sink $rail_vssa] {
+        lassign [dict get $device ring] gx gy
+        lassign $rail r_low r_high
+        terminal_up $gx $gy m2
+        paint_rect m2 [expr {$gx - 0.25}] [expr {$r_low + 0.2}] [expr {$gx + 0.25}] $gy
+        draw_via via2 [expr {$gx - 0.15}] [expr {$r_low + 0.4}] [expr {$gx + 0.15}] [expr {$r_high - 0.4}]
+        lassign [dict get $device gate] gx gy
+        terminal_up $gx $gy m2
+        paint_rect m2 [expr {$gx - 0.25}] $filter_bottom [expr {$gx + 0.25}] $gy
+    }
+
+    # labels
+    port_label IN   m4 $p1 [expr {$p_tap + 2.0}] $p2 [expr {$p_tap + 4.0}]
+    port_label Q    m4 $q1 [expr {$yM}] $q2 [expr {$yM + 2.0}]
+    port_label VG   m3 [expr {$x_right + 4.0}] [expr {$yv - 0.35}] [expr {$x_right + 5.0}] [expr {$yv + 0.35}]
+    port_label R    m2 [expr {$x_right + 4.0}] $r1 [expr {$x_right + 5.0}] $r2
+    port_label VDDA m3 $p1 $d1 [expr {$p1 + 2.0}] $d2
+    port_label VSSA m3 $p1 $s1 [expr {$p1 + 2.0}] $s2
+    set feed_gate [lindex [dict get $feed gate] 0]
+    set sink_gate [lindex [dict get $sink gate] 0]
+    port_label VBP  m2 [expr {$feed_gate - 0.25}] $filter_bottom [expr {$feed_gate + 0.25}] [expr {$filter_bottom + 0.5}]
+    port_label VBN  m2 [expr {$sink_gate - 0.25}] $filter_bottom [expr {$sink_gate + 0.25}] [expr {$filter_bottom + 0.5}]
+}
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+proc new_cell {name} {
+    foreach extension {mag gds} {file delete -force $name.$extension}
+    load $name -silent
+    box values 0 0 0 0
+}
+
+new_cell pertif_filter
+draw_filter
+select top cell
+writeall force
+quit -noprompt
