@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CORNER     ?= tt
 
-.PHONY: all build netlists seq typical test signoff review clean
+.PHONY: all build netlists seq typical test signoff review layout layout-check clean
 
 all: build
 
@@ -53,6 +53,40 @@ review: build
 
 signoff: build
 	signoff run signoff/pertif.toml
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    := build/layout
+CHECKS    := $(LAYOUT)/check
+PARTS     := review/pertif_layout_parts.spice
+NO_WIRES  := grep -hv '^CW'
+
+layout: $(LAYOUT)/pertif_core.gds $(CHECKS)/pertif_filter.spice \
+        $(CHECKS)/pertif_pdsw.spice $(CHECKS)/pertif_core.spice
+
+$(LAYOUT)/pertif_core.gds: scripts/pertif_core_layout.tcl scripts/layout_procs.tcl
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../scripts/pertif_core_layout.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+
+$(CHECKS)/pertif_filter.spice: build/xschem/pertif_biquad.spice build/xschem/pertif_gbias.spice $(PARTS)
+	mkdir -p $(@D)
+	{ $(NO_WIRES) $(filter build/%,$^); sed -n '/^.subckt pertif_filter/,/^.ends/p' $(PARTS); } > $@
+
+$(CHECKS)/pertif_pdsw.spice: build/xschem/pertif_pdsw.spice
+	mkdir -p $(@D)
+	$(NO_WIRES) $< > $@
+
+$(CHECKS)/pertif_core.spice: build/xschem/pertif_biquad.spice build/xschem/pertif_gbias.spice \
+                             build/xschem/pertif_pdsw.spice $(PARTS)
+	mkdir -p $(@D)
+	{ $(NO_WIRES) $(filter build/%,$^); sed -n '/^.subckt pertif_core/,/^.ends/p' $(PARTS); } > $@
+
+layout-check: layout
+	signoff run review/pertif_layout.toml --only drc,lvs,pex -j 2 --out build/signoff/pertif_layout
 
 # ----------------------------------------------------------------------------
 # Tests

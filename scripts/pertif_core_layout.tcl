@@ -300,40 +300,75 @@ proc draw_cap_array {x0 y0 p_reach} {
 }
 
 # ----------------------------------------------------------------------------
-# Gate-bias feed MP and sink MS
+# Small devices in their own guard rings
 # ----------------------------------------------------------------------------
-set bias_unit_width  0.42
-set bias_unit_length 4.0
-set bias_strip       [expr {$bias_unit_length / 2.0 + 0.145}]
-set bias_ring_m1     {2.6 2.83}
+# Positions relative to the device origin, from the kit's generator: strips
+# 0.145 um outside the gate, ring metal 0.6 um outside the gate, and gate
+# contacts 0.16 um (nfet) or 0.205 um (pfet) outside the diffusion.
+proc small_device_geometry {type w l} {
+    set strip [expr {$l / 2.0 + 0.145}]
+    set ring  [expr {$l / 2.0 + 0.6}]
+    set pad   [expr {$w / 2.0 + ([string match *pfet* $type] ? 0.205 : 0.16)}]
+    return [list $strip $ring $pad]
+}
 
-# One device terminal up to metal3: strip (or gate pad) via metal1 and 2.
-proc terminal_up {x y {top m3}} {
+# One device terminal up to metal2 or metal3 at (x, y).
+proc terminal_up {x y {top m2}} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     draw_via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint_rect m2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
     if {$top eq "m3"} {
+        paint_rect m2 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
         draw_via via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         paint_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
 }
 
-# A 0.42/4 device in its own guard ring: drain on the left strip, source on
-# the right strip tied to the ring, gate out through the bottom contact.
-# Returns the drain, gate and ring contact points.
-proc draw_bias_device {type name cx cy} {
-    global bias_unit_width bias_unit_length bias_strip bias_ring_m1
-    place_device $type $name $cx $cy w $bias_unit_width l $bias_unit_length nf 1 \
-        guard 1 viagl 100 viagr 100
-    set drain_x  [expr {$cx - $bias_strip}]
-    set source_x [expr {$cx + $bias_strip}]
-    paint_rect m1 [expr {$drain_x - 0.2}] [expr {$cy - 0.21}] [expr {$drain_x + 0.2}] [expr {$cy + 0.21}]
-    paint_rect m1 [expr {$source_x - 0.115}] [expr {$cy - 0.21}] \
-        [expr {$cx + [lindex $bias_ring_m1 1]}] [expr {$cy + 0.21}]
-    paint_rect m1 [expr {$cx - 0.5}] [expr {$cy - 0.9}] [expr {$cx + 0.5}] [expr {$cy - 0.415}]
-    set ring_x [expr {$cx + ([lindex $bias_ring_m1 0] + [lindex $bias_ring_m1 1]) / 2.0}]
-    return [dict create drain [list $drain_x $cy] gate [list $cx [expr {$cy - 0.63}]] \
-        ring [list $ring_x $cy]]
+# Places the device with its guard ring and readies its terminals: each
+# strip gets a via landing, the bottom gate contact a metal1 extension.
+# Returns the via points left, right, gate and the ring's metal1 x.
+proc draw_small_device {type name cx cy w l} {
+    place_device $type $name $cx $cy w $w l $l nf 1 guard 1 viagl 100 viagr 100
+    lassign [small_device_geometry $type $w $l] strip ring pad
+    set via_x [expr {max($strip, 0.285)}]
+    foreach side {-1 1} {
+        set x [expr {$cx + $side * $via_x}]
+        paint_rect m1 [expr {$x - 0.18}] [expr {$cy - min($w / 2.0, 0.21)}] \
+            [expr {$x + 0.18}] [expr {$cy + min($w / 2.0, 0.21)}]
+    }
+    paint_rect m1 [expr {$cx - 0.3}] [expr {$cy - $pad - 0.6}] [expr {$cx + 0.3}] [expr {$cy - $pad}]
+
+    # the unused top contact still needs the metal1 minimum area
+    paint_rect m1 [expr {$cx - 0.2}] [expr {$cy + $pad}] [expr {$cx + 0.2}] [expr {$cy + $pad + 0.3}]
+    return [dict create \
+        left  [list [expr {$cx - $via_x}] $cy] \
+        right [list [expr {$cx + $via_x}] $cy] \
+        gate  [list $cx [expr {$cy - $pad - 0.36}]] \
+        ring  [list [expr {$cx - $ring - 0.115}] [expr {$cx + $ring + 0.115}]] \
+        strip $strip w $w cx $cx cy $cy]
 }
+
+# Joins one strip to the ring beside it on metal1 (source to body) and
+# returns a via point on the join.
+proc tie_to_ring {device side} {
+    set cx [dict get $device cx]
+    set cy [dict get $device cy]
+    set strip [dict get $device strip]
+    set half [expr {min([dict get $device w] / 2.0, 0.21)}]
+    if {$side eq "left"} {
+        set outer [expr {[lindex [dict get $device ring] 0] - 0.115}]
+        set inner [expr {$cx - $strip + 0.115}]
+    } else {
+        set outer [expr {[lindex [dict get $device ring] 1] + 0.115}]
+        set inner [expr {$cx + $strip - 0.115}]
+    }
+    paint_rect m1 $inner [expr {$cy - $half}] $outer [expr {$cy + $half}]
+    set ring_inner [expr {$side eq "left" ? $outer + 0.23 : $outer - 0.23}]
+    return [list [expr {($cx + ($side eq "left" ? -$strip : $strip) + $ring_inner) / 2.0}] $cy]
+}
+
+set bias_unit_width  0.42
+set bias_unit_length 4.0
 
 # ----------------------------------------------------------------------------
 # Filter cell: biquad and gate bias
@@ -356,6 +391,7 @@ set filter_bottom -8.0
 proc draw_filter {} {
     global m1_row_x m1_row_y strings_x strings_y cap_x p_spine q_spine vssa_trunk
     global rail_vssa rail_vdda r_line feed_x sink_xy filter_bottom
+    global bias_unit_width bias_unit_length
     global drain_bar gate_bar source_bus
     set yM $m1_row_y
 
@@ -415,15 +451,17 @@ proc draw_filter {} {
 
     # VG: strings to the feed drain on metal3
     set yv [dict get $triode vg_y]
-    set feed [draw_bias_device sky130_fd_pr__pfet_01v8 MP $feed_x $yv]
-    lassign [dict get $feed drain] dx dy
-    terminal_up $dx $dy
+    set feed [draw_small_device sky130_fd_pr__pfet_01v8 MP $feed_x $yv \
+        $bias_unit_width $bias_unit_length]
+    lassign [dict get $feed left] dx dy
+    terminal_up $dx $dy m3
     paint_rect m3 [expr {$x_right + 1.6}] [expr {$yv - 0.35}] [expr {$dx + 0.3}] [expr {$yv + 0.35}]
 
     # sink: drain to R, gate out to the bottom
-    set sink [draw_bias_device sky130_fd_pr__nfet_01v8 MS {*}$sink_xy]
-    lassign [dict get $sink drain] sx sy
-    terminal_up $sx $sy m2
+    set sink [draw_small_device sky130_fd_pr__nfet_01v8 MS {*}$sink_xy \
+        $bias_unit_width $bias_unit_length]
+    lassign [dict get $sink left] sx sy
+    terminal_up $sx $sy
     paint_rect m2 [expr {$sx - 0.25}] $sy [expr {$sx + 0.25}] $r2
 
     # supplies: rails on metal3 along the bottom, VSSA trunk on the right
@@ -448,13 +486,13 @@ proc draw_filter {} {
 
     # feed and sink rings to the rails, gates to the bottom edge
     foreach {device rail} [list $feed $rail_vdda $sink $rail_vssa] {
-        lassign [dict get $device ring] gx gy
+        lassign [tie_to_ring $device right] gx gy
         lassign $rail r_low r_high
-        terminal_up $gx $gy m2
+        terminal_up $gx $gy
         paint_rect m2 [expr {$gx - 0.25}] [expr {$r_low + 0.2}] [expr {$gx + 0.25}] $gy
         draw_via via2 [expr {$gx - 0.15}] [expr {$r_low + 0.4}] [expr {$gx + 0.15}] [expr {$r_high - 0.4}]
         lassign [dict get $device gate] gx gy
-        terminal_up $gx $gy m2
+        terminal_up $gx $gy
         paint_rect m2 [expr {$gx - 0.25}] $filter_bottom [expr {$gx + 0.25}] $gy
     }
 
@@ -472,16 +510,196 @@ proc draw_filter {} {
 }
 
 # ----------------------------------------------------------------------------
+# Power-down switches
+# ----------------------------------------------------------------------------
+# One row, inverter first: MIP, MIN, MCQ, MPRE, MCP.  Strips going up end
+# on metal3 lines above the row, gates and supplies go down to metal3 lines
+# below it.  P and Q leave on the right, everything else on the left.
+set pdsw_devices {
+    MIP  sky130_fd_pr__pfet_01v8 1.0 0.5  0.0  VDDA PDB PD
+    MIN  sky130_fd_pr__nfet_01v8 0.5 0.5  4.5  PDB  VSSA PD
+    MCQ  sky130_fd_pr__nfet_01v8 1.0 0.15 9.0  VSSA Q    PD
+    MPRE sky130_fd_pr__nfet_01v8 2.0 0.15 13.0 Q    P    PRE
+    MCP  sky130_fd_pr__nfet_01v8 1.0 0.15 17.0 P    VSSA PD
+}
+set pdsw_lines {
+    PDB 2.5 0.25  Q 2.5 0.25  P 4.0 0.25
+    PD -3.0 0.25  PRE -4.5 0.25  VSSA -6.0 0.5  VDDA -7.5 0.5
+}
+set pdsw_span {-3.0 21.0}
+
+proc draw_pdsw {} {
+    global pdsw_devices pdsw_lines pdsw_span
+    set line_y [dict create]
+    foreach {net y half} $pdsw_lines {dict set line_y $net $y}
+    set ends [dict create]
+
+    foreach {name type w l x left right gate} $pdsw_devices {
+        set device [draw_small_device $type $name $x 0.0 $w $l]
+        foreach side {left right} net [list $left $right] {
+            if {$net in {VDDA VSSA}} {
+                set point [tie_to_ring $device $side]
+            } else {
+                set point [dict get $device $side]
+            }
+            lappend ends $net $point
+        }
+        lappend ends $gate [dict get $device gate]
+        if {$name eq "MPRE"} {
+            # body tap beside the P strip, below the strip's via
+            set ring_x [lindex [dict get $device ring] 1]
+            paint_rect m1 [expr {$ring_x - 0.18}] -1.6 [expr {$ring_x + 0.18}] -1.2
+            lappend ends VSSA [list $ring_x -1.4]
+        }
+    }
+
+    # every terminal to its line on metal2, via2 at the line
+    foreach {net point} $ends {
+        lassign $point x y
+        set x [on_grid $x]
+        set target [dict get $line_y $net]
+        terminal_up $x $y
+        paint_rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $target
+        draw_via via2 [expr {$x - 0.14}] [expr {$target - 0.14}] [expr {$x + 0.14}] [expr {$target + 0.14}]
+        dict lappend extent $net $x
+    }
+
+    # lines: P and Q to the right edge, the others to the left edge
+    lassign $pdsw_span west east
+    foreach {net y half} $pdsw_lines {
+        set xs [dict get $extent $net]
+        if {$net in {P Q}} {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set x2 $east
+        } else {
+            set x1 $west
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        }
+        paint_rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        if {$net in {P Q}} {
+            port_label $net m3 [expr {$east - 0.5}] [expr {$y - $half}] $east [expr {$y + $half}]
+        } else {
+            port_label $net m3 $west [expr {$y - $half}] [expr {$west + 0.5}] [expr {$y + $half}]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+# Floorplan, x1 y1 x2 y2 in the core's microns.  The left column keeps the
+# bias on top and the trim DAC below it, beside the P spine so that I1
+# reaches P over a few microns; the power-down switches sit under the trim.
+set floorplan {
+    bias   {0.0   165.0 140.0 265.0}
+    trim   {0.0    45.0 140.0 160.0}
+    pdsw   {123.0  26.5 147.0  39.0}
+    filter {150.0   2.0 453.0 167.0}
+}
+set filter_origin {150.0 10.0}
+set pdsw_origin   {126.0 34.5}
+set core_rails    {VSSA {4.0 6.0} VDDA {7.0 9.0}}
+
+proc place_cell {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+proc draw_core {} {
+    global filter_origin pdsw_origin core_rails p_spine q_spine pdsw_lines
+    global m1_row_x m1_row_y gate_bar filter_bottom feed_x sink_xy r_line strings_x
+    lassign $filter_origin fx fy
+    lassign $pdsw_origin sx sy
+    place_cell pertif_filter xfilter $fx $fy
+    place_cell pertif_pdsw xpdsw $sx $sy
+    set pdsw_east [expr {$sx + 21.0}]
+    set spine_x1 [expr {$fx + [lindex $p_spine 0]}]
+    set spine_x2 [expr {$fx + [lindex $p_spine 1]}]
+
+    # P from the switches into the spine
+    set py [expr {$sy + 4.0}]
+    paint_rect m3 $pdsw_east [expr {$py - 0.25}] $spine_x2 [expr {$py + 0.25}]
+    draw_via via3 [expr {$spine_x1 + 0.3}] [expr {$py - 0.2}] [expr {$spine_x2 - 0.3}] [expr {$py + 0.2}]
+
+    # Q from the switches under the spine to the left end of M1's gate bar
+    set qy [expr {$sy + 2.5}]
+    set qx [expr {$fx + $m1_row_x + 11.0}]
+    set bar_low [expr {$fy + $m1_row_y + [lindex $gate_bar 0]}]
+    set bar_high [expr {$fy + $m1_row_y + [lindex $gate_bar 1]}]
+    paint_rect m3 $pdsw_east [expr {$qy - 0.25}] [expr {$qx + 1.0}] [expr {$qy + 0.25}]
+    paint_rect m3 $qx [expr {$qy - 0.25}] [expr {$qx + 1.0}] [expr {$bar_high - 0.1}]
+    via_stack m1 m3 $qx [expr {$bar_low + 0.05}] [expr {$qx + 1.0}] [expr {$bar_high - 0.1}]
+
+    # supply rails along the bottom, tied to the switches' lines
+    set west_end 0.0
+    set strap_x 120.0
+    foreach {net rail} $core_rails {
+        lassign $rail r1 r2
+        paint_rect m3 $west_end $r1 $fx $r2
+        port_label $net m3 $west_end $r1 [expr {$west_end + 1.0}] $r2
+        foreach {line y half} $pdsw_lines {
+            if {$line ne $net} continue
+            set ly [expr {$sy + $y}]
+            paint_rect m3 $strap_x [expr {$ly - $half}] [expr {$sx - 3.0}] [expr {$ly + $half}]
+            paint_rect m2 $strap_x [expr {$r1 + 0.2}] [expr {$strap_x + 0.6}] [expr {$ly + 0.3}]
+            foreach y_via [list [expr {($r1 + $r2) / 2.0}] $ly] {
+                draw_via via2 [expr {$strap_x + 0.15}] [expr {$y_via - 0.15}] \
+                    [expr {$strap_x + 0.45}] [expr {$y_via + 0.15}]
+            }
+        }
+        set strap_x [expr {$strap_x + 1.2}]
+    }
+
+    # ports
+    set spine_label_y [expr {$py + 3.0}]
+    port_label IN m4 $spine_x1 $spine_label_y $spine_x2 [expr {$spine_label_y + 2.0}]
+    port_label Q  m4 [expr {$fx + [lindex $q_spine 0]}] [expr {$fy + $m1_row_y}] \
+        [expr {$fx + [lindex $q_spine 1]}] [expr {$fy + $m1_row_y + 2.0}]
+    foreach {net y half} $pdsw_lines {
+        if {$net ni {PD PRE PDB}} continue
+        set ly [expr {$sy + $y}]
+        port_label $net m3 [expr {$sx - 3.0}] [expr {$ly - $half}] [expr {$sx - 2.5}] [expr {$ly + $half}]
+    }
+    foreach {net x} [list VBP [expr {$fx + $feed_x}] IREF [expr {$fx + [lindex $sink_xy 0]}]] {
+        set y [expr {$fy + $filter_bottom}]
+        paint_rect m2 [expr {$x - 0.25}] [expr {$y - 2.0}] [expr {$x + 0.25}] [expr {$y + 0.5}]
+        port_label $net m2 [expr {$x - 0.25}] [expr {$y - 2.0}] [expr {$x + 0.25}] [expr {$y - 1.5}]
+    }
+    set rx [expr {$fx + $strings_x + 70.0}]
+    port_label R m2 $rx [expr {$fy + [lindex $r_line 0]}] [expr {$rx + 1.0}] [expr {$fy + [lindex $r_line 1]}]
+}
+
+# ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
+# Old cells are deleted first: loading one would edit the old layout in
+# place and leave stale shapes in it.
 proc new_cell {name} {
     foreach extension {mag gds} {file delete -force $name.$extension}
     load $name -silent
     box values 0 0 0 0
 }
 
-new_cell pertif_filter
-draw_filter
-select top cell
-writeall force
+# A failed step must fail the make target, not drop into Magic's prompt.
+if {[catch {
+    foreach old [glob -nocomplain *.mag *.gds] {file delete -force $old}
+
+    new_cell pertif_filter
+    cellname delete (UNNAMED)
+    draw_filter
+
+    new_cell pertif_pdsw
+    draw_pdsw
+
+    new_cell pertif_core
+    draw_core
+
+    writeall force
+    gds write pertif_core
+} message]} {
+    puts stderr "pertif_core_layout: $message"
+    exit 1
+}
 quit -noprompt
