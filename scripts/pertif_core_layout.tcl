@@ -15,7 +15,7 @@ set row_gap       1.0
 set m1_row        {dummy_left 2 m1_left 27 replica 6 m1_right 27 dummy_right 2}
 
 # Heights above the row centre: drain bar, gate bar, source bus
-set drain_bar     {5.6 7.6}
+set drain_bar     {6.6 8.6}
 set gate_bar      {-6.4 -5.16}
 set source_bus    {-2.0 2.0}
 set strip_half    0.25
@@ -58,13 +58,16 @@ proc draw_m1_row {x0 yc} {
         for {set index 0} {$index <= $fingers} {incr index} {
             set xs [strip_x $x $index]
             set role [strip_role $device $index $fingers]
+            if {$device in {m1_left m1_right} && $role eq "drain"} {
+                # P strips keep the kit's width, clear of the gate poly (Q),
+                # and run up into the P bar
+                paint_rect m1 [expr {$xs - 0.115}] [expr {$yc + 4.9}] \
+                    [expr {$xs + 0.115}] [expr {$yc + [lindex $drain_bar 0]}]
+                continue
+            }
             paint_rect m1 [expr {$xs - $strip_half}] [expr {$yc - 5.0}] \
                 [expr {$xs + $strip_half}] [expr {$yc + 5.0}]
-            if {$device in {m1_left m1_right} && $role eq "drain"} {
-                # drain up into the P bar
-                paint_rect m1 [expr {$xs - $strip_half}] [expr {$yc + 4.9}] \
-                    [expr {$xs + $strip_half}] [expr {$yc + [lindex $drain_bar 0]}]
-            } elseif {$device eq "replica" && $role eq "drain" || \
+            if {$device eq "replica" && $role eq "drain" || \
                       $device in {dummy_left dummy_right}} {
                 # diode-connected replica and dummies: strip down into the gate bar
                 paint_rect m1 [expr {$xs - $strip_half}] [expr {$yc + [lindex $gate_bar 0]}] \
@@ -84,15 +87,16 @@ proc draw_m1_row {x0 yc} {
     set first_drain [strip_x [lindex [dict get $spans m1_left] 0] 1]
     set last_drain  [strip_x [lindex [dict get $spans m1_right] 0] \
         [expr {[dict get $m1_row m1_right] - 1}]]
-    paint_rect m1 [expr {$first_drain - $strip_half}] [expr {$yc + [lindex $drain_bar 0]}] \
-        [expr {$last_drain + $strip_half}] [expr {$yc + [lindex $drain_bar 1]}]
+    paint_rect m1 [expr {$first_drain - 0.115}] [expr {$yc + [lindex $drain_bar 0]}] \
+        [expr {$last_drain + 0.115}] [expr {$yc + [lindex $drain_bar 1]}]
 
     # source bus over the whole row
     paint_rect m2 [expr {$x0 - 2.0}] [expr {$yc + [lindex $source_bus 0]}] \
         [expr {$x_end + 2.0}] [expr {$yc + [lindex $source_bus 1]}]
 
     # ring
-    set ring [list [expr {$x0 - 1.2}] [expr {$yc - 7.2}] [expr {$x_end + 1.2}] [expr {$yc + 8.4}]]
+    set ring [list [expr {$x0 - 1.2}] [expr {$yc - 7.2}] [expr {$x_end + 1.2}] \
+                   [expr {$yc + [lindex $drain_bar 1] + 0.8}]]
     ptap_ring {*}$ring
     foreach xr [list [lindex $ring 0] [lindex $ring 2]] {
         paint_rect m1 [expr {$xr - 0.2}] [expr {$yc - 1.6}] [expr {$xr + 0.2}] [expr {$yc + 1.6}]
@@ -266,7 +270,18 @@ proc draw_cap_array {x0 y0 p_reach} {
     set p_top_high [expr {$p_top_low + $channel_height}]
 
     # bottom plates: one metal3 plane on VSSA
-    paint_rect m3 $x_first $y0 $x_last $y_last
+    paint_rect m3 [expr {$x_first - 1.5}] $y0 [expr {$x_last + 1.5}] $y_last
+
+    # VSSA shields between the facing C1 and C2 rows, tied to the plane at
+    # both ends: without them the plate edges gave 16 fF from P to Q
+    foreach {low high} [list $row0 $row1 $row2 $row3] {
+        set ys [expr {($low + $high) / 2.0}]
+        paint_rect m4 [expr {$x_first - 1.4}] [expr {$ys - 0.2}] [expr {$x_last + 1.4}] [expr {$ys + 0.2}]
+        foreach xs [list [expr {$x_first - 1.0}] [expr {$x_last + 1.0}]] {
+            paint_rect m4 [expr {$xs - 0.4}] [expr {$ys - 0.4}] [expr {$xs + 0.4}] [expr {$ys + 0.4}]
+            draw_via via3 [expr {$xs - 0.25}] [expr {$ys - 0.25}] [expr {$xs + 0.25}] [expr {$ys + 0.25}]
+        }
+    }
 
     foreach unit $units {
         lassign $unit owner name cx cy
@@ -397,7 +412,8 @@ proc draw_filter {} {
 
     set row [draw_m1_row $m1_row_x $yM]
     set triode [draw_triode_block $strings_x $strings_y]
-    set caps [draw_cap_array $cap_x [expr {$yM + 9.0}] [expr {$yM + [lindex $drain_bar 1] - 0.5}]]
+    set caps [draw_cap_array $cap_x [expr {$yM + [lindex $drain_bar 1] + 1.4}] \
+        [expr {$yM + [lindex $drain_bar 1] - 0.5}]]
     set x_right [dict get $triode x_right]
     set array_right [dict get $caps x_last]
     lassign $q_spine q1 q2
