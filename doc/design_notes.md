@@ -101,3 +101,62 @@ tolerance (runs of the thd deck by hand, schematic), so the bench now runs at re
 keeps abstol = 1e-15 and vntol = 1e-8. The bias may still have a hard-to-find operating point
 at the slow corner; its start-up bench from a cold supply is in the pending list
 (`bias_startup`).
+
+## 13 Devices generated empty
+
+The first layout runs wrote every nfet_01v8 cell with its parameters and no geometry, and Magic's
+DRC of the M1 row reported only the script's own wires (make layout, Magic DRC). The layout
+script had a procedure named `snap`, which replaced Magic's own command of that name, and the
+kit's device generator calls it. The drawing procedures now have names that Magic does not use
+(`on_grid`, `paint_rect`, `draw_via`, `place_device`).
+
+## 14 Notches at the gate bar of the M1 row
+
+The first M1 row had four met1.1 errors (Magic DRC of pertif_filter) beside the outer strips of
+the dummies, where a strip's metal1 extension ended 0.04 um inside the gate bar and left a notch
+narrower than 0.14 um. The strips tied to the gate bar now run over its full height. Note that
+with gate contacts at the bottom only (topc 0) the kit centres the device's box and not its
+diffusion, so the diffusion of M1 and MR sits 0.155 um above the cell origin; the row is placed
+by its diffusion.
+
+## 15 Capacitor plates too close to the P vias
+
+The metal3 of the via stacks from M1's P bar to the lower P channel lay 0.6 um from the first
+row of MIM top plates, against 1.34 um (capm.11), and the channel came within 0.26 um of the
+units' own metal4 bottom-plate strips (met4.2), 23 errors in all (Magic DRC of pertif_filter).
+The array now starts 1.4 um above the P bar.
+
+## 16 Open P connections in the first extraction
+
+`signoff extract` of pertif_filter found nine C1 units and the 14 drains of M1's right half on
+nets of their own. The lower C1 row's metal4 stubs stopped short of the P channel after the
+array was moved up, and the P bar ended at the right half's first drain instead of its last.
+Both now come from the geometry that they join, and the extraction matches the schematic.
+
+## 17 A via that the kit's procedure refused
+
+LVS of pertif_filter left the source and n-well of MP on a net of their own. The via from MP's
+ring to the VDDA strap had a centre off the 5 nm grid, so its 0.26 um cut rounded to 0.255 um,
+and the kit's via procedure drew nothing (it prints "Via1 width must be at least 0.26um" and goes
+on). DRC was clean. Via centres are now put on the grid before the cut is drawn.
+
+## 18 Unused gate contacts under the metal1 minimum area
+
+The top gate contacts of the power-down switches, which carry no wire, are 0.29 by 0.23 um of
+metal1 and failed met1.6 (nine errors, Magic DRC of pertif_pdsw). Each now has 0.4 by 0.3 um of
+metal1.
+
+## 19 P-to-Q coupling of the drawn core
+
+The first complete extraction gave 78.1 fF between P and Q (`signoff extract`, pertif_core as
+drawn so far, parasitics c), against the 20 fF estimate of the schematic (design review R-2).
+The facing plate edges of the C1 and C2 rows gave 16 fF, and VSSA shields in metal4 between those
+rows bring them to about 1 fF. M1 alone gives 51.8 fF, of which 44 fF is the extracted fringe
+between each drain diffusion and the gate beside it, 1.64 fF for each drain strip of the kit's
+own device (scratch extraction of one 10/4 device with two fingers), so it follows M1's width
+and not its wiring. Taking P out of each drain on metal2 instead of metal1 raised the row to
+67 fF and was dropped. Moving the P bar 1 um further from the gate ends and keeping the drain
+strips at the kit's width brought the core to 54.8 fF: 44 fF of M1's drain fringe and 10.8 fF
+of wiring. The same extraction gives 1.15 pF from P to VSSA and 1.27 pF from Q to VSSA beyond
+the MIM devices, mostly the fringe of the metal4 top plates over the VSSA metal3 plane, against
+the 30 fF wire loads of the schematic. The filter rows have not been run on the extracted core.
