@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # pertif_core_layout.tcl   Magic layout of the PERTIF core
 # ----------------------------------------------------------------------------
-# Run from build/layout with magic -dnull -noconsole and the kit's magicrc.
 
 source [file join [file dirname [info script]] layout_procs.tcl]
 
@@ -606,15 +605,19 @@ proc draw_pdsw {} {
 # Floorplan, x1 y1 x2 y2 in the core's microns.  The left column keeps the
 # bias on top and the trim DAC below it, beside the P spine so that I1
 # reaches P over a few microns; the power-down switches sit under the trim.
+# Each block with a cell is drawn by draw_<block> into its cell, whose own
+# lower-left corner (cell_corner) lands on the region's lower-left corner.
 set floorplan {
     bias   {0.0   165.0 140.0 265.0}
     trim   {0.0    45.0 140.0 160.0}
     pdsw   {123.0  26.5 147.0  39.0}
-    filter {150.0   2.0 453.0 167.0}
+    filter {150.0   2.0 453.0 170.0}
 }
-set filter_origin {150.0 10.0}
-set pdsw_origin   {126.0 34.5}
-set core_rails    {VSSA {4.0 6.0} VDDA {7.0 9.0}}
+set core_cells {
+    filter pertif_filter {0.0 -8.0}
+    pdsw   pertif_pdsw   {-3.0 -8.0}
+}
+set core_rails {VSSA {4.0 6.0} VDDA {7.0 9.0}}
 
 proc place_cell {cell name x y} {
     box values 0 0 0 0
@@ -623,13 +626,48 @@ proc place_cell {cell name x y} {
     select clear
 }
 
+proc block_origin {block} {
+    foreach {name cell corner} $::core_cells {
+        if {$name ne $block} continue
+        lassign [dict get $::floorplan $block] x1 y1
+        return [list [expr {$x1 - [lindex $corner 0]}] [expr {$y1 - [lindex $corner 1]}]]
+    }
+    error "no cell for block $block"
+}
+
+# Every placed block must stay inside its region, and no two regions may
+# overlap, so that a block redrawn later cannot run into its neighbours.
+proc check_floorplan {} {
+    set names [dict keys $::floorplan]
+    foreach first $names {
+        lassign [dict get $::floorplan $first] a1 b1 a2 b2
+        foreach second [lrange $names [expr {[lsearch $names $first] + 1}] end] {
+            lassign [dict get $::floorplan $second] c1 d1 c2 d2
+            if {$a1 < $c2 && $c1 < $a2 && $b1 < $d2 && $d1 < $b2} {
+                error "floorplan regions $first and $second overlap"
+            }
+        }
+    }
+    foreach {block cell corner} $::core_cells {
+        select cell x$block
+        set bounds [lmap value [box values] {expr {$value * 0.005}}]
+        select clear
+        lassign [dict get $::floorplan $block] x1 y1 x2 y2
+        lassign $bounds u1 v1 u2 v2
+        if {$u1 < $x1 - 0.5 || $v1 < $y1 - 0.5 || $u2 > $x2 + 0.5 || $v2 > $y2 + 0.5} {
+            error "block $block at $bounds leaves its region {$x1 $y1 $x2 $y2}"
+        }
+    }
+}
+
 proc draw_core {} {
-    global filter_origin pdsw_origin core_rails p_spine q_spine pdsw_lines
+    global core_cells core_rails p_spine q_spine pdsw_lines
     global m1_row_x m1_row_y gate_bar filter_bottom feed_x sink_xy r_line strings_x
-    lassign $filter_origin fx fy
-    lassign $pdsw_origin sx sy
-    place_cell pertif_filter xfilter $fx $fy
-    place_cell pertif_pdsw xpdsw $sx $sy
+    foreach {block cell corner} $core_cells {
+        place_cell $cell x$block {*}[block_origin $block]
+    }
+    lassign [block_origin filter] fx fy
+    lassign [block_origin pdsw] sx sy
     set pdsw_east [expr {$sx + 21.0}]
     set spine_x1 [expr {$fx + [lindex $p_spine 0]}]
     set spine_x2 [expr {$fx + [lindex $p_spine 1]}]
@@ -685,6 +723,8 @@ proc draw_core {} {
     }
     set rx [expr {$fx + $strings_x + 70.0}]
     port_label R m2 $rx [expr {$fy + [lindex $r_line 0]}] [expr {$rx + 1.0}] [expr {$fy + [lindex $r_line 1]}]
+
+    check_floorplan
 }
 
 # ----------------------------------------------------------------------------
@@ -702,13 +742,11 @@ proc new_cell {name} {
 if {[catch {
     foreach old [glob -nocomplain *.mag *.gds] {file delete -force $old}
 
-    new_cell pertif_filter
-    cellname delete (UNNAMED)
-    draw_filter
-
-    new_cell pertif_pdsw
-    draw_pdsw
-
+    foreach {block cell corner} $core_cells {
+        new_cell $cell
+        catch {cellname delete (UNNAMED)}
+        draw_$block
+    }
     new_cell pertif_core
     draw_core
 
