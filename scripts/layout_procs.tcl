@@ -126,12 +126,6 @@ proc ptap_ring {x1 y1 x2 y2} {
     tap_ring_contacts $x1 $y1 $x2 $y2
 }
 
-proc ntap_ring {x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    sky130::nwell_draw
-    tap_ring_contacts $x1 $y1 $x2 $y2
-}
-
 # Isolated p-well: deep n-well over the box with its n-well ring and n-tap
 # ring, whose centre lines lie 0.03 um outside the box.
 proc deep_nwell {x1 y1 x2 y2} {
@@ -148,9 +142,4 @@ proc port_label {name layer x1 y1 x2 y2} {
     set_box $x1 $y1 $x2 $y2
     label $name c $layer
     port make
-}
-
-proc net_label {name layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    label $name c $layer
 }
