@@ -7,8 +7,9 @@ export PDK_ROOT
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CORNER     ?= tt
+CONVERGENCE_CORNER ?= ss_cold
 
-.PHONY: all build netlists seq typical test signoff review clean
+.PHONY: all build netlists seq typical test signoff review convergence clean
 
 all: build
 
@@ -22,7 +23,7 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch scripts/netlist.tcl scripts/xschemrc
 	tclsh scripts/netlist.tcl build/xschem $<
 
-seq: build/seq/pertif_seq.spice
+seq: build/seq/pertif_seq.spice build/seq/pertif_seq.vvp
 
 build/seq/pertif_seq.v: rtl/pertif_seq.sv scripts/synth_seq.tcl
 	mkdir -p build/seq
@@ -30,6 +31,9 @@ build/seq/pertif_seq.v: rtl/pertif_seq.sv scripts/synth_seq.tcl
 
 build/seq/pertif_seq.spice: build/seq/pertif_seq.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl build/seq/pertif_seq.v build/seq/pertif_seq.spice
+
+build/seq/pertif_seq.vvp: build/seq/pertif_seq.v scripts/seq_cosim.tcl
+	tclsh scripts/seq_cosim.tcl build/seq/pertif_seq.v build/seq/pertif_seq.vvp
 
 # ----------------------------------------------------------------------------
 # Simulations
@@ -53,6 +57,12 @@ review: build
 
 signoff: build
 	signoff run signoff/pertif.toml
+
+# System bench with the clock edge grid halved twice and the step halved
+convergence: build
+	mkdir -p build/convergence
+	tclsh benches/convergence.tcl $(CONVERGENCE_CORNER) 0 > build/convergence/$(CONVERGENCE_CORNER).txt; \
+	  status=$$?; cat build/convergence/$(CONVERGENCE_CORNER).txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -5,18 +5,29 @@ source [file join [file dirname [info script]] lib pertif_bench.tcl]
 
 # wake count and timeline, seconds
 set count       48
+set period      1e-6
 set release     10e-6
 set burst       110e-6
 set stop        200e-6
 
+# clock edge grid and largest time step in ns; make convergence varies them
+set grid        0.25
+set max_step    5
+if {[info exists env(PERTIF_CLOCK_GRID)]} { set grid $env(PERTIF_CLOCK_GRID) }
+if {[info exists env(PERTIF_MAX_STEP)]}   { set max_step $env(PERTIF_MAX_STEP) }
+
 pertif::main {
+    if {![string is double -strict $max_step] || $max_step <= 0} {
+        error "maximum step '$max_step' is not a positive number of ns"
+    }
     set code [pertif::search]
     set vdd [pertif::setting VDD]
 
     set text [pertif::preamble "PERTIF whole circuit at code $code"]
+    append text [pertif::seq_logic]
     append text [pertif::stimulus $code]
     append text "iph 0 in dc 0 sin({iamb} $pertif::amplitude $pertif::f_signal $burst)\n"
-    append text [pertif::clock_source]
+    append text [pertif::clock_source $grid]
     append text "vpd pds 0 pwl(0 {vddd} $release {vddd} [expr {$release + 5e-9}] 0)\nrpd pds pd 1k\n"
     for {set bit 0} {$bit < 6} {incr bit} {
         append text "vc$bit c${bit}s 0 {vddd*[expr {($count >> $bit) & 1}]}\nrc$bit c${bit}s count$bit 1k\n"
@@ -26,7 +37,7 @@ pertif::main {
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
     append text ".control\nset num_threads=1\n"
     append text "save outp outn ready\n"
-    append text "tran 20n $stop 0 5n\n"
+    append text "tran 20n $stop 0 ${max_step}n\n"
     append text "linearize\n"
     append text "let diff = v(outp)-v(outn)\n"
     append text "wrdata system.dat diff v(ready)\n"
@@ -34,7 +45,8 @@ pertif::main {
     pertif::run system $text
 
     lassign [pertif::read_wave [file join [pertif::setting DIR] system.dat] 2] times diff ready
-    set t_ready [pertif::rise_time $times $ready [expr {$vdd / 2}] $release]
+    set t_ready [pertif::ready_edge $times $ready [expr {$vdd / 2}] $release \
+                     [expr {($count + 1) * $period}] $burst]
     set baseline [pertif::mean $times $diff [expr {$burst - 10e-6}] $burst]
     set settle [pertif::deviation $times $diff $baseline $t_ready $burst]
     set tone [lindex [pertif::harmonics $times $diff $pertif::f_signal 5 1] 0]

@@ -128,6 +128,50 @@ test rise-3 {no rising edge fails} -body {
     pertif::rise_time {0 1 2} {1.8 0.9 0} 0.9 0
 } -returnCodes error -match glob -result {no rising edge*}
 
+# READY from a release at 10 us, COUNT = 48, burst at 110 us (times in us)
+set ready_times  {0 10 62 63 100 110 120}
+set ready_values {0 0 0 1.8 1.8 1.8 0}
+
+test ready-1 {rise half way between 62 and 63 us, a fall after the burst is allowed} -body {
+    pertif::ready_edge $ready_times $ready_values 0.9 10 49 110
+} -result 62.5
+
+test ready-2 {a rise before COUNT + 1 cycles fails} -body {
+    pertif::ready_edge {0 10 20 21 120} {0 0 0 1.8 1.8} 0.9 10 49 110
+} -returnCodes error -match glob -result {READY rose at 20.5, before 59*}
+
+test ready-3 {a short false wake before the real one fails} -body {
+    pertif::ready_edge {0 10 12 12.5 13.5 14 62 63 120} {0 0 0 1.8 1.8 0 0 1.8 1.8} 0.9 10 49 110
+} -returnCodes error -match glob -result {READY fell again at 14*}
+
+test ready-4 {a READY that never rises fails} -body {
+    pertif::ready_edge {0 10 60 120} {0 0 0.8 0.8} 0.9 10 49 110
+} -returnCodes error -match glob -result {READY never rose*}
+
+test ready-5 {a READY that falls before the burst fails} -body {
+    pertif::ready_edge {0 10 62 63 80 81 120} {0 0 0 1.8 1.8 0 0} 0.9 10 49 110
+} -returnCodes error -match glob -result {READY fell again at 81*}
+
+test ready-6 {a READY already high at release fails} -body {
+    pertif::ready_edge {0 10 62 63 120} {1.8 1.8 1.8 1.8 1.8} 0.9 10 49 110
+} -returnCodes error -match glob -result {READY was already high*}
+
+test ready-7 {a garbled sample fails} -body {
+    pertif::ready_edge {0 10 62 63 120} {0 0 nan-ish 1.8 1.8} 0.9 10 49 110
+} -returnCodes error -match glob -result {*not a number*}
+
+test ready-8 {times and values of unequal length fail} -body {
+    pertif::ready_edge {0 10 62 63 120} {0 0 0 1.8} 0.9 10 49 110
+} -returnCodes error -match glob -result {READY wave has 5 times and 4 values}
+
+test ready-9 {a wave that ends before the burst fails} -body {
+    pertif::ready_edge {0 10 62 63 100} {0 0 0 1.8 1.8} 0.9 10 49 110
+} -returnCodes error -match glob -result {*does not cover*}
+
+test ready-10 {a garbled limit fails} -body {
+    pertif::ready_edge $ready_times $ready_values 0.9 10 {} 110
+} -returnCodes error -match glob -result {earliest is not a number*}
+
 test mean-1 {mean over a window} -body {
     pertif::mean {0 1 2 3 4} {9 1 2 3 9} 1 3
 } -result 2.0
@@ -163,6 +207,26 @@ test wave-3 {a missing file fails} -body {
 test wave-4 {the wrong column count fails} -body {
     pertif::read_wave [file join $here cases wave_two_columns.dat] 1
 } -returnCodes error -match glob -result {*expected 2 fields*}
+
+test values-1 {named rows of a values file, others passed over} -body {
+    pertif::row_values [file join $here cases values_system.csv] {wake_settled wake_ready}
+} -result {wake_ready 52.5019 wake_settled 0.161}
+
+test values-2 {a row without a number fails} -body {
+    pertif::row_values [file join $here cases values_garbled.csv] {wake_settled}
+} -returnCodes error -match glob -result {*row wake_settled has no number*}
+
+test values-3 {a missing row fails} -body {
+    pertif::row_values [file join $here cases values_system.csv] {wake_ready thd}
+} -returnCodes error -match glob -result {*no row thd}
+
+test values-4 {a row given twice fails} -body {
+    pertif::row_values [file join $here cases values_twice.csv] {wake_ready}
+} -returnCodes error -match glob -result {*row wake_ready appears twice}
+
+test values-5 {a file that is not a values file fails} -body {
+    pertif::row_values [file join $here cases wave_two_columns.dat] {wake_ready}
+} -returnCodes error -match glob -result {*unexpected header*}
 
 test setting-1 {a missing setting fails} -body {
     unset -nocomplain ::env(SIGNOFF_NOSUCH)
@@ -222,7 +286,24 @@ test clock-3 {times rise strictly, points at most 0.25 ns apart on the edges} -b
     expr {$widest <= 0.25 + 1e-9}
 } -result 1
 
-foreach deck {benches/idd.sp benches/pd.sp review/pd_midcount.sp} {
+test clock-5 {a grid of 0.125 ns halves the spacing and keeps the edges} -body {
+    set p [clock_points [pertif::clock_source 0.125]]
+    set widest 0
+    set last -1
+    foreach {t v} $p {
+        if {$t > 500 && $t <= 510} {
+            set widest [expr {max($widest, $t - $last)}]
+        }
+        set last $t
+    }
+    list $widest [level_at $p 501.125] [level_at $p 1002.5] [expr {[llength $p] / 2}]
+} -result {0.125 0.225 0.5 164}
+
+test clock-6 {a grid that is no step fails} -body {
+    pertif::clock_source 0
+} -returnCodes error -match glob -result {clock grid '0'*}
+
+foreach deck {benches/pd.sp benches/vdds.sp review/pd_midcount.sp} {
     test clock-deck-[file tail $deck] "$deck carries the typed-out CLK source" -body {
         set channel [open [file join [file dirname $here] $deck]]
         set text [read $channel]

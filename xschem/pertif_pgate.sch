@@ -44,11 +44,23 @@ C {devices/lab_pin.sym} 20 -570 0 1 {name=l4 lab=VDDS}
 T {W=8 for about 1 kOhm on,
 L=0.35 because L=0.15 leaks
 30 nA/um at ff 70 C} -40 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -600 0 0 {name=CS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 180 -630 0 1 {name=l5 lab=VDDS}
-C {devices/lab_pin.sym} 180 -570 0 1 {name=l6 lab=VSSD}
-T {0.8 pF holds VDDS
-through clock edges} 200 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -600 0 0 {name=CS1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -630 0 1 {name=l300 lab=VDDS}
+C {devices/lab_pin.sym} 120 -570 0 1 {name=l301 lab=VSSD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -600 0 0 {name=CS2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -630 0 1 {name=l302 lab=VDDS}
+C {devices/lab_pin.sym} 160 -570 0 1 {name=l303 lab=VSSD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=CS3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -630 0 1 {name=l304 lab=VDDS}
+C {devices/lab_pin.sym} 200 -570 0 1 {name=l305 lab=VSSD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -600 0 0 {name=CS4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 -630 0 1 {name=l306 lab=VDDS}
+C {devices/lab_pin.sym} 240 -570 0 1 {name=l307 lab=VSSD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -600 0 0 {name=CS5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -630 0 1 {name=l308 lab=VDDS}
+C {devices/lab_pin.sym} 280 -570 0 1 {name=l309 lab=VSSD}
+T {5 x 0.9 pF keep VDDS within 50 mV
+through the clock edges (vdds bench)} 100 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -660 0 0 {name=MB1P
 L=0.5
 W=0.42
@@ -169,8 +181,8 @@ C {devices/lab_pin.sym} 20 -390 0 1 {name=l114 lab=CHARGE}
 C {devices/lab_pin.sym} 20 -360 0 1 {name=l115 lab=VDDS}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l116 lab=DELAY}
 T {two L=20 in series (the model
-stops at L=20), about 0.3 uA
-into CD for about 1 us} -420 -330 0 0 0.2 0.2 {}
+stops at L=20) charge CD to the
+Schmitt threshold in about 1 us} -420 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=MRD
 L=0.5
 W=0.42
@@ -190,11 +202,11 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l30 lab=DELAY}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l31 lab=VSSD}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l32 lab=VSSD}
 T {clears CD while PD} -170 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -300 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -300 0 0 {name=CD model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -330 0 1 {name=l33 lab=DELAY}
 C {devices/lab_pin.sym} 180 -270 0 1 {name=l34 lab=VSSD}
-T {about 0.3 pF} 200 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -360 0 0 {name=MR1P
+T {about 0.13 pF} 200 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -420 0 0 {name=MS1P
 L=1
 W=0.42
 nf=1
@@ -208,11 +220,47 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 -360 0 0 {name=l35 lab=DELAY}
-C {devices/lab_pin.sym} 400 -390 0 1 {name=l36 lab=VDDS}
-C {devices/lab_pin.sym} 400 -360 0 1 {name=l37 lab=VDDS}
-C {devices/lab_pin.sym} 400 -330 0 1 {name=l38 lab=DELAYB}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -240 0 0 {name=MR1N
+C {devices/lab_pin.sym} 280 -420 0 0 {name=l310 lab=DELAY}
+C {devices/lab_pin.sym} 320 -450 0 1 {name=l311 lab=VDDS}
+C {devices/lab_pin.sym} 320 -420 0 1 {name=l312 lab=VDDS}
+C {devices/lab_pin.sym} 320 -390 0 1 {name=l313 lab=SP}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -340 0 0 {name=MS2P
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -340 0 0 {name=l314 lab=DELAY}
+C {devices/lab_pin.sym} 320 -370 0 1 {name=l315 lab=SP}
+C {devices/lab_pin.sym} 320 -340 0 1 {name=l316 lab=VDDS}
+C {devices/lab_pin.sym} 320 -310 0 1 {name=l317 lab=DELAYB}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -340 0 0 {name=MS3P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -340 0 0 {name=l318 lab=DELAYB}
+C {devices/lab_pin.sym} 480 -370 0 1 {name=l319 lab=SP}
+C {devices/lab_pin.sym} 480 -340 0 1 {name=l320 lab=VDDS}
+C {devices/lab_pin.sym} 480 -310 0 1 {name=l321 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=MS1N
 L=1
 W=0.42
 nf=1
@@ -226,12 +274,51 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 -240 0 0 {name=l39 lab=DELAY}
-C {devices/lab_pin.sym} 400 -270 0 1 {name=l40 lab=DELAYB}
-C {devices/lab_pin.sym} 400 -240 0 1 {name=l41 lab=VSSD}
-C {devices/lab_pin.sym} 400 -210 0 1 {name=l42 lab=VSSD}
-T {L=1 limits the crowbar
-current on the slow ramp} 340 -200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 280 -220 0 0 {name=l322 lab=DELAY}
+C {devices/lab_pin.sym} 320 -250 0 1 {name=l323 lab=DELAYB}
+C {devices/lab_pin.sym} 320 -220 0 1 {name=l324 lab=VSSD}
+C {devices/lab_pin.sym} 320 -190 0 1 {name=l325 lab=SN}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MS2N
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -140 0 0 {name=l326 lab=DELAY}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l327 lab=SN}
+C {devices/lab_pin.sym} 320 -140 0 1 {name=l328 lab=VSSD}
+C {devices/lab_pin.sym} 320 -110 0 1 {name=l329 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -220 0 0 {name=MS3N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -220 0 0 {name=l330 lab=DELAYB}
+C {devices/lab_pin.sym} 480 -250 0 1 {name=l331 lab=VDDS}
+C {devices/lab_pin.sym} 480 -220 0 1 {name=l332 lab=VSSD}
+C {devices/lab_pin.sym} 480 -190 0 1 {name=l333 lab=SN}
+T {Schmitt trigger: DELAY crosses
+about 0.65 VDDS once, and the
+0.6 V of hysteresis keeps VDDS
+noise off RSTN. L=1 stacks
+limit the crowbar on the ramp} 500 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -360 0 0 {name=MR2P
 L=0.35
 W=0.84

@@ -68,16 +68,18 @@ proc pertif::stimulus {code} {
 }
 
 # CLK source: 1 MHz, first rising edge at 0.5 us, 5 ns linear edges, 1 kOhm
-# series resistor.  Extra PWL points every 0.25 ns for 10 ns from the start of
+# series resistor.  Extra PWL points every grid ns for 10 ns from the start of
 # each edge lie on the same ramps and levels, so the waveform is the plain
 # trapezoid; they only make ngspice stop there.  With 5 ns steps across the
 # clock buffer's switching, Newton iterations flipped the sequencer's latches
-# (design notes, "The sequencer miscounted").  The plain decks carry the same
-# lines, typed out by scripts/clock_pwl.tcl.
-proc pertif::clock_source {} {
+# (design notes, "The sequencer miscounted").  The plain decks carry the
+# default lines, typed out by scripts/clock_pwl.tcl.
+proc pertif::clock_source {{grid 0.25}} {
+    if {![string is double -strict $grid] || $grid <= 0 || $grid > 5.0} {
+        error "clock grid '$grid' is not a step of 0 to 5 ns"
+    }
     set edge   5.0
     set window 10.0
-    set grid   0.25
     set points [list 0 0]
     foreach {start from to} {500.0 0 1 1000.0 1 0} {
         set steps [expr {int(round($window / $grid))}]
@@ -85,8 +87,8 @@ proc pertif::clock_source {} {
             set t [expr {$i * $grid}]
             set fraction [expr {min(1.0, $t / $edge)}]
             set level [expr {$from + ($to - $from) * $fraction}]
-            lappend points [format %gn [expr {$start + $t}]] \
-                [format "{vddd*%g}" $level]
+            lappend points [format %.10gn [expr {$start + $t}]] \
+                [format "{vddd*%.10g}" $level]
         }
     }
     lappend points 1500n 0
@@ -102,6 +104,37 @@ proc pertif::clock_source {} {
     append line " ) r=500n"
     lappend lines $line
     return "[join $lines \n]\nrclk  clks clk 1k\n"
+}
+
+# Sequencer as logic for the whole-circuit transients: the synthesised netlist
+# runs in Icarus through d_cosim, behind bridges at half of vddd.  The kit's
+# flip-flop netlists switch inside single time steps at 5 ns and flip their
+# latches with the step size (design notes, "The count depended on the time
+# step"), so logic events are left to the event simulator.  Each output drives
+# pertif_pgate through 1 kOhm, about a kit cell's output resistance.
+proc pertif::seq_logic {} {
+    variable root
+    set vvp [file join $root build seq pertif_seq.vvp]
+    if {![file exists $vvp]} {
+        error "no $vvp (make seq)"
+    }
+    set inputs {CLK RST_N PD COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5}
+    set events {}
+    foreach input $inputs {
+        lappend events d[string tolower $input]
+    }
+    set text ""
+    append text ".model seq_in    adc_bridge(in_low={vddd/2} in_high={vddd/2})\n"
+    append text ".model seq_out   dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)\n"
+    append text ".model seq_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+    append text ".subckt pertif_seq VPWR VGND [join $inputs] PRE READY\n"
+    append text "aseqin  \[[join $inputs]\] \[[join $events]\] seq_in\n"
+    append text "aseq    \[[join $events]\] \[dpre dready\] seq_logic\n"
+    append text "aseqout \[dpre dready\] \[pre_drive ready_drive\] seq_out\n"
+    append text "rpre    pre_drive PRE 1k\n"
+    append text "rready  ready_drive READY 1k\n"
+    append text ".ends pertif_seq\n"
+    return $text
 }
 
 # ----------------------------------------------------------------------------
@@ -340,6 +373,60 @@ proc pertif::rise_time {times values level start} {
     error "no rising edge through $level after $start"
 }
 
+# READY's wake edge: the first rise through level after release.  READY must
+# be low at release, rise no earlier than release + earliest (the COUNT + 1
+# clock cycles that the sequencer holds it off), and stay high until hold.
+# Anything else is a false or missing wake and an error.
+proc pertif::ready_edge {times values level release earliest hold} {
+    foreach name {level release earliest hold} {
+        if {![string is double -strict [set $name]]} {
+            error "$name is not a number: '[set $name]'"
+        }
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "READY wave has [llength $times] times and [llength $values] values"
+    }
+    set previous_t ""
+    foreach t $times v $values {
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "READY wave has a sample that is not a number: '$t $v'"
+        }
+        if {$previous_t ne "" && $t < $previous_t} {
+            error "READY wave goes back in time at $t"
+        }
+        set previous_t $t
+    }
+    if {[lindex $times 0] > $release || [lindex $times end] < $hold} {
+        error "READY wave from [lindex $times 0] to [lindex $times end] does not cover $release to $hold"
+    }
+
+    set rise ""
+    set previous_t ""
+    foreach t $times v $values {
+        if {$rise eq ""} {
+            if {$t <= $release} {
+                set high [expr {$v >= $level}]
+            } elseif {$previous_v < $level && $v >= $level} {
+                set rise [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+            }
+        } elseif {$t <= $hold && $v < $level} {
+            error "READY fell again at $t, before $hold"
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    if {$high} {
+        error "READY was already high at release ($release)"
+    }
+    if {$rise eq ""} {
+        error "READY never rose after release ($release)"
+    }
+    if {$rise < $release + $earliest} {
+        error "READY rose at $rise, before [expr {$release + $earliest}] (release + COUNT + 1 cycles)"
+    }
+    return $rise
+}
+
 proc pertif::mean {times values from to} {
     set sum 0.0
     set n 0
@@ -429,6 +516,43 @@ proc pertif::overdrive_mv {text keys} {
         error "no devices"
     }
     return [tcl::mathfunc::min {*}$overdrive]
+}
+
+# Value of each of the named rows in a sign-off values.csv (row, where, value,
+# unit, netlist).  A row that is missing, appears twice or has no number is an
+# error.
+proc pertif::row_values {path rows} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: expected 5 fields: '$line'"
+        }
+        lassign $fields row where value
+        if {$row ni $rows} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "$path: row $row has no number: '$value'"
+        }
+        if {[dict exists $values $row]} {
+            error "$path: row $row appears twice"
+        }
+        dict set values $row $value
+    }
+    foreach row $rows {
+        if {![dict exists $values $row]} {
+            error "$path: no row $row"
+        }
+    }
+    return $values
 }
 
 # Run a bench body; any failure ends the command with exit status 1.

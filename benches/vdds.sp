@@ -1,31 +1,20 @@
-PERTIF idd bench: active supply current at the mid code
+PERTIF vdds bench: switched sequencer supply through the wake count
 * ----------------------------------------------------------------------------
-* idd.sp   VDDA plus VDDD current when ready, clock running
+* vdds.sp   VDDS dip of pertif_pgate with the sequencer counting
 * ----------------------------------------------------------------------------
-.include netlist/pertif.spice
 
-* supplies and reference
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
-vrsup  vrsup 0 {vdd}
-biref  vrsup iref i={100n*(temper+273.15)/300.15}
 
-* code 8, count 0, clock and wake-up through 1 kOhm
-vt0    t0s 0 0
-rt0    t0s trim0 1k
-vt1    t1s 0 0
-rt1    t1s trim1 1k
-vt2    t2s 0 0
-rt2    t2s trim2 1k
-vt3    t3s 0 {vdd}
-rt3    t3s trim3 1k
-vc     cs 0 0
-rc0    cs count0 1k
-rc1    cs count1 1k
-rc2    cs count2 1k
-rc3    cs count3 1k
-rc4    cs count4 1k
-rc5    cs count5 1k
+* count 48, as in the system bench
+vc0    c0s 0 0
+rc0    c0s count0 1k
+rc1    c0s count1 1k
+rc2    c0s count2 1k
+rc3    c0s count3 1k
+vc1    c1s 0 {vddd}
+rc4    c1s count4 1k
+rc5    c1s count5 1k
 * CLK source, typed out by scripts/clock_pwl.tcl
 vclk  clks 0 pwl( 0 0 500n {vddd*0} 500.25n {vddd*0.05} 500.5n {vddd*0.1} 500.75n {vddd*0.15}
 + 501n {vddd*0.2} 501.25n {vddd*0.25} 501.5n {vddd*0.3} 501.75n {vddd*0.35} 502n {vddd*0.4}
@@ -45,32 +34,28 @@ vclk  clks 0 pwl( 0 0 500n {vddd*0} 500.25n {vddd*0.05} 500.5n {vddd*0.1} 500.75
 + 1010n {vddd*0} 1500n 0 ) r=500n
 rclk  clks clk 1k
 * end of CLK source
-vpd    pds 0 pwl(0 {vddd} 2u {vddd} 2.005u 0)
+vpd    pds 0 pwl(0 {vddd} 10u {vddd} 10.005u 0)
 rpd    pds pd 1k
 
-* photodiode, dark
-cph    in 0 5p
-rph    in 0 100meg
+* PRE and READY loaded by an estimate of the power-down switches and the pin
+xpgate vdda 0 vddd 0 pd vdds rstn pre_seq ready_seq pre ready clk clkbuf pertif_pgate
+xseq   vdds 0 clkbuf rstn pd count0 count1 count2 count3 count4 count5
++ pre_seq ready_seq pertif_seq
+cpre   pre 0 20f
+cready ready 0 20f
 
-xdut   vdda 0 vddd 0 in iref trim0 trim1 trim2 trim3
-+ count0 count1 count2 count3 count4 count5 clk pd ready outp outn pertif
-csp    outp 0 2p
-csn    outn 0 2p
-
+* The dip is taken from just after VDDS has charged at PD release to the end,
+* so the reset release, the count, PRE falling and READY rising are all in it.
 .control
 set num_threads=1
-save vdda#branch vddd#branch ready
-tran 10n 40u 0 5n
-let tready = -1
-meas tran tready when v(ready)=0.9 rise=1
-meas tran ia avg vdda#branch from=30u to=40u
-meas tran id avg vddd#branch from=30u to=40u
-let active = -(ia + id)*1e6
-let ready_before = 30u - tready
-if ready_before < 0
-  echo "ready did not rise before the window"
-  let active = -1
-end
-echo "active_ua = $&active"
+save vddd vdds ready
+tran 20n 66u 0 5n
+let half = 0.5*v(vddd)[0]
+meas tran tready when v(ready)=$&half rise=1
+meas tran vdds_min min v(vdds) from=10.5u to=66u
+let droop = (v(vddd)[0] - vdds_min)*1e3
+let ready_us = (tready - 10u)*1e6
+echo "droop_mv = $&droop"
+echo "ready_us = $&ready_us"
 .endc
 .end
