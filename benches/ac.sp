@@ -41,6 +41,7 @@ csn    outn 0 2p
 set num_threads=1
 set bwmin = 1e12
 set bwmax = 0
+set missing = 0
 let code = 0
 while code < 16
   let b0 = code - 2*floor(code/2)
@@ -66,6 +67,10 @@ while code < 16
   meas ac flo when z=lvl rise=1
   meas ac fhi when z=lvl fall=last
   let bw = (fhi - flo)/1e3
+  if pk < 0 | fpk <= 0 | flo >= 1e9 | fhi <= 0
+    echo "code $thiscode has no peak or no band edge"
+    set missing = 1
+  end
   let f0 = fpk/1e3
   echo "code $thiscode"
   echo "peak_dbohm = $&pk"
@@ -83,8 +88,12 @@ end
 let spread = 100*($bwmax - $bwmin)/$bwmin
 let down = 100*(1 - $f0_0/$f0_8)
 let up = 100*($f0_15/$f0_8 - 1)
-echo "bw_spread_pct = $&spread"
-echo "span_down_pct = $&down"
-echo "span_up_pct = $&up"
+* A code without a peak or an edge leaves its preset in place; the spread and
+* spans are then not printed, so their rows fail.
+if $missing = 0
+  echo "bw_spread_pct = $&spread"
+  echo "span_down_pct = $&down"
+  echo "span_up_pct = $&up"
+end
 .endc
 .end

@@ -724,8 +724,8 @@ C {devices/lab_pin.sym} 1220 -510 0 1 {name=l206 lab=CLKB}
 C {devices/lab_pin.sym} 1220 -480 0 1 {name=l207 lab=VSSD}
 C {devices/lab_pin.sym} 1220 -450 0 1 {name=l208 lab=VSSD}
 T {CLK arrives through 1 kOhm with
-5 ns edges, and flip-flops clocked
-that slowly miscount (design notes).
+5 ns edges; the ten clock pins get
+short edges on the switched supply.
 L=1 limits the crowbar current of
 each slow edge; the output edge
 into MC2 is far faster.} 1160 -420 0 0 0.2 0.2 {}
