@@ -101,3 +101,79 @@ tolerance (runs of the thd deck by hand, schematic), so the bench now runs at re
 keeps abstol = 1e-15 and vntol = 1e-8. The bias may still have a hard-to-find operating point
 at the slow corner; its start-up bench from a cold supply is in the pending list
 (`bias_startup`).
+
+## 13 The count depended on the time step
+
+With the bench clock as a plain 5 ns trapezoid, pertif_pgate with pertif_seq miscounted at every
+corner, and the whole circuit at ss_cold with COUNT = 24 dropped PRE 1.6 us after PD release even
+with the PWL clock points of note 11. Scratch runs of pertif_pgate with pertif_seq (tt, COUNT = 4,
+PD released at 2 us, 5 ns maximum step, plain trapezoid, schematic) showed the mechanism: CLKS
+rose from 0 to 1.36 V within one accepted step of 1.1 ns, and the counter flip-flops changed
+state inside that same step. The count read 0, 1, 2, 2, 3, 4 and PRE fell a cycle late. With the
+flip-flops clocked from the 5 ns source and VDDS tied to VDDD, pd_meta went high again with PD low,
+under trapezoidal and under gear integration alike. The kit's cell netlists carry no junction
+areas, so a latch node holds only overlap and gate charge, and in one long step the Newton
+iteration settles the latch in either state without the truncation-error check seeing it.
+
+The PWL points cover the clock edges but not the reset release, which is asynchronous. At ss_cold
+with PD released at 10 us, RSTN rose at 11.59 us over two 5 ns steps (scratch run, pgate and
+sequencer, PWL clock), which is the moment of the false wake in the whole circuit. The release
+came 90 ns after a clock edge, far outside the flip-flops' recovery and removal windows, so the
+circuit has no cause to change state there. The miscount is the simulator's.
+
+The system bench now runs the sequencer as logic: the synthesised gate-level netlist with the
+kit's Verilog cell models in Icarus, through ngspice's d_cosim, behind bridges at half of VDDD and
+1 kOhm on each output. pertif_pgate, its clock buffer and every analog block stay transistors.
+The kit's flip-flop cells still run where their current is measured (idd, pd) and in the vdds
+bench. The system figures did not change (tt, schematic, 7.3 min a run):
+
+| Corner | iamb | ready_us | settle_mv | tone_dbohm |
+|---|---|---|---|---|
+| tt | 0 | 52.51 | 0.159 | 101.04 |
+| tt | 100 nA | 52.51 | 0.163 | 101.09 |
+| ss_cold | 0 | 52.51 | 0.129 | 101.23 |
+| ss_cold | 100 nA | 52.51 | 0.132 | 101.24 |
+
+`make convergence` reruns the system bench at ss_cold with the clock edge grid halved, halved
+again, and the maximum step halved, and fails if a figure moves; its result is in note 17.
+
+## 14 Reset released by a slow ramp through an inverter
+
+RSTN came from an inverter (L = 1 um) fed by DELAY, which charges at about 0.9 V/us at tt and
+0.45 V/us at ss_cold. DELAYB fell over 40 ns and RSTN rose over 10 ns at ss_cold (scratch run,
+pgate and sequencer). The inverter's threshold rides on VDDS, which dipped by 90 to 280 mV at the
+clock edges, so a clock edge within roughly 150 ns of the crossing can put a runt pulse on RSTN
+and leave the ten flip-flops partly reset. A CMOS Schmitt trigger (MS1 to MS3) replaces the
+inverter. Its thresholds are 1.21 and 0.41 V at tt, 1.11 and 0.31 V at ss_cold, and 1.31 and
+0.48 V at ff_hot (scratch DC ramp of the trigger alone, schematic), so the hysteresis of about
+0.8 V is far above any VDDS dip left. CD was cut from 12 x 12 to 8 x 8 um to reach the higher
+threshold in about the same time, and the wake time stayed at 52.5 us (vdds bench, tt, ss_cold
+and ff_hot).
+
+## 15 VDDS dipped at every clock edge
+
+Through the header of about 1 kOhm with 0.8 pF, VDDS dipped by 130 to 330 mV at the clock edges.
+The charge of an edge (clock buffer crowbar and the flip-flops' clock pins) is drawn within about
+1 ns, far faster than the header's RC, so the decoupling supplies it. Four 30 x 30 um MIM units
+gave 38 mV at ff_hot with COUNT = 8 (scratch run), and five units (about 9 pF) give the figures
+below over the whole count with COUNT = 48 (vdds bench, schematic). The header is unchanged. Its
+off current at ff_hot is 12 pA on VDDD (pd bench, ff_hot, schematic), well inside the 10 nA of the
+power-down budget.
+
+| Corner | droop_mv | ready_us |
+|---|---|---|
+| tt | 26.8 | 52.50 |
+| ff_hot | 36.9 | 52.50 |
+
+## 16 The idd bench passed a READY that never rose
+
+benches/idd.sp set tready = -1 before its measure, so a READY that never rose passed the window
+check and the active current of an IP that never woke was judged. The idd bench is now a command
+bench (benches/idd.tcl) and, like the system bench, checks READY with pertif::ready_edge: READY
+must be low at PD release, rise no earlier than COUNT + 1 clock cycles after it, and stay high
+until the end of the current window (idd) or the burst (system). Anything else fails the bench.
+The ac bench had the same pattern: a code whose peak or band edge was not found kept its preset,
+which could pass span_down_pct. It now prints no spread or span in that case, so those rows fail.
+The trim search and the f0 run keep their preset of -1, which the code search and the f0_trimmed
+row already reject. At tt the idd bench reads 4.62 uA with READY 4.5 us after PD release
+(COUNT = 0, schematic).
