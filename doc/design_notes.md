@@ -125,7 +125,8 @@ The system bench now runs the sequencer as logic: the synthesised gate-level net
 kit's Verilog cell models in Icarus, through ngspice's d_cosim, behind bridges at half of VDDD and
 1 kOhm on each output. pertif_pgate, its clock buffer and every analog block stay transistors.
 The kit's flip-flop cells still run where their current is measured (idd, pd) and in the vdds
-bench. The system figures did not change (tt, schematic, 7.3 min a run):
+bench. The system figures did not move from the first cut (system bench, schematic, 6.5 to
+7.5 min a run):
 
 | Corner | iamb | ready_us | settle_mv | tone_dbohm |
 |---|---|---|---|---|
@@ -133,6 +134,8 @@ bench. The system figures did not change (tt, schematic, 7.3 min a run):
 | tt | 100 nA | 52.51 | 0.163 | 101.09 |
 | ss_cold | 0 | 52.51 | 0.129 | 101.23 |
 | ss_cold | 100 nA | 52.51 | 0.132 | 101.24 |
+| ff_hot | 0 | 52.51 | 0.195 | 100.95 |
+| ff_hot | 100 nA | 52.51 | 0.200 | 101.00 |
 
 `make convergence` reruns the system bench at ss_cold with the clock edge grid halved, halved
 again, and the maximum step halved, and fails if a figure moves; its result is in note 17.
@@ -150,6 +153,11 @@ inverter. Its thresholds are 1.21 and 0.41 V at tt, 1.11 and 0.31 V at ss_cold, 
 threshold in about the same time, and the wake time stayed at 52.5 us (vdds bench, tt, ss_cold
 and ff_hot).
 
+The release itself stays asynchronous to CLKS, and the logic needs no reset synchroniser. At the
+release PD is already low and every flip-flop but pd_meta has its D input equal to its reset
+value, so a release inside a recovery window can only delay pd_meta by one cycle, which is the
+case the two-flop synchroniser is there for.
+
 ## 15 VDDS dipped at every clock edge
 
 Through the header of about 1 kOhm with 0.8 pF, VDDS dipped by 130 to 330 mV at the clock edges.
@@ -163,17 +171,18 @@ power-down budget.
 | Corner | droop_mv | ready_us |
 |---|---|---|
 | tt | 26.8 | 52.50 |
+| ss_cold | 20.3 | 52.51 |
 | ff_hot | 36.9 | 52.50 |
 
 ## 16 The idd bench passed a READY that never rose
 
-benches/idd.sp set tready = -1 before its measure, so a READY that never rose passed the window
-check and the active current of an IP that never woke was judged. The idd bench is now a command
-bench (benches/idd.tcl) and, like the system bench, checks READY with pertif::ready_edge: READY
-must be low at PD release, rise no earlier than COUNT + 1 clock cycles after it, and stay high
-until the end of the current window (idd) or the burst (system). Anything else fails the bench.
-The ac bench had the same pattern: a code whose peak or band edge was not found kept its preset,
-which could pass span_down_pct. It now prints no spread or span in that case, so those rows fail.
-The trim search and the f0 run keep their preset of -1, which the code search and the f0_trimmed
-row already reject. At tt the idd bench reads 4.62 uA with READY 4.5 us after PD release
-(COUNT = 0, schematic).
+The idd deck set tready = -1 before its measure, so a READY that never rose passed the window check
+and the active current of an IP that never woke was judged. The idd bench is now a command bench
+and, like the system bench, checks READY with pertif::ready_edge. READY must be low at PD release,
+rise no earlier than COUNT + 1 clock cycles after it, and stay high until the end of the current
+window (idd) or the burst (system). Anything else fails the bench. The ac bench had the same
+pattern: a code whose peak or band edge was not found kept its preset, which could pass
+span_down_pct. It now prints no spread or span in that case, so those rows fail. The trim search
+and the f0 run keep their preset of -1, which the code search and the f0_trimmed row already
+reject. At tt the idd bench reads 4.62 uA with READY 4.5 us after PD release (COUNT = 0,
+schematic).
