@@ -186,3 +186,20 @@ span_down_pct. It now prints no spread or span in that case, so those rows fail.
 and the f0 run keep their preset of -1, which the code search and the f0_trimmed row already
 reject. At tt the idd bench reads 4.62 uA with READY 4.5 us after PD release (COUNT = 0,
 schematic).
+
+## 17 Convergence of the whole-circuit run
+
+`make convergence` runs the system bench at ss_cold with no ambient current four times and fails
+if a figure moves from the first run by more than 0.05 (us, mV or dB). The table gives the result
+of that run (schematic, sequencer as d_cosim logic, one core a run).
+
+| Run | Clock edge grid | Maximum step | ready_us | settle_mv | tone_dbohm | Run time |
+|---|---|---|---|---|---|---|
+| base (as signed off) | 0.25 ns | 5 ns | 52.510 | 0.1292 | 101.2298 | 5.6 min |
+| grid halved | 0.125 ns | 5 ns | 52.510 | 0.1292 | 101.2299 | 8.9 min |
+| grid halved again | 0.0625 ns | 5 ns | 52.510 | 0.1292 | 101.2298 | 13.7 min |
+| step halved | 0.25 ns | 2.5 ns | 52.510 | 0.1292 | 101.2299 | 6.8 min |
+
+Every figure holds to its fourth digit, so the system bench keeps the 0.25 ns grid and the 5 ns
+step. The run was made at ss_cold alone, where the false wake had been seen. No convergence run
+was made of the transistor-level sequencer in the idd, pd and vdds benches.
