@@ -174,6 +174,12 @@ power-down budget.
 | ss_cold | 20.3 | 52.51 |
 | ff_hot | 36.9 | 52.50 |
 
+The power-down current with the new cell is 0.068 nA at tt, 0.054 nA at ss_cold and 0.106 nA at
+ff_hot (pd bench, schematic). The larger decoupling holds VDDS longer after PD rises: 8 us after a
+sleep in the middle of the count VDDS still stood at 1.66 V, with RSTN at 0 V and PRE high, and
+the next wake raised READY 52.5 us after the second release (review run pd_midcount, tt,
+schematic). The charge only drains the capacitors, so it costs no supply current.
+
 ## 16 The idd bench passed a READY that never rose
 
 The idd deck set tready = -1 before its measure, so a READY that never rose passed the window check
