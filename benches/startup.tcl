@@ -12,7 +12,9 @@ set count       48
 set code        8
 
 # Both supplies and every static pin ramp together from 0; the reference
-# source has its own supply, already up, so IREF is on from the start.
+# source has its own supply, already up, so IREF is on from the start.  The
+# run starts from every node at 0 V (uic), the state of a discharged circuit
+# with its supplies off, so no operating point is searched for.
 proc ramp_supplies {code count} {
     global ramp
     set text ""
@@ -38,6 +40,7 @@ proc ramp_supplies {code count} {
 
 pertif::main {
     set text [pertif::preamble "PERTIF start-up from a cold supply"]
+    append text [pertif::seq_logic]
     append text [ramp_supplies $code $count]
     append text [pertif::clock_source]
     append text "xdut vdda 0 vddd 0 in iref trim0 trim1 trim2 trim3\n"
@@ -45,7 +48,7 @@ pertif::main {
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
     append text ".control\nset num_threads=1\n"
     append text "save in vdda#branch\n"
-    append text "tran 20n $stop 0 5n\n"
+    append text "tran 20n $stop 0 5n uic\n"
     append text "linearize\n"
     append text "let idda = -vdda#branch\n"
     append text "wrdata startup.dat v(in) idda\n"
