@@ -9,11 +9,12 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CORNER     ?= tt
 CONVERGENCE_CORNER ?= ss_cold
 
-.PHONY: all build netlists seq typical test signoff review convergence layout layout-check clean
+.PHONY: all build netlists seq typical test signoff review convergence layout layout-check \
+        layout-png clean
 
 all: build
 
-build: netlists seq
+build: netlists seq layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells and sequencer
@@ -69,12 +70,10 @@ convergence: build
 # ----------------------------------------------------------------------------
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT    := build/layout
-CHECKS    := $(LAYOUT)/check
-PARTS     := review/pertif_layout_parts.spice
-NO_WIRES  := grep -hv '^CW'
+CORE_LEAVES := $(patsubst %,build/xschem/%.spice,pertif_bias pertif_trim pertif_biquad \
+               pertif_gbias pertif_pdsw)
 
-layout: $(LAYOUT)/pertif_core.gds $(CHECKS)/pertif_filter.spice \
-        $(CHECKS)/pertif_pdsw.spice $(CHECKS)/pertif_core.spice
+layout: $(LAYOUT)/pertif_core.gds build/core/pertif_core.spice
 
 $(LAYOUT)/pertif_core.gds: scripts/pertif_core_layout.tcl scripts/layout_procs.tcl
 	mkdir -p $(LAYOUT)
@@ -82,21 +81,20 @@ $(LAYOUT)/pertif_core.gds: scripts/pertif_core_layout.tcl scripts/layout_procs.t
 	  ../../scripts/pertif_core_layout.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 
-$(CHECKS)/pertif_filter.spice: build/xschem/pertif_biquad.spice build/xschem/pertif_gbias.spice $(PARTS)
+# LVS reference: the leaf cells without their estimated wire loads, and
+# the core subcircuit of the assembly
+build/core/pertif_core.spice: $(CORE_LEAVES) netlist/pertif.spice
 	mkdir -p $(@D)
-	{ $(NO_WIRES) $(filter build/%,$^); sed -n '/^.subckt pertif_filter/,/^.ends/p' $(PARTS); } > $@
-
-$(CHECKS)/pertif_pdsw.spice: build/xschem/pertif_pdsw.spice
-	mkdir -p $(@D)
-	$(NO_WIRES) $< > $@
-
-$(CHECKS)/pertif_core.spice: build/xschem/pertif_biquad.spice build/xschem/pertif_gbias.spice \
-                             build/xschem/pertif_pdsw.spice $(PARTS)
-	mkdir -p $(@D)
-	{ $(NO_WIRES) $(filter build/%,$^); sed -n '/^.subckt pertif_core/,/^.ends/p' $(PARTS); } > $@
+	{ grep -hv '^CW' $(CORE_LEAVES); \
+	  sed -n '/^.subckt pertif_core /,/^.ends pertif_core/p' netlist/pertif.spice; } > $@
 
 layout-check: layout
-	signoff run review/pertif_layout.toml --only drc,lvs,pex -j 2 --out build/signoff/pertif_layout
+	signoff run signoff/pertif_core.toml --only drc,lvs,pex -j 2 --out build/signoff/pertif_core_layout
+
+layout-png: doc/pertif_core_layout.png
+
+doc/pertif_core_layout.png: $(LAYOUT)/pertif_core.gds scripts/layout_png.tcl
+	tclsh scripts/layout_png.tcl $< pertif_core $@ 1600
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -382,7 +382,7 @@ proc tie_to_ring {device side} {
 }
 
 set bias_unit_width  0.42
-set bias_unit_length 4.0
+set bias_unit_length 16.0
 
 # ----------------------------------------------------------------------------
 # Filter cell: biquad and gate bias
@@ -398,13 +398,14 @@ set vssa_trunk    {299.0 303.0}
 set rail_vssa     {-6.0 -4.0}
 set rail_vdda     {-3.0 -1.0}
 set r_line        {25.6 26.4}
-set feed_x        90.0
-set sink_xy       {104.0 22.5}
+set feed_x        93.0
+set sink_xy       {113.0 22.5}
+set sink_step     18.5
 set filter_bottom -8.0
 
 proc draw_filter {} {
     global m1_row_x m1_row_y strings_x strings_y cap_x p_spine q_spine vssa_trunk
-    global rail_vssa rail_vdda r_line feed_x sink_xy filter_bottom
+    global rail_vssa rail_vdda r_line feed_x sink_xy sink_step filter_bottom
     global bias_unit_width bias_unit_length
     global drain_bar gate_bar source_bus
     set yM $m1_row_y
@@ -472,12 +473,26 @@ proc draw_filter {} {
     terminal_up $dx $dy m3
     paint_rect m3 [expr {$x_right + 1.6}] [expr {$yv - 0.35}] [expr {$dx + 0.3}] [expr {$yv + 0.35}]
 
-    # sink: drain to R, gate out to the bottom
-    set sink [draw_small_device sky130_fd_pr__nfet_01v8 MS {*}$sink_xy \
+    # sink: two units in series, R to ms1 to VSSA, gates out to the bottom
+    lassign $sink_xy sink_x sink_y
+    set sink_top [draw_small_device sky130_fd_pr__nfet_01v8 MS_1 $sink_x $sink_y \
         $bias_unit_width $bias_unit_length]
-    lassign [dict get $sink left] sx sy
+    set sink [draw_small_device sky130_fd_pr__nfet_01v8 MS_0 [expr {$sink_x + $sink_step}] $sink_y \
+        $bias_unit_width $bias_unit_length]
+    lassign [dict get $sink_top left] sx sy
     terminal_up $sx $sy
     paint_rect m2 [expr {$sx - 0.25}] $sy [expr {$sx + 0.25}] $r2
+    lassign [dict get $sink_top right] ax ay
+    lassign [dict get $sink left] bx by
+    terminal_up $ax $ay
+    terminal_up $bx $by
+    paint_rect m2 $ax [expr {$ay - 0.2}] $bx [expr {$ay + 0.2}]
+    set ring_gap [list [lindex [dict get $sink_top ring] 1] [lindex [dict get $sink ring] 0]]
+    paint_rect m1 [expr {[lindex $ring_gap 0] - 0.2}] [expr {$sink_y + 0.45}] \
+        [expr {[lindex $ring_gap 1] + 0.2}] [expr {$sink_y + 0.75}]
+    lassign [dict get $sink_top gate] gx gy
+    terminal_up $gx $gy
+    paint_rect m2 [expr {$gx - 0.25}] $filter_bottom [expr {$gx + 0.25}] $gy
 
     # supplies: rails on metal3 along the bottom, VSSA trunk on the right
     lassign $rail_vssa s1 s2
@@ -600,24 +615,433 @@ proc draw_pdsw {} {
 }
 
 # ----------------------------------------------------------------------------
+# Trim DAC
+# ----------------------------------------------------------------------------
+# Each leg is a whole number of Iu groups of three PMOS units (F 2, A 1,
+# B 2, C 4, D 8), one group to a row.  The rows are ordered about the
+# middle one, which holds A, so every leg's centroid lies on the array's
+# centre.  The copy legs into R use one stack of three series units per
+# Iu, one stack to a row, in a second array with the same row order.
+set trim_rows    {F D C D B D C D A D C D B D C D F}
+set trim_gates   {F VDDA A TRIM0 B TRIM1 C TRIM2 D TRIM3}
+set trim_trunks  {VBP VBPC VDDA VSSA TRIM0 TRIM1 TRIM2 TRIM3}
+
+# N-tap strips on both sides of the middle row keep every unit within the
+# 15 um of a tap that latch-up rule LU.3 allows, and keep the rows
+# symmetric about the middle.
+set trim_taps    {7 8}
+set unit_w       0.42
+set unit_l       16.0
+set row_spacing  1.0
+
+proc draw_trim {} {
+    global trim_rows trim_gates trim_trunks trim_taps unit_w unit_l row_spacing
+    set pfet sky130_fd_pr__pfet_01v8
+    set nfet sky130_fd_pr__nfet_01v8
+    set legs [dict keys $trim_gates]
+    set x0 [expr {[llength $trim_trunks] * 0.6 + 1.4}]
+
+    # main units: source, drain, source, so a row's drains share a gap
+    set count [dict create]
+    set main {}
+    foreach leg $trim_rows {
+        set drain [string tolower $leg]1
+        set row {}
+        foreach {left right} [list VDDA $drain $drain VDDA VDDA $drain] {
+            lappend row [list M${leg}_[dict incr count $leg] $left $right VBP]
+        }
+        lappend main $row
+    }
+
+    # copy stacks: VDDA to rx1, rx1 to rx2, rx2 to rx3
+    set copies {}
+    foreach leg $trim_rows {
+        set net r[string tolower $leg]
+        set stack [dict incr count R$leg]
+        lappend copies [list \
+            [list MR${leg}1_$stack VDDA ${net}1 VBP] \
+            [list MR${leg}2_$stack ${net}1 ${net}2 VBP] \
+            [list MR${leg}3_$stack ${net}2 ${net}3 VBP]]
+    }
+
+    # cascodes, one per Iu, in the same order as the rows
+    set cascodes [list {- 1 0.25}]
+    foreach leg $trim_rows {
+        set net [string tolower $leg]
+        lappend cascodes [list M${leg}C_[dict incr count C$leg] 1 0.25 ${net}1 ${net}2 VBPC {d u u}]
+    }
+    lappend cascodes {- 1 0.25}
+
+    # switches and keepers of the main and copy legs
+    set switches {}
+    set keepers {}
+    set copy_switches {}
+    set copy_keepers {}
+    foreach leg $legs {
+        set net [string tolower $leg]
+        set gate [dict get $trim_gates $leg]
+        lappend switches [list M${leg}S 1 0.5 ${net}2 P $gate {d u u}]
+        lappend copy_switches [list MR${leg}S 1 0.5 R r${net}3 $gate {d u d}]
+        if {$leg ne "F"} {
+            lappend keepers [list M${leg}K 0.42 0.5 ${net}2 VDDA $gate {d u u}]
+            lappend copy_keepers [list MR${leg}K 0.42 0.5 VDDA r${net}3 $gate {d u d}]
+        }
+    }
+
+    # from the bottom up: main array, cascodes, switches, copy switches,
+    # copy array, with a channel between each two
+    set y 0.0
+    set main_height [unit_grid_height $pfet $unit_w [llength $main] $trim_taps]
+    set ch1 [channel [concat VBP VDDA [lmap leg $legs {string tolower ${leg}1}]] \
+        [expr {$y + $main_height + $row_spacing}]]
+    set y [expr {[channel_top $ch1] + $row_spacing}]
+    set cascode_y $y
+    set y [expr {$y + [short_row_height $pfet $cascodes] + $row_spacing}]
+    set ch2 [channel [concat VBPC [lmap leg $legs {string tolower ${leg}2}]] $y]
+    set y [expr {[channel_top $ch2] + $row_spacing}]
+    set switch_y $y
+    set y [expr {$y + [short_row_height $nfet $switches] + $row_spacing}]
+    set ch3 [channel {VDDA TRIM0 TRIM1 TRIM2 TRIM3 P VSSA R} $y]
+    set y [expr {[channel_top $ch3] + $row_spacing}]
+    set copy_switch_y $y
+    set y [expr {$y + [short_row_height $nfet $copy_switches] + $row_spacing}]
+    set ch4 [channel [concat [lmap leg $legs {string tolower r${leg}3}] VBP VDDA] $y]
+    set copy_y [expr {[channel_top $ch4] + $row_spacing}]
+
+    set grid [unit_grid $pfet $unit_w $unit_l $x0 0.0 $main VDDA $ch1 above m $trim_taps]
+    lassign [dict get $grid ring] - - x_right
+    set copy [unit_grid $pfet $unit_w $unit_l $x0 $copy_y $copies VDDA $ch4 below c $trim_taps]
+    set x_right [expr {max($x_right, [lindex [dict get $copy ring] 2])}]
+
+    # short rows: cascodes in the middle, switches and keepers at the right
+    set width [short_row_width $cascodes]
+    short_row $pfet [on_grid [expr {($x0 + $x_right - $width) / 2.0}]] $cascode_y \
+        $cascodes VDDA $ch2 $ch1 casc
+    set switch_x [expr {$x_right - [short_row_width $switches]}]
+    set keeper_x [expr {$switch_x - 2.0 - [short_row_width $keepers]}]
+    short_row $nfet $switch_x $switch_y $switches VSSA $ch3 $ch2 sw
+    short_row $pfet $keeper_x $switch_y $keepers VDDA $ch3 $ch2 kp
+    short_row $nfet $switch_x $copy_switch_y $copy_switches VSSA $ch4 $ch3 csw
+    short_row $pfet $keeper_x $copy_switch_y $copy_keepers VDDA $ch4 $ch3 ckp
+
+    # P and R leave on the right, the rest on trunks at the left
+    foreach net {P R} {land $net [dict get $ch3 $net] [expr {$x_right + 1.0}]}
+    set trunks [join_lines $trim_trunks 0.5]
+    finish_lines
+
+    set pins $trunks
+    foreach net {P R} {
+        set y [dict get $ch3 $net]
+        dict set pins $net [list [expr {$x_right + 1.0}] $y $y]
+    }
+    dict for {net pin} $pins {
+        lassign $pin x low high
+        if {$net in {P R}} {
+            port_label $net m3 [expr {$x - 0.5}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$low + 0.2}]
+        } else {
+            port_label $net m2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$low + 0.5}]
+        }
+    }
+    return $pins
+}
+
+# Width of a short row's ring, as short_row places it
+proc short_row_width {devices} {
+    set x $::ring_margin
+    foreach device $devices {
+        lassign $device name w l
+        set g [mos_geometry sky130_fd_pr__pfet_01v8 $w $l]
+        set via_x [expr {max([dict get $g contact], 0.46)}]
+        set extent [expr {max($via_x + 0.18, [dict get $g diff_edge])}]
+        set x [expr {$x + 2 * $extent + $::short_gap}]
+    }
+    return [on_grid [expr {$x - $::short_gap + $::ring_margin}]]
+}
+
+# ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+# NMOS mirror: every output is a stack of a top and a bottom unit, placed
+# point-symmetric about the array's centre in the two middle columns, with
+# the input MN1 in the middle row; the boost stacks fill the outer columns
+# the same way.  Each entry: top unit, its drain, bottom unit, its source.
+set mirror_pairs {
+    MN2T_1 vbpd n2 MN2B_1
+    MN3T   VBCT n3 MN3B
+    MN2T_2 vbpd n2 MN2B_2
+    MN1T   IREF n1 MN1B
+    MN2T_3 vbpd n2 MN2B_3
+    MN4T   VBP  n4 MN4B
+    MN5T   VBPC n5 MN5B
+}
+set bias_trunks {pb vbpd VBPT VBCT VBP VBPC IREF PD PRE PDB VDDA VSSA}
+
+# Gate-line low-pass: 20 units in series, four to a row in five rows,
+# with their bodies on vbpd in an isolated p-well
+set lowpass_columns 4
+set lowpass_rows    5
+set lowpass_pitch   0.97
+
+proc draw_bias {} {
+    global mirror_pairs bias_trunks unit_w unit_l row_spacing
+    set pfet sky130_fd_pr__pfet_01v8
+    set nfet sky130_fd_pr__nfet_01v8
+    set x0 1.0
+
+    # NMOS mirror rows, from the bottom up
+    set rows {}
+    set count [llength [dict keys $mirror_pairs]]
+    set pairs [lmap {top drain mid bottom} $mirror_pairs {list $top $drain $mid $bottom}]
+    for {set r 0} {$r < 7} {incr r} {
+        lassign [lindex $pairs $r] top drain mid -
+        lassign [lindex $pairs [expr {6 - $r}]] - - other bottom
+        if {$r == 3} {
+            set boost_top -
+            set boost_bottom -
+        } else {
+            set boost_top [list MNBT_$r vbpd nbs nb]
+            set boost_bottom [list MNBB_$r nbs VSSA nb]
+        }
+        lappend rows [list $boost_top [list $top $drain $mid IREF] \
+            [list $bottom $other VSSA IREF] $boost_bottom]
+    }
+
+    # PMOS diode units: boost, input, boost, and the VBCT diode stack
+    set diodes {}
+    for {set r 0} {$r < 3} {incr r} {
+        set stack [lindex {{MDP1 dp1 VDDA VBCT} {MDP0 dp1 VBCT VBCT} -} $r]
+        lappend diodes [list [list MPB_$r VDDA p2 pb] [list MP2_$r p2 VDDA vbpd] \
+            [list MPB_[expr {$r + 3}] VDDA p2 pb] $stack]
+    }
+
+    set switches_n {
+        {MZN 1    0.5  IREF VSSA PD   {d d u}}
+        {MSN 0.42 0.15 IREF nb   PRE  {d d u}}
+        {MZB 0.42 0.5  nb   VSSA PREB {d d u}}
+        {MIN 0.42 0.5  PREB VSSA PRE  {u d u}}
+        {MSP 0.42 0.15 vbpd pb   PRE  {d u u}}
+        {MSW 0.42 0.15 vbpd VBPT PRE  {d u u}}
+    }
+    set switches_p {
+        {MIP  0.42 0.5  VDDA PREB PRE  {u d d}}
+        {MZPB 0.42 0.5  VDDA pb   PRE  {u d d}}
+        {MZT  1    0.5  VDDA VBPT PDB  {u d u}}
+        {MZD  1    0.5  VDDA vbpd PDB  {u u u}}
+        {MZC  1    0.5  VDDA VBCT PDB  {u u u}}
+        {MZP  1    0.5  VDDA VBP  PDB  {u u u}}
+        {MZPC 1    0.5  VDDA VBPC PDB  {u u u}}
+        {MPC2 1    0.25 p2   vbpd VBCT {u u u}}
+        {MPC4 0.5  1    p4   VBP  VBPC {u u u}}
+        {MP4  0.42 4    VDDA p4   VBP  {u u u}}
+        {MDQ3 0.42 4    VDDA dq1  VBPC {u u u}}
+        {MDQ2 0.42 4    dq1  dq2  VBPC {u u u}}
+        {MDQ1 0.42 4    dq2  dq3  VBPC {u u u}}
+        {MDQ0 0.42 4    dq3  VBPC VBPC {u u u}}
+    }
+
+    # from the bottom up: mirror, NMOS switches, PMOS switches and
+    # followers' bias, PMOS diodes, low-pass string, filter capacitor
+    set y 0.0
+    set c1 [channel {VSSA IREF nb nbs vbpd VBCT VBP VBPC} \
+        [expr {$y + [unit_grid_height $nfet $unit_w [llength $rows]] + $row_spacing}]]
+    set y [expr {[channel_top $c1] + $row_spacing}]
+    set switch_n_y $y
+    set y [expr {$y + [short_row_height $nfet $switches_n] + $row_spacing}]
+    set c2 [channel {PD PRE PREB pb VBPT} $y]
+    set y [expr {[channel_top $c2] + $row_spacing}]
+    set switch_p_y $y
+    set y [expr {$y + [short_row_height $pfet $switches_p] + $row_spacing}]
+    set c3 [channel {VDDA PDB vbpd VBCT VBP VBPC p2 p4 dq1 dq2 dq3 pb} $y]
+    set diode_y [expr {[channel_top $c3] + $row_spacing}]
+    set y [expr {$diode_y + [unit_grid_height $pfet $unit_w [llength $diodes]] + $row_spacing}]
+    set c4 [channel {VDDA vbpd VBPT} $y]
+
+    set mirror [unit_grid $nfet $unit_w $unit_l $x0 0.0 $rows VSSA $c1 above n]
+    set diode [unit_grid $pfet $unit_w $unit_l $x0 $diode_y $diodes VDDA $c3 below p]
+    set x_right [expr {max([lindex [dict get $mirror ring] 2], [lindex [dict get $diode ring] 2])}]
+    short_row $nfet $x0 $switch_n_y $switches_n VSSA $c2 $c1 nsw
+    short_row $pfet $x0 $switch_p_y $switches_p VDDA $c3 $c2 psw
+
+    # isolated p-well clear of the diode array's n-well (4.5 um to deep n-well)
+    set lowpass [draw_lowpass [expr {$x0 + 5.0}] [expr {[channel_top $c4] + 3.6}] $c4]
+    set x_right [expr {max($x_right, [lindex [dict get $lowpass box] 2])}]
+    set cap [draw_filter_cap $x0 [expr {[lindex [dict get $lowpass box] 3] + 2.0}]]
+
+    set trunks [join_lines $bias_trunks [expr {$x_right + 1.0}]]
+    finish_lines
+
+    dict for {net trunk} $trunks {
+        if {$net in {pb vbpd}} continue
+        lassign $trunk x low high
+        port_label $net m2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$low + 0.5}]
+    }
+    return $trunks
+}
+
+# Serpentine of the low-pass units with a dummy row above and below.  The
+# active rows share their gate contacts (VDDA); each dummy row has its own,
+# so that its gates, drains and sources all go to the body ring and LVS
+# drops it as a shorted dummy.  Returns the outline and leaves its three
+# nets on the channel below.
+proc draw_lowpass {x_left y0 lines} {
+    global lowpass_columns lowpass_rows lowpass_pitch unit_w unit_l
+    set pitch [expr {$unit_l + 0.29}]
+    set dummy_pitch [expr {$lowpass_pitch + 0.6}]
+    set x_right [expr {$x_left + $lowpass_columns * $pitch}]
+    set yb [expr {$y0 + 2.5 + 1.5 + 0.6}]
+    set ys [list $yb]
+    for {set r 1} {$r <= $lowpass_rows} {incr r} {
+        lappend ys [expr {$yb + $dummy_pitch + ($r - 1) * $lowpass_pitch}]
+    }
+    lappend ys [expr {[lindex $ys end] + $dummy_pitch}]
+    set rows [llength $ys]
+    set ring [list [expr {$x_left - 1.6}] [expr {$yb - 0.6 - 0.9}] \
+                   [expr {$x_right + 2.0}] [expr {[lindex $ys end] + 0.6 + 0.9}]]
+    lassign $ring r1 s1 r2 s2
+
+    # units, numbered from vbpd (MR_19) down to VBPT (MR_0) as in the schematic
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [lindex $ys $r]
+        for {set i 0} {$i < $lowpass_columns} {incr i} {
+            set cx [expr {$x_left + ($i + 0.5) * $pitch}]
+            if {$r == 0 || $r == $rows - 1} {
+                set name MR_dummy_${r}_$i
+            } else {
+                # odd rows run left to right, even rows right to left
+                set position [expr {$r % 2 ? $i : $lowpass_columns - 1 - $i}]
+                set name MR_[expr {19 - (($r - 1) * $lowpass_columns + $position)}]
+            }
+            lowpass_unit $name $cx $y
+        }
+    }
+
+    # active gate bars joined on metal2 to VDDA
+    set gate_x [expr {$x_left + 1.5 * $pitch}]
+    set bars [list [expr {[lindex $ys 1] - 0.485}]]
+    for {set r 1} {$r <= $lowpass_rows} {incr r} {lappend bars [expr {[lindex $ys $r] + 0.485}]}
+    foreach yg $bars {
+        paint_rect m1 [expr {$x_left + 0.165}] [expr {$yg - 0.115}] \
+            [expr {$x_right - 0.165}] [expr {$yg + 0.115}]
+        via1_at $gate_x $yg
+    }
+    paint_rect m2 [expr {$gate_x - 0.15}] [lindex $bars 0] [expr {$gate_x + 0.15}] [lindex $bars end]
+    drop_to_line VDDA $gate_x [lindex $bars 0] $lines
+
+    # dummy rows: contacts and both gate bars out to the body ring
+    foreach r [list 0 [expr {$rows - 1}]] {
+        set y [lindex $ys $r]
+        paint_rect m1 $r1 [expr {$y - 0.21}] $r2 [expr {$y + 0.21}]
+        foreach yg [list [expr {$y - 0.485}] [expr {$y + 0.485}]] {
+            paint_rect m1 $r1 [expr {$yg - 0.115}] $r2 [expr {$yg + 0.115}]
+        }
+    }
+
+    # row ends: vbpd onto the ring, turns, VBPT out on the right
+    set y1 [lindex $ys 1]
+    paint_rect m1 $r1 [expr {$y1 - 0.2}] [expr {$x_left + 0.115}] [expr {$y1 + 0.2}]
+    for {set r 1} {$r < $lowpass_rows} {incr r} {
+        set ya [lindex $ys $r]
+        set yc [lindex $ys [expr {$r + 1}]]
+        if {$r % 2} {
+            set xa [expr {$x_right - 0.115}]
+            set xb [expr {$x_right + 0.8}]
+            set xj [expr {$xb - 0.3}]
+        } else {
+            set xa [expr {$x_left - 0.8}]
+            set xb [expr {$x_left + 0.115}]
+            set xj $xa
+        }
+        paint_rect m1 $xa [expr {$ya - 0.2}] $xb [expr {$ya + 0.2}]
+        paint_rect m1 $xa [expr {$yc - 0.2}] $xb [expr {$yc + 0.2}]
+        paint_rect m1 $xj [expr {$ya - 0.2}] [expr {$xj + 0.3}] [expr {$yc + 0.2}]
+    }
+    set ylast [lindex $ys $lowpass_rows]
+    set xv [expr {$x_right + 1.3}]
+    paint_rect m1 [expr {$x_right - 0.115}] [expr {$ylast - 0.2}] [expr {$xv + 0.18}] [expr {$ylast + 0.2}]
+    via1_at $xv $ylast
+    drop_to_line VBPT $xv $ylast $lines
+
+    # body ring on vbpd inside the deep n-well, whose ring goes to VDDA
+    ptap_ring {*}$ring
+    via1_at $r1 [expr {$s1 + 1.0}]
+    drop_to_line vbpd $r1 [expr {$s1 + 1.0}] $lines
+    set well [list [expr {$r1 - 2.5}] [expr {$s1 - 2.5}] [expr {$r2 + 2.5}] [expr {$s2 + 2.5}]]
+    deep_nwell {*}$well
+    set wx [expr {[lindex $well 0] - 0.03}]
+    via1_at $wx [expr {[lindex $well 1] + 1.0}]
+    drop_to_line VDDA $wx [expr {[lindex $well 1] + 1.0}] $lines
+    return [dict create box [list [expr {[lindex $well 0] - 1.9}] [expr {[lindex $well 1] - 1.9}] \
+        [expr {[lindex $well 2] + 1.9}] [expr {[lindex $well 3] + 1.9}]]]
+}
+
+# Low-pass unit with gate contacts at both ends, so that neighbouring rows
+# share them
+proc lowpass_unit {name cx yd} {
+    global lowpass_cell unit_w unit_l
+    if {[info exists lowpass_cell]} {
+        copy_device $lowpass_cell $name $cx $yd
+    } else {
+        place_device sky130_fd_pr__nfet_01v8 $name $cx $yd w $unit_w l $unit_l nf 1 guard 0
+        set lowpass_cell [device_cell $name]
+    }
+}
+
+# CF: four units in a row, top plates (VBPT) joined by a metal4 bar above
+# them, bottom plates on one metal3 plane (VDDA)
+proc draw_filter_cap {x0 y0} {
+    global cap_top_plate cap_bottom_m3
+    set half_m3 [lindex $cap_bottom_m3 3]
+    set cy [expr {$y0 + $half_m3}]
+    set cx0 [expr {$x0 + 1.5 - [lindex $cap_bottom_m3 0]}]
+    set units [unit_array sky130_fd_pr__cap_mim_m3_1 {w 25.0 l 25.0} {CF CF CF CF} \
+        $cx0 $::cap_pitch_x 4 [list $cy] cf]
+    set x_last [expr {$cx0 + 3 * $::cap_pitch_x + [lindex $cap_bottom_m3 2]}]
+    paint_rect m3 $x0 $y0 [expr {$x_last + 1.5}] [expr {$y0 + 2 * $half_m3}]
+
+    set plate_top [expr {$cy + [lindex $cap_top_plate 3]}]
+    set bar [list [expr {$cy + 13.3}] [expr {$cy + 14.3}]]
+    foreach unit $units {
+        lassign $unit owner name cx
+        paint_rect m4 [expr {$cx + [lindex $cap_top_plate 0] + 1.0}] [expr {$plate_top - 0.5}] \
+            [expr {$cx + [lindex $cap_top_plate 2] - 1.0}] [lindex $bar 1]
+    }
+    set bar_end [expr {$x_last + 2.5}]
+    paint_rect m4 [expr {$cx0 + [lindex $cap_top_plate 0] + 1.0}] [lindex $bar 0] \
+        [expr {$bar_end + 0.3}] [lindex $bar 1]
+    set yb [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
+    via3_at $bar_end $yb
+    land VBPT $yb $bar_end
+    land VDDA $cy [expr {$x_last + 1.3}]
+    return [dict create box [list $x0 $y0 [expr {$x_last + 1.5}] [lindex $bar 1]]]
+}
+
+# ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-# Floorplan, x1 y1 x2 y2 in the core's microns.  The left column keeps the
-# bias on top and the trim DAC below it, beside the P spine so that I1
-# reaches P over a few microns; the power-down switches sit under the trim.
-# Each block with a cell is drawn by draw_<block> into its cell, whose own
-# lower-left corner (cell_corner) lands on the region's lower-left corner.
+# Floorplan, x1 y1 x2 y2 in the core's microns.  The bias sits at the left
+# and the trim DAC beside the P spine, so that I1 reaches P over a few
+# microns; the power-down switches sit under the trim.  The core channel
+# and the supply rails run below them.  Each block is drawn by
+# draw_<block> into its own cell, whose outline is then placed on the
+# lower-left corner of its region.
 set floorplan {
-    bias   {0.0   165.0 140.0 265.0}
-    trim   {0.0    45.0 140.0 160.0}
-    pdsw   {123.0  26.5 147.0  39.0}
-    filter {150.0   2.0 453.0 170.0}
+    bias   {0.0    20.0 121.0 131.0}
+    trim   {122.0  40.0 222.0 150.0}
+    pdsw   {198.0  21.0 222.0  34.0}
+    filter {224.0   2.0 527.0 170.0}
 }
 set core_cells {
-    filter pertif_filter {0.0 -8.0}
-    pdsw   pertif_pdsw   {-3.0 -8.0}
+    bias   pertif_bias
+    trim   pertif_trim
+    pdsw   pertif_pdsw
+    filter pertif_filter
 }
-set core_rails {VSSA {4.0 6.0} VDDA {7.0 9.0}}
+set core_rails     {VSSA {4.0 6.0} VDDA {7.0 9.0}}
+set core_nets      {VBPT IREF VBCT PD PRE PDB TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC}
+set core_channel_y 10.0
+set core_ports     {IREF PD PRE TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC}
+set trim_to_core   {VBP VBPT VBPC VBCT}
+set r_landing_y    14.0
 
 proc place_cell {cell name x y} {
     box values 0 0 0 0
@@ -626,13 +1050,25 @@ proc place_cell {cell name x y} {
     select clear
 }
 
-proc block_origin {block} {
-    foreach {name cell corner} $::core_cells {
-        if {$name ne $block} continue
-        lassign [dict get $::floorplan $block] x1 y1
-        return [list [expr {$x1 - [lindex $corner 0]}] [expr {$y1 - [lindex $corner 1]}]]
-    }
-    error "no cell for block $block"
+proc cell_bounds {name} {
+    select cell $name
+    set bounds [lmap value [box values] {expr {$value * 0.005}}]
+    select clear
+    return $bounds
+}
+
+# Places the block's cell so that its outline starts at its region's
+# lower-left corner, and returns the cell's origin.
+proc place_block {block cell} {
+    place_cell $cell x$block 0 0
+    lassign [cell_bounds x$block] u1 v1
+    select cell x$block
+    delete
+    select clear
+    lassign [dict get $::floorplan $block] x1 y1
+    set origin [list [on_grid [expr {$x1 - $u1}]] [on_grid [expr {$y1 - $v1}]]]
+    place_cell $cell x$block {*}$origin
+    return $origin
 }
 
 # Every placed block must stay inside its region, and no two regions may
@@ -648,36 +1084,67 @@ proc check_floorplan {} {
             }
         }
     }
-    foreach {block cell corner} $::core_cells {
-        select cell x$block
-        set bounds [lmap value [box values] {expr {$value * 0.005}}]
-        select clear
+    foreach {block cell} $::core_cells {
+        lassign [cell_bounds x$block] u1 v1 u2 v2
         lassign [dict get $::floorplan $block] x1 y1 x2 y2
-        lassign $bounds u1 v1 u2 v2
         if {$u1 < $x1 - 0.5 || $v1 < $y1 - 0.5 || $u2 > $x2 + 0.5 || $v2 > $y2 + 0.5} {
-            error "block $block at $bounds leaves its region {$x1 $y1 $x2 $y2}"
+            error "block $block at {$u1 $v1 $u2 $v2} leaves its region {$x1 $y1 $x2 $y2}"
         }
     }
 }
 
 proc draw_core {} {
-    global core_cells core_rails p_spine q_spine pdsw_lines
-    global m1_row_x m1_row_y gate_bar filter_bottom feed_x sink_xy r_line strings_x
-    foreach {block cell corner} $core_cells {
-        place_cell $cell x$block {*}[block_origin $block]
+    global core_cells core_rails core_nets core_channel_y core_ports trim_to_core block_pins
+    global p_spine q_spine m1_row_x m1_row_y gate_bar pdsw_lines pdsw_span
+    global feed_x sink_xy sink_step strings_x r_landing_y
+    foreach {block cell} $core_cells {
+        dict set origins $block [place_block $block $cell]
     }
-    lassign [block_origin filter] fx fy
-    lassign [block_origin pdsw] sx sy
-    set pdsw_east [expr {$sx + 21.0}]
+    lassign [dict get $origins filter] fx fy
+    lassign [dict get $origins pdsw] sx sy
+    set lines [channel $core_nets $core_channel_y]
+    set rails [dict create]
+    foreach {net span} $core_rails {
+        lassign $span r1 r2
+        dict set rails $net [expr {($r1 + $r2) / 2.0}]
+        paint_rect m3 0.0 $r1 $fx $r2
+        port_label $net m3 0.0 $r1 1.0 $r2
+    }
+
+    # bias and trim trunks down to the core channel and the rails
+    foreach block {bias trim} {
+        lassign [dict get $origins $block] ox oy
+        dict for {pin trunk} [dict get $block_pins $block] {
+            if {$pin in {pb vbpd P R}} continue
+            lassign $trunk x low
+            set net $pin
+            if {$block eq "trim" && [dict exists $trim_to_core $pin]} {
+                set net [dict get $trim_to_core $pin]
+            }
+            set target [expr {[dict exists $rails $net] ? $rails : $lines}]
+            drop_to_line $net [expr {$ox + $x}] [expr {$oy + $low}] $target
+        }
+    }
+
+    # power-down switches: control lines carried on west of the cell, where
+    # they drop to the core channel; P and Q leave to the east
+    lassign $pdsw_span west east
+    set x [expr {$sx + $west - 0.3}]
+    foreach net {PD PRE PDB VSSA VDDA} {
+        set y [expr {$sy + [lindex $pdsw_lines [expr {[lsearch $pdsw_lines $net] + 1}]]}]
+        paint_rect m3 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$sx + $west + 0.5}] [expr {$y + 0.25}]
+        via2_at $x $y
+        drop_to_line $net $x $y [expr {[dict exists $rails $net] ? $rails : $lines}]
+        set x [expr {$x - 0.6}]
+    }
+    set pdsw_east [expr {$sx + $east}]
     set spine_x1 [expr {$fx + [lindex $p_spine 0]}]
     set spine_x2 [expr {$fx + [lindex $p_spine 1]}]
-
-    # P from the switches into the spine
     set py [expr {$sy + 4.0}]
     paint_rect m3 $pdsw_east [expr {$py - 0.25}] $spine_x2 [expr {$py + 0.25}]
     draw_via via3 [expr {$spine_x1 + 0.3}] [expr {$py - 0.2}] [expr {$spine_x2 - 0.3}] [expr {$py + 0.2}]
 
-    # Q from the switches under the spine to the left end of M1's gate bar
+    # Q from the switches to the left end of M1's gate bar
     set qy [expr {$sy + 2.5}]
     set qx [expr {$fx + $m1_row_x + 11.0}]
     set bar_low [expr {$fy + $m1_row_y + [lindex $gate_bar 0]}]
@@ -686,43 +1153,46 @@ proc draw_core {} {
     paint_rect m3 $qx [expr {$qy - 0.25}] [expr {$qx + 1.0}] [expr {$bar_high - 0.1}]
     via_stack m1 m3 $qx [expr {$bar_low + 0.05}] [expr {$qx + 1.0}] [expr {$bar_high - 0.1}]
 
-    # supply rails along the bottom, tied to the switches' lines
-    set west_end 0.0
-    set strap_x 120.0
-    foreach {net rail} $core_rails {
-        lassign $rail r1 r2
-        paint_rect m3 $west_end $r1 $fx $r2
-        port_label $net m3 $west_end $r1 [expr {$west_end + 1.0}] $r2
-        foreach {line y half} $pdsw_lines {
-            if {$line ne $net} continue
-            set ly [expr {$sy + $y}]
-            paint_rect m3 $strap_x [expr {$ly - $half}] [expr {$sx - 3.0}] [expr {$ly + $half}]
-            paint_rect m2 $strap_x [expr {$r1 + 0.2}] [expr {$strap_x + 0.6}] [expr {$ly + 0.3}]
-            foreach y_via [list [expr {($r1 + $r2) / 2.0}] $ly] {
-                draw_via via2 [expr {$strap_x + 0.15}] [expr {$y_via - 0.15}] \
-                    [expr {$strap_x + 0.45}] [expr {$y_via + 0.15}]
-            }
-        }
-        set strap_x [expr {$strap_x + 1.2}]
+    # I1 from the trim DAC straight into the P spine
+    lassign [dict get $origins trim] tx ty
+    lassign [dict get $block_pins trim P] px py
+    set px [expr {$tx + $px}]
+    set py [expr {$ty + $py}]
+    paint_rect m3 [expr {$px - 0.5}] [expr {$py - 0.2}] $spine_x2 [expr {$py + 0.2}]
+    draw_via via3 [expr {$spine_x1 + 0.3}] [expr {$py - 0.2}] [expr {$spine_x2 - 0.3}] [expr {$py + 0.2}]
+
+    # I1/9 into R: down beside the trim DAC and into the body ring of the
+    # triode strings, which is on R
+    lassign [dict get $block_pins trim R] rx ry
+    set rx [expr {$tx + $rx}]
+    set ry [expr {$ty + $ry}]
+    set xr [expr {$rx + 0.8}]
+    set yr [expr {$fy + $r_landing_y}]
+    set ring_x [expr {$fx + $strings_x - 2.6}]
+    paint_rect m3 [expr {$rx - 0.5}] [expr {$ry - 0.2}] [expr {$xr + 0.2}] [expr {$ry + 0.2}]
+    via2_at $xr $ry
+    paint_rect m2 [expr {$xr - 0.15}] [expr {$yr - 0.15}] [expr {$xr + 0.15}] [expr {$ry + 0.19}]
+    paint_rect m2 [expr {$xr - 0.15}] [expr {$yr - 0.15}] [expr {$ring_x + 0.15}] [expr {$yr + 0.15}]
+    via1_at $ring_x $yr
+
+    # gate-bias feed and sink gates onto the core channel
+    foreach {net x} [list VBPT [expr {$fx + $feed_x}] \
+                          IREF [expr {$fx + [lindex $sink_xy 0]}] \
+                          IREF [expr {$fx + [lindex $sink_xy 0] + $sink_step}]] {
+        via2_at $x [dict get $lines $net]
+        land $net [dict get $lines $net] $x
     }
 
-    # ports
-    set spine_label_y [expr {$py + 3.0}]
-    port_label IN m4 $spine_x1 $spine_label_y $spine_x2 [expr {$spine_label_y + 2.0}]
+    # ports: control and bias lines at the west edge
+    foreach net $core_ports {
+        land $net [dict get $lines $net] 0.5
+        set y [dict get $lines $net]
+        port_label $net m3 0.3 [expr {$y - 0.2}] 1.3 [expr {$y + 0.2}]
+    }
+    finish_lines
+    port_label IN m4 $spine_x1 [expr {$py + 3.0}] $spine_x2 [expr {$py + 5.0}]
     port_label Q  m4 [expr {$fx + [lindex $q_spine 0]}] [expr {$fy + $m1_row_y}] \
         [expr {$fx + [lindex $q_spine 1]}] [expr {$fy + $m1_row_y + 2.0}]
-    foreach {net y half} $pdsw_lines {
-        if {$net ni {PD PRE PDB}} continue
-        set ly [expr {$sy + $y}]
-        port_label $net m3 [expr {$sx - 3.0}] [expr {$ly - $half}] [expr {$sx - 2.5}] [expr {$ly + $half}]
-    }
-    foreach {net x} [list VBP [expr {$fx + $feed_x}] IREF [expr {$fx + [lindex $sink_xy 0]}]] {
-        set y [expr {$fy + $filter_bottom}]
-        paint_rect m2 [expr {$x - 0.25}] [expr {$y - 2.0}] [expr {$x + 0.25}] [expr {$y + 0.5}]
-        port_label $net m2 [expr {$x - 0.25}] [expr {$y - 2.0}] [expr {$x + 0.25}] [expr {$y - 1.5}]
-    }
-    set rx [expr {$fx + $strings_x + 70.0}]
-    port_label R m2 $rx [expr {$fy + [lindex $r_line 0]}] [expr {$rx + 1.0}] [expr {$fy + [lindex $r_line 1]}]
 
     check_floorplan
 }
@@ -742,10 +1212,10 @@ proc new_cell {name} {
 if {[catch {
     foreach old [glob -nocomplain *.mag *.gds] {file delete -force $old}
 
-    foreach {block cell corner} $core_cells {
+    foreach {block cell} $core_cells {
         new_cell $cell
         catch {cellname delete (UNNAMED)}
-        draw_$block
+        dict set block_pins $block [draw_$block]
     }
     new_cell pertif_core
     draw_core
