@@ -94,7 +94,7 @@ layout-check: layout
 layout-png: doc/pertif_core_layout.png
 
 doc/pertif_core_layout.png: $(LAYOUT)/pertif_core.gds scripts/layout_png.tcl
-	tclsh scripts/layout_png.tcl $< pertif_core $@ 1600
+	tclsh scripts/layout_png.tcl $< pertif_core $@ 2400
 
 # ----------------------------------------------------------------------------
 # Tests
