@@ -641,7 +641,8 @@ proc draw_trim {} {
     set legs [dict keys $trim_gates]
     set x0 [expr {[llength $trim_trunks] * 0.6 + 1.4}]
 
-    # main units: source, drain, source, so a row's drains share a gap
+    # main units turn alternately, so that neighbours face each other across
+    # a gap of one net
     set count [dict create]
     set main {}
     foreach leg $trim_rows {
@@ -714,11 +715,11 @@ proc draw_trim {} {
     set x_right [expr {max($x_right, [lindex [dict get $copy ring] 2])}]
 
     # short rows: cascodes in the middle, switches and keepers at the right
-    set width [short_row_width $cascodes]
+    set width [short_row_width $pfet $cascodes]
     short_row $pfet [on_grid [expr {($x0 + $x_right - $width) / 2.0}]] $cascode_y \
         $cascodes VDDA $ch2 $ch1 casc
-    set switch_x [expr {$x_right - [short_row_width $switches]}]
-    set keeper_x [expr {$switch_x - 2.0 - [short_row_width $keepers]}]
+    set switch_x [expr {$x_right - [short_row_width $nfet $switches]}]
+    set keeper_x [expr {$switch_x - 2.0 - [short_row_width $pfet $keepers]}]
     short_row $nfet $switch_x $switch_y $switches VSSA $ch3 $ch2 sw
     short_row $pfet $keeper_x $switch_y $keepers VDDA $ch3 $ch2 kp
     short_row $nfet $switch_x $copy_switch_y $copy_switches VSSA $ch4 $ch3 csw
@@ -746,11 +747,11 @@ proc draw_trim {} {
 }
 
 # Width of a short row's ring, as short_row places it
-proc short_row_width {devices} {
+proc short_row_width {type devices} {
     set x $::ring_margin
     foreach device $devices {
         lassign $device name w l
-        set g [mos_geometry sky130_fd_pr__pfet_01v8 $w $l]
+        set g [mos_geometry $type $w $l]
         set via_x [expr {max([dict get $g contact], 0.46)}]
         set extent [expr {max($via_x + 0.18, [dict get $g diff_edge])}]
         set x [expr {$x + 2 * $extent + $::short_gap}]
@@ -790,7 +791,6 @@ proc draw_bias {} {
 
     # NMOS mirror rows, from the bottom up
     set rows {}
-    set count [llength [dict keys $mirror_pairs]]
     set pairs [lmap {top drain mid bottom} $mirror_pairs {list $top $drain $mid $bottom}]
     for {set r 0} {$r < 7} {incr r} {
         lassign [lindex $pairs $r] top drain mid -

@@ -268,3 +268,32 @@ of that run (schematic, sequencer as d_cosim logic, one core a run).
 Every figure holds to its fourth digit, so the system bench keeps the 0.25 ns grid and the 5 ns
 step. The run was made at ss_cold alone, where the false wake had been seen. No convergence run
 was made of the transistor-level sequencer in the idd, pd and vdds benches.
+
+## 25 Units beyond the latch-up distance
+
+Magic's full rules flagged 32 places in the two arrays of the trim DAC where P-diffusion lay more
+than 15 um from an N-tap (LU.3, Magic DRC of pertif_trim). With 17 active rows, the units in the
+middle rows sat about 16 um from the ring. An N-tap strip now crosses each array on either side of
+the middle row, so the rows stay symmetric about it. Where a strip met the ring, its contacts came
+within 0.17 um of the ring's own (licon.2), so a strip's contacts now stop 0.6 um short of its ends.
+
+## 26 Drops into one channel from both sides
+
+The switch rows of the trim DAC dropped metal2 into the same channels as the tracks of the arrays
+beside them, and 14 met2.2 errors appeared where a drop and a track of different nets came within
+0.14 um (Magic DRC of pertif_trim). A row of short devices is now moved sideways in 0.1 um steps
+until every drop it needs clears the vertical metal2 already drawn in the cell.
+
+## 27 Low-pass dummies kept by LVS
+
+The dummy rows of the gate-line low-pass first shared their gate contacts with the active rows,
+so their gates sat on VDDA while their drains, sources and bodies sat on vbpd. LVS kept them as
+one more device (39 nfet_01v8 against 38, pertif_bias alone). Each dummy row now has gate contacts
+of its own, tied with its diffusion contacts to the body ring, and LVS drops it as a shorted dummy.
+
+## 28 Supplies shorted at the power-down switches
+
+The first LVS of the whole core reported VDDA and VSSA shorted. The control and supply lines of
+pertif_pdsw were dropped to the core channel at the cell's west end, where the cell's own stubs
+run, and a VSSA drop landed on a VDDA stub. Both DRC decks flagged the same place (met2.2 and
+via2.2). The lines are now carried up to 2.7 um west of the cell before they drop.
