@@ -765,7 +765,8 @@ proc short_row_width {type devices} {
 # NMOS mirror: every output is a stack of a top and a bottom unit, placed
 # point-symmetric about the array's centre in the two middle columns, with
 # the input MN1 in the middle row; the boost stacks fill the outer columns
-# the same way.  Each entry: top unit, its drain, bottom unit, its source.
+# the same way.  Each entry: top unit, its drain, the middle node, bottom
+# unit.
 set mirror_pairs {
     MN2T_1 vbpd n2 MN2B_1
     MN3T   VBCT n3 MN3B
@@ -865,7 +866,7 @@ proc draw_bias {} {
     # isolated p-well clear of the diode array's n-well (4.5 um to deep n-well)
     set lowpass [draw_lowpass [expr {$x0 + 5.0}] [expr {[channel_top $c4] + 3.6}] $c4]
     set x_right [expr {max($x_right, [lindex [dict get $lowpass box] 2])}]
-    set cap [draw_filter_cap $x0 [expr {[lindex [dict get $lowpass box] 3] + 2.0}]]
+    draw_filter_cap $x0 [expr {[lindex [dict get $lowpass box] 3] + 2.0}]
 
     set trunks [join_lines $bias_trunks [expr {$x_right + 1.0}]]
     finish_lines
