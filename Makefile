@@ -81,12 +81,10 @@ $(LAYOUT)/pertif_core.gds: scripts/pertif_core_layout.tcl scripts/layout_procs.t
 	  ../../scripts/pertif_core_layout.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 
-# LVS reference: the leaf cells without their estimated wire loads, and
-# the core subcircuit of the assembly
-build/core/pertif_core.spice: $(CORE_LEAVES) netlist/pertif.spice
+# schematic of the drawn core: its leaf cells and the core subcircuit
+build/core/pertif_core.spice: $(CORE_LEAVES) netlist/pertif_core.spice
 	mkdir -p $(@D)
-	{ grep -hv '^CW' $(CORE_LEAVES); \
-	  sed -n '/^.subckt pertif_core /,/^.ends pertif_core/p' netlist/pertif.spice; } > $@
+	cat $^ > $@
 
 layout-check: layout
 	signoff run signoff/pertif_core.toml --only drc,lvs,pex -j 2 --out build/signoff/pertif_core_layout

@@ -1,18 +1,8 @@
 * ----------------------------------------------------------------------------
-* pertif.spice   PERTIF assembly, core and top level
+* pertif.spice   PERTIF top level
 * ----------------------------------------------------------------------------
-* Hand-written.  The leaf cells come from the xschem schematics.
-
-* ----------------------------------------------------------------------------
-* Core: bias, trim DAC, biquad, gate bias, power-down switches
-* ----------------------------------------------------------------------------
-.subckt pertif_core VDDA VSSA IN Q IREF TRIM0 TRIM1 TRIM2 TRIM3 PD PRE VBP VBPC
-xbias   VDDA VSSA IREF PD PDB PRE VBPT VBCT VBP VBPC        pertif_bias
-xtrim   VDDA VSSA VBPT VBCT TRIM0 TRIM1 TRIM2 TRIM3 IN R    pertif_trim
-xbiquad IN Q VG R VSSA                                      pertif_biquad
-xgbias  VDDA VSSA VBPT IREF R VG                            pertif_gbias
-xpdsw   VDDA VSSA PD PRE IN Q PDB                           pertif_pdsw
-.ends pertif_core
+* Hand-written.  The core, pertif_core, is its own cell (pertif_core.spice);
+* the other leaf cells come from the xschem schematics.
 
 * ----------------------------------------------------------------------------
 * Top level: core, output buffers, sequencer and its power gate

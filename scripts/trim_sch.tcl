@@ -47,17 +47,6 @@ proc mos {type name x y w l d g s b note} {
     }
 }
 
-proc cap {name x y value net note} {
-    puts "C {devices/capa.sym} $x $y 0 0 \{name=$name"
-    puts "m=1"
-    puts "value=$value"
-    puts "footprint=1206"
-    puts "device=\"ceramic capacitor\"\}"
-    lab $x [expr {$y - 30}] 1 $net
-    lab $x [expr {$y + 30}] 1 VSSA
-    puts "T {$note} [expr {$x + 60}] [expr {$y - 20}] 0 0 0.2 0.2 {}"
-}
-
 # header
 puts "v {xschem version=3.4.5 file_version=1.2}"
 puts "G {}\nK {}\nV {}\nS {}\nE {}"
@@ -131,8 +120,3 @@ foreach {leg stacks gate note} $copies {
     incr x 600
 }
 
-# wire loads
-cap CWB 0 1000 40f VBP "wire load estimate, gate line along 102 units"
-cap CWC 600 1000 20f VBPC "wire load estimate"
-cap CWP 1200 1000 30f P "wire load estimate, DAC to core"
-cap CWR 1800 1000 10f R "wire load estimate"

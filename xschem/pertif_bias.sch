@@ -573,51 +573,3 @@ C {devices/lab_pin.sym} 2520 1030 0 1 {name=l116 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2480 1000 0 0 {name=l117 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 2520 1000 0 1 {name=l118 sig_type=std_logic lab=VDDA}
 T {VBPC off} 2590 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1180 0 0 {name=CWN
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1150 0 1 {name=l119 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 0 1210 0 1 {name=l120 sig_type=std_logic lab=VSSA}
-T {wire load estimate, line to DAC copy and gate bias} 60 1160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 1180 0 0 {name=CWD
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 1150 0 1 {name=l121 sig_type=std_logic lab=vbpd}
-C {devices/lab_pin.sym} 500 1210 0 1 {name=l122 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 560 1160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1180 0 0 {name=CWT
-m=1
-value=40f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 1150 0 1 {name=l123 sig_type=std_logic lab=VBPT}
-C {devices/lab_pin.sym} 1000 1210 0 1 {name=l124 sig_type=std_logic lab=VSSA}
-T {wire load estimate, line to DAC and gate bias} 1060 1160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1180 0 0 {name=CWC
-m=1
-value=40f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 1150 0 1 {name=l125 sig_type=std_logic lab=VBCT}
-C {devices/lab_pin.sym} 1500 1210 0 1 {name=l126 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 1560 1160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1180 0 0 {name=CWP
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 1150 0 1 {name=l127 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2000 1210 0 1 {name=l128 sig_type=std_logic lab=VSSA}
-T {wire load estimate, line to the followers} 2060 1160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 1180 0 0 {name=CWPC
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2500 1150 0 1 {name=l129 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 2500 1210 0 1 {name=l130 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 2560 1160 0 0 0.2 0.2 {}

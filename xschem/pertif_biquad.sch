@@ -227,43 +227,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 650 0 0 {name=C2 model=cap_mim_m3_1 W=25 L
 C {devices/lab_pin.sym} 500 620 0 1 {name=l47 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 500 680 0 1 {name=l48 sig_type=std_logic lab=VSSA}
 T {16 units; Cb = C2 + Cgs1, so k = Cb/C1 is about 1} 560 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 850 0 0 {name=CWP
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 820 0 1 {name=l49 sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 0 880 0 1 {name=l50 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 60 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 850 0 0 {name=CWQ
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 820 0 1 {name=l51 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 400 880 0 1 {name=l52 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 460 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 850 0 0 {name=CWPQ
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 820 0 1 {name=l53 sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 800 880 0 1 {name=l54 sig_type=std_logic lab=Q}
-T {wire coupling estimate, P to Q} 860 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 850 0 0 {name=CWG
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 820 0 1 {name=l55 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1200 880 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 1260 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 850 0 0 {name=CWR
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 820 0 1 {name=l57 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 1600 880 0 1 {name=l58 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 1660 830 0 0 0.2 0.2 {}

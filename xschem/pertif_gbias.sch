@@ -106,19 +106,3 @@ C {devices/lab_pin.sym} 520 230 0 1 {name=l18 sig_type=std_logic lab=ms1,VSSA}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l19 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l20 sig_type=std_logic lab=VSSA}
 T {the bias's NMOS unit, two 0.42/16 in series, sinks the diode current, so MR carries exactly I1/9} 590 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 450 0 0 {name=CWG
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 420 0 1 {name=l21 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 0 480 0 1 {name=l22 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 60 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 450 0 0 {name=CWR
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 420 0 1 {name=l23 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 400 480 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 460 430 0 0 0.2 0.2 {}

@@ -107,11 +107,3 @@ C {devices/lab_pin.sym} 520 430 0 1 {name=l18 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l19 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l20 sig_type=std_logic lab=VSSA}
 T {PD inverter pull-down} 590 380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 650 0 0 {name=CWB
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 620 0 1 {name=l21 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 0 680 0 1 {name=l22 sig_type=std_logic lab=VSSA}
-T {wire load estimate} 60 630 0 0 0.2 0.2 {}
