@@ -7,10 +7,10 @@
 * Core: bias, trim DAC, biquad, gate bias, power-down switches
 * ----------------------------------------------------------------------------
 .subckt pertif_core VDDA VSSA IN Q IREF TRIM0 TRIM1 TRIM2 TRIM3 PD PRE VBP VBPC
-xbias   VDDA VSSA IREF PD PDB VBNC VBP VBPC                 pertif_bias
-xtrim   VDDA VSSA VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 IN R     pertif_trim
+xbias   VDDA VSSA IREF PD PDB PRE VBPT VBCT VBP VBPC        pertif_bias
+xtrim   VDDA VSSA VBPT VBCT TRIM0 TRIM1 TRIM2 TRIM3 IN R    pertif_trim
 xbiquad IN Q VG R VSSA                                      pertif_biquad
-xgbias  VDDA VSSA VBP IREF R VG                             pertif_gbias
+xgbias  VDDA VSSA VBPT IREF R VG                            pertif_gbias
 xpdsw   VDDA VSSA PD PRE IN Q PDB                           pertif_pdsw
 .ends pertif_core
 

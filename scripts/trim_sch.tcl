@@ -4,8 +4,8 @@
 # ----------------------------------------------------------------------------
 # usage: tclsh scripts/trim_sch.tcl > xschem/pertif_trim.sch
 #
-# The DAC is regular: each leg is a row of PMOS units, one cascode and one
-# switch. The sizes and their reasons live in the tables below.
+# The DAC is regular: each leg is a row of PMOS units, a row of cascode
+# units and one switch. The sizes and their reasons live in the tables below.
 
 set device_props {nf=1
 mult=1
@@ -72,8 +72,12 @@ foreach port {VDDA VSSA VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 P R} {
 }
 
 # main legs into P: name, PMOS units, switch gate, reason
-# Iu = 0.3 uA is three 100 nA units; each unit is its own device so that
-# mismatch draws apart and every leg uses the unit's model bin
+# Iu = 0.3 uA is three 100 nA units and one cascode unit; each unit is its
+# own device so that mismatch draws apart and every leg uses one model bin
+set unit_w    0.42
+set unit_l    16
+set cascode_w 1
+set cascode_l 0.25
 set legs {
     F  6 VDDA  "fixed leg, 2 Iu; its switch is always on and matches the others"
     A  3 TRIM0 "bit 0, 1 Iu"
@@ -84,20 +88,26 @@ set legs {
 set x 0
 foreach {leg units gate note} $legs {
     set top [expr {$units - 1}]
+    set ctop [expr {$units / 3 - 1}]
     set net [string tolower $leg]
     puts "T {leg $leg} [expr {$x - 20}] -320 0 0 0.3 0.3 {}"
-    mos pfet M${leg}\[$top:0\] $x -200 0.42 4 ${net}1 VBP VDDA VDDA \
-        "$units PMOS units, 100 nA each; $note"
-    mos pfet M${leg}C $x -80 [expr {0.5 * $units}] 1 ${net}2 VBPC ${net}1 VDDA \
-        "cascode, W/L 0.5 per 100 nA"
+    mos pfet M${leg}\[$top:0\] $x -200 $unit_w $unit_l ${net}1 VBP VDDA VDDA \
+        "$units PMOS units, 100 nA each at 0.35 V overdrive; $note"
+    mos pfet M${leg}C\[$ctop:0\] $x -80 $cascode_w $cascode_l ${net}2 VBPC ${net}1 VDDA \
+        "cascode units, one per Iu; L = 0.25 for its low VT, so the units keep 0.4 V at 1.62 V"
     mos nfet M${leg}S $x 40 1 0.5 ${net}2 $gate P VSSA \
-        [expr {$leg eq "F" ? "switch, held on" : "switch; an open leg floats"}]
+        [expr {$leg eq "F" ? "switch, held on" : "switch"}]
+    if {$leg ne "F"} {
+        mos pfet M${leg}K $x 160 0.42 0.5 ${net}2 $gate VDDA VDDA \
+            "keeper: holds an open leg at VDDA, so no node of the DAC floats"
+    }
     incr x 600
 }
 
 # copy legs into R: one third of a unit per Iu, so the copy is I1/9
 # stacks of three units in series give a third of the unit's current at the
-# unit's model bin; k stacks in parallel share their middle nodes
+# unit's model bin; k stacks in parallel share their middle nodes.  A copy
+# stack needs no cascode: R sits more than 1 V below VDDA.
 set copies {
     F  2 VDDA  "fixed copy, 2 Iu / 9"
     A  1 TRIM0 "bit 0 copy"
@@ -110,12 +120,14 @@ foreach {leg stacks gate note} $copies {
     set top [expr {$stacks - 1}]
     set net r[string tolower $leg]
     puts "T {copy $leg} [expr {$x - 20}] 200 0 0 0.3 0.3 {}"
-    mos pfet MR${leg}1\[$top:0\] $x 320 0.42 4 ${net}1 VBP VDDA VDDA \
+    mos pfet MR${leg}1\[$top:0\] $x 320 $unit_w $unit_l ${net}1 VBP VDDA VDDA \
         "$stacks stacks of three units in series; $note"
-    mos pfet MR${leg}2\[$top:0\] $x 440 0.42 4 ${net}2 VBP ${net}1 VDDA ""
-    mos pfet MR${leg}3\[$top:0\] $x 560 0.42 4 ${net}3 VBP ${net}2 VDDA ""
-    mos pfet MR${leg}C $x 680 0.5 1 ${net}4 VBPC ${net}3 VDDA "cascode"
-    mos nfet MR${leg}S $x 800 1 0.5 ${net}4 $gate R VSSA "switch"
+    mos pfet MR${leg}2\[$top:0\] $x 440 $unit_w $unit_l ${net}2 VBP ${net}1 VDDA ""
+    mos pfet MR${leg}3\[$top:0\] $x 560 $unit_w $unit_l ${net}3 VBP ${net}2 VDDA ""
+    mos nfet MR${leg}S $x 680 1 0.5 ${net}3 $gate R VSSA "switch"
+    if {$leg ne "F"} {
+        mos pfet MR${leg}K $x 800 0.42 0.5 ${net}3 $gate VDDA VDDA "keeper"
+    }
     incr x 600
 }
 

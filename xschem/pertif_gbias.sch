@@ -13,7 +13,7 @@ C {devices/iopin.sym} -380 -400 0 0 {name=p5 lab=R}
 C {devices/iopin.sym} -380 -380 0 0 {name=p6 lab=VG}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP
 W=0.42
-L=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l2 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {one bias unit, 100 nA PTAT into the diode; no cascode, VG leaves about 0.2 V at 1.62 V} 90 -220 0 0 0.2 0.2 {}
+T {the DAC's PMOS unit 0.42/16, 100 nA PTAT into the diode, matched to MS; no cascode, VG leaves about 0.3 V at 1.62 V} 90 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MDA[3:0]
 W=0.5
 L=15
@@ -87,9 +87,9 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l14 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l15 sig_type=std_logic lab=R}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=VSSA}
 T {M1/9 at I1/9: six of M1's fingers, so V(R) follows V(P) over the codes} 90 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MS
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MS[1:0]
 W=0.42
-L=4
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -101,11 +101,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 170 0 1 {name=l17 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l18 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 520 170 0 1 {name=l17 sig_type=std_logic lab=R,ms1}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l18 sig_type=std_logic lab=ms1,VSSA}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l19 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l20 sig_type=std_logic lab=VSSA}
-T {one unit sinks the diode current, so MR carries exactly I1/9} 590 180 0 0 0.2 0.2 {}
+T {the bias's NMOS unit, two 0.42/16 in series, sinks the diode current, so MR carries exactly I1/9} 590 180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 450 0 0 {name=CWG
 m=1
 value=5f
