@@ -37,13 +37,13 @@ csn    outn 0 2p
 
 .control
 set num_threads=1
-save outp outn vbp vdda
+save outp outn xcore.vbpt vdda
 
 * ripple on VDDA alone
 alter vdda acmag=1
 ac lin 1 100k 100k
 let ripple = mag(v(outp)-v(outn))
-let follow = mag(v(vdda)-v(vbp))
+let follow = mag(v(vdda)-v(xcore.vbpt))
 set ripple_v = "$&ripple"
 set follow_v = "$&follow"
 destroy all
@@ -56,10 +56,10 @@ let ztrans = mag(v(outp)-v(outn))
 let rin = 1e9*$ripple_v/ztrans
 let rout = 1e3*$ripple_v
 let zdb = db(ztrans)
-let vgs_db = db($follow_v)
+let gate_db = db($follow_v)
 echo "ripple_mv_per_v = $&rout"
 echo "ztrans_dbohm = $&zdb"
-echo "vbp_gate_ripple_db = $&vgs_db"
+echo "gate_ripple_db = $&gate_db"
 echo "psrr_na_per_v = $&rin"
 .endc
 .end
