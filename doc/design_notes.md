@@ -194,4 +194,7 @@ leave the state with no current. The new bias has no such loop: IREF flows into 
 every other branch is an NMOS copy of it pulling a PMOS diode or stack from VDDA, so no state
 without current exists and the start-up device was removed. With VDDA and VDDD ramped from 0 in
 10 us, PD low, code 8 and COUNT = 48, V(P) stays within 1 mV of its final value from 26.7 us after
-the end of the ramp at ss_cold (whole circuit, scratch deck, schematic).
+the end of the ramp at ss_cold and from 13.3 us at ff_hot (whole circuit, scratch deck,
+schematic). At tt the same deck raised READY 9.5 us after the start of the ramp, so PRE fell
+before the gate line had come down, and V(P) settled only 115 us after the end of the ramp. The
+start-up therefore meets 60 us only when the sequencer holds PRE for its count after power-up.
