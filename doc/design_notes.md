@@ -198,3 +198,14 @@ the end of the ramp at ss_cold and from 13.3 us at ff_hot (whole circuit, scratc
 schematic). At tt the same deck raised READY 9.5 us after the start of the ramp, so PRE fell
 before the gate line had come down, and V(P) settled only 115 us after the end of the ramp. The
 start-up therefore meets 60 us only when the sequencer holds PRE for its count after power-up.
+
+## 22 The planted fault on the triode bodies is no longer caught
+
+The gate-bias feed is now the 0.42/16 PMOS unit, whose saturation voltage is about 0.29 V at
+ss_cold, and it keeps 306.5 mV there (gbias bench, ss_cold, schematic). With the planted fault
+triode_bodies_on_vssa applied, VG rises by about 90 mV, the feed goes into triode and carries
+less current, which holds VG back: VDDA - VG reads 214.1 mV at ss_cold and the row
+diode_feed_headroom (at least 200 mV) passes, as do triode_overdrive (217.1 mV) and every row of
+the ac bench at ss_cold (gbias bench at the three corners and ac bench at ss_cold with the patch
+applied, schematic). A limit near the feed's saturation voltage, about 300 mV, would catch the
+fault and still pass the design; the row and the fault are not changed here.
