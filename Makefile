@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CORNER     ?= tt
 CONVERGENCE_CORNER ?= ss_cold
 
-.PHONY: all build netlists seq typical test signoff review convergence layout layout-check \
+.PHONY: all build netlists seq typical test signoff review crossings convergence layout layout-check \
         layout-png clean
 
 all: build
@@ -58,6 +58,20 @@ review: build
 
 signoff: build
 	signoff run signoff/pertif.toml
+
+# Shortest bench of each block at the crossings of the specification's ranges
+CROSSINGS := ss_1v62_70c ff_1v98_0c ff_1v62_70c sf_1v8_27c fs_1v8_27c ss_low_passives \
+             ff_high_passives vdda_1v98_vddd_1v62 vdda_1v62_vddd_1v98
+comma     := ,
+empty     :=
+space     := $(empty) $(empty)
+JOBS      ?= 4
+
+crossings: build
+	mkdir -p build/crossings
+	signoff sim review/crossings.toml ac gbias stab pd vdds startup --corner $(subst $(space),$(comma),$(strip $(CROSSINGS))) \
+	  --samples 0 -j $(JOBS) --out build/signoff/crossings > build/crossings/crossings.txt; \
+	  status=$$?; grep -v 'Reference value' build/crossings/crossings.txt; exit $$status
 
 # System bench with the clock edge grid halved twice and the step halved
 convergence: build

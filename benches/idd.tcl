@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib pertif_bench.tcl]
 
-# code, wake count and timeline, seconds
+# code, wake count and timeline, seconds; the count is the system bench's,
+# because the bias gate line settles only while PRE is high (design notes,
+# "The gate line settles only while PRE is high")
 set code        8
-set count       0
+set count       48
 set period      1e-6
 set release     2e-6
-set from        30e-6
-set stop        40e-6
+set from        70e-6
+set stop        80e-6
 
 pertif::main {
     set vdd [pertif::setting VDD]

@@ -29,6 +29,10 @@ rph    in 0 100meg
 xcore  vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc pertif_core
 xbufp  vdda 0 vbp vbpc pd in outp xp xp pertif_fvf
 xbufn  vdda 0 vbp vbpc pd q outn xn xn pertif_fvf
+* follower X nodes: from 0 V Newton needs thousands of iterations there, so
+* the operating point starts from a nodeset near their level; where Newton
+* still fails, ngspice's dynamic gmin stepping finds it
+.nodeset v(xp)=0.5 v(xn)=0.5
 csp    outp 0 2p
 csn    outn 0 2p
 

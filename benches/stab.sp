@@ -46,6 +46,10 @@ XFQ    vdda 0 vbp vbpc pd q outq xq sgq pertif_fvf
 CLQ    outq   0      2p
 VINJQ  sgq    xq     dc 0 ac 0
 IINJQ  0      xq     dc 0 ac 0
+* follower X nodes: from 0 V Newton needs thousands of iterations there, so
+* the operating point starts from a nodeset near their level; where Newton
+* still fails, ngspice's dynamic gmin stepping finds it
+.nodeset v(xp)=0.5 v(xq)=0.5
 
 .control
 set num_threads=1

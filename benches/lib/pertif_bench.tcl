@@ -258,6 +258,11 @@ proc pertif::filter_dut {} {
     append text "xcore vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc pertif_core\n"
     append text "xbufp vdda 0 vbp vbpc pd in outp xp xp pertif_fvf\n"
     append text "xbufn vdda 0 vbp vbpc pd q outn xn xn pertif_fvf\n"
+
+    # follower X nodes: from 0 V Newton needs thousands of iterations there,
+    # so the operating point starts from a nodeset near their level; where
+    # Newton still fails, ngspice's dynamic gmin stepping finds it
+    append text ".nodeset v(xp)=0.5 v(xn)=0.5\n"
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
     return $text
 }
