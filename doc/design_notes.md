@@ -394,6 +394,10 @@ the end of the ramp at ss_cold and from 13.3 us at ff_hot (whole circuit, scratc
 schematic). At tt the same deck raised READY 9.5 us after the start of the ramp, so PRE fell
 before the gate line had come down, and V(P) settled only 115 us after the end of the ramp. The
 start-up therefore meets 60 us only when the sequencer holds PRE for its count after power-up.
+That deck ran before the reset release of note 21. The startup bench, run again at tt with the
+sequencer as the kit's flip-flop netlists in place of logic, raised READY 60.5 us after the start
+of the ramp, with PRE falling at 59.5 us, and V(P) settled 22.2 us after the end of the ramp, as
+with the sequencer as logic (copy of the startup bench, extracted core).
 
 ## 38 The planted fault on the triode bodies is no longer caught
 
@@ -409,3 +413,23 @@ once the core was drawn, the filter rows simulate its extracted layout, so a pat
 schematics no longer reaches them. The two circuit faults now sit in the blocks that stay
 schematic (fvf_comp_cap_small, caught by buffer_stability, and vdds_decap_on_vdds, caught by
 vdds_droop), and the drawn core carries the layout fault trim_p_via_missing, caught by LVS.
+
+## 39 Operating points that still need gmin stepping
+
+After note 35, the filter benches set a nodeset of 0.5 V on both followers' X nodes. In the ac,
+stab, noise, psrr and gbias benches at tt, ss_cold and ff_hot (`signoff sim` with no mismatch
+samples, extracted core), one run of 23 still started dynamic gmin stepping, at one code (ac,
+ff_hot, 100 nA, code 6). The trim search at 27 C on the ff models still needs it at every code,
+with or without the nodeset and with the nodeset anywhere from 0.35 to 0.6 V, so X is not the
+node there (trim and thd benches, extracted core). Every such run completes its gmin stepping,
+none falls back to source stepping, and the bias has a single operating point (note 37), so the
+figures do not depend on the path. The benches say so beside their nodesets. The cause of the
+ff search runs is not found yet.
+
+## 40 The idd bench woke the IP before its bias had settled
+
+The idd bench woke the IP with COUNT = 0, so PRE fell about 4 us after PD release, before the
+low-passed gate line had come down (note 36), and it read 0.93 uA, a current that passed the row
+but was not the IP's. It now wakes with the system bench's COUNT = 48 and averages from 70 to
+80 us, about 16 us after READY, and reads 4.78 uA at tt (idd bench, extracted core). COUNT must
+stay at 40 or more while the gate line settles only under PRE.
