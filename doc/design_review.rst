@@ -6,7 +6,8 @@ The plan was reviewed before design work by reading and hand calculation, agains
 specification and its locked rows. Each finding was worked as a concrete failing case at the
 worst corner. The table below gives the case, its severity, the fix taken into the design (or
 the reason for none) and the run or row that shows it. A second review of the plan added the
-cases R-1 and R-2.
+cases R-1 and R-2, and a review of the first cut the cases RV-1, RV-2, RV-4 and RV-5. Its cases
+RV-3 (the buffers' output level) and RV-6 (the wake count) are not handled yet.
 
 .. list-table::
    :header-rows: 1
@@ -84,18 +85,63 @@ cases R-1 and R-2.
      - serious
      - M2, M3 and the diode sit in isolated p-wells with their bodies on the replica node R,
        which tracks V(P). The diode's source is a single PMOS unit with no cascode.
-     - rows triode_overdrive (239.5 mV at ss_cold) and diode_feed_headroom (299.6 mV at
-       ss_cold), bench gbias; planted fault triode_bodies_on_vssa; row thd
+     - rows triode_overdrive and diode_feed_headroom, bench gbias, on the extracted core;
+       row thd
    * - R-2
      - Capacitance between P and Q adds gm1 Cx to the bandwidth term, and gm1 runs from
        16 to 130 uS over the codes, so 0.5 pF of wiring between the nodes moves the spread
        past 15 % on the extracted core while the schematic passes.
      - serious
-     - The schematic carries a 20 fF P-to-Q coupling estimate. A configuration of kind
-       analog for pertif_core, running the f0, peak, bandwidth, spread, THD and noise rows
-       on the extracted netlist with coupling capacitances at every corner, comes with the
-       layout and stands in the pending list.
-     - pending key layout_core
+     - P and Q are wired apart in the drawn core, with VSSA shields between the C1 and C2
+       rows of the capacitor array. Extraction gives 54.8 fF from P to Q, 44 fF of it inside
+       M1's finger row. pertif_core is simulated from its extracted netlist, coupling
+       capacitances included, in every row of the sign-off at every corner.
+     - every filter row of signoff/pertif.toml on the extracted core; signoff/pertif_core.toml
+       (DRC, LVS, extraction, row core_peak)
+   * - RV-1
+     - The bias chain set three figures at once. Its 0.42/4 reference diode alone gave 236 of
+       the 292 uVrms of output noise at tt, 1 V of 100 kHz ripple on VDDA read as 592 nA per
+       volt at the input, and mismatch spread the untrimmed f0 at code 8 from 76 to 102 kHz at
+       ss_cold, so 2 of 20 samples trimmed to code 15.
+     - serious
+     - Every current unit is 0.42/16 (PMOS) or two 0.42/16 in series (NMOS), at 0.3 to 0.36 V
+       of overdrive. The DAC gate line runs through a low-pass of twenty triode NMOS and
+       5 pF returned to VDDA (about 3 kHz), shorted and boosted while PRE is high. The
+       gate-bias feed and sink are bias units too.
+     - stretch row output_noise; bench psrr; row trim_code_mismatch (10 samples at each
+       corner); rows f0_trimmed_mismatch, wake_ready, wake_settled
+   * - RV-2
+     - The sequencer's count depended on the time step: the kit's flip-flop netlists settle
+       in either state within one long step. At ss_cold the whole circuit woke falsely 2.5 us
+       after PD release, the reset was released through an inverter fed by a slow ramp, and
+       VDDS dipped by 130 to 330 mV at clock edges.
+     - serious
+     - The reset is released through a Schmitt trigger. VDDS has 9 pF of decoupling. In the
+       whole-circuit transients the sequencer runs as logic (the synthesised netlist in
+       Icarus through d_cosim); its transistor cells stay where their current is measured.
+       The benches fail a READY that is high at release, rises before COUNT + 1 cycles,
+       falls again or never rises.
+     - ``make convergence``; row vdds_droop; pertif::ready_edge in benches system and idd,
+       with its tests; planted fault vdds_decap_on_vdds
+   * - RV-4
+     - At ss_cold the thd bench's operating point failed gmin and source stepping and started
+       from a state with 62 uA of supply current; no start-up bench existed.
+     - moderate
+     - The new bias has no self-biased loop, so it has one operating point. The startup bench
+       ramps both supplies from 0 with the whole circuit and starts from a discharged circuit.
+       The filter benches start the followers' X nodes from a nodeset; the operating points
+       that still need it are found by ngspice's dynamic gmin stepping, never by source
+       stepping.
+     - row bias_startup; design notes "Operating points that still need gmin stepping"
+   * - RV-5
+     - The idd bench preset its READY time, so a READY that never rose passed, and the active
+       current of an IP that never woke was judged. The ac bench printed a spread where a
+       code had no band edge.
+     - minor
+     - A missing, early or falling READY fails the idd and system benches. The ac bench
+       prints no spread or span where a code lacks a peak or a band edge. The idd bench
+       wakes with COUNT = 48, because the gate line settles only while PRE is high.
+     - row active_current; tests of pertif::ready_edge
 
 Review runs
 ===========
