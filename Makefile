@@ -73,10 +73,10 @@ crossings: build
 	  --samples 0 -j $(JOBS) --out build/signoff/crossings > build/crossings/crossings.txt; \
 	  status=$$?; grep -v 'Reference value' build/crossings/crossings.txt; exit $$status
 
-# System bench with the clock edge grid halved twice and the step halved
+# System and startup benches with the clock edge grid halved twice and the step halved
 convergence: build
 	mkdir -p build/convergence
-	tclsh benches/convergence.tcl $(CONVERGENCE_CORNER) 0 > build/convergence/$(CONVERGENCE_CORNER).txt; \
+	tclsh benches/convergence.tcl $(CONVERGENCE_CORNER) 0 $(JOBS) > build/convergence/$(CONVERGENCE_CORNER).txt; \
 	  status=$$?; cat build/convergence/$(CONVERGENCE_CORNER).txt; exit $$status
 
 # ----------------------------------------------------------------------------

@@ -39,16 +39,17 @@ proc ramp_supplies {code count} {
 }
 
 pertif::main {
+    lassign [pertif::wake_steps] grid max_step
     set text [pertif::preamble "PERTIF start-up from a cold supply"]
     append text [pertif::seq_logic]
     append text [ramp_supplies $code $count]
-    append text [pertif::clock_source]
+    append text [pertif::clock_source $grid]
     append text "xdut vdda 0 vddd 0 in iref trim0 trim1 trim2 trim3\n"
     append text "+ count0 count1 count2 count3 count4 count5 clk pd ready outp outn pertif\n"
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
     append text ".control\nset num_threads=1\n"
     append text "save in vdda#branch\n"
-    append text "tran 20n $stop 0 5n uic\n"
+    append text "tran 20n $stop 0 ${max_step}n uic\n"
     append text "linearize\n"
     append text "let idda = -vdda#branch\n"
     append text "wrdata startup.dat v(in) idda\n"

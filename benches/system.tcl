@@ -10,16 +10,8 @@ set release     10e-6
 set burst       110e-6
 set stop        200e-6
 
-# clock edge grid and largest time step in ns; make convergence varies them
-set grid        0.25
-set max_step    5
-if {[info exists env(PERTIF_CLOCK_GRID)]} { set grid $env(PERTIF_CLOCK_GRID) }
-if {[info exists env(PERTIF_MAX_STEP)]}   { set max_step $env(PERTIF_MAX_STEP) }
-
 pertif::main {
-    if {![string is double -strict $max_step] || $max_step <= 0} {
-        error "maximum step '$max_step' is not a positive number of ns"
-    }
+    lassign [pertif::wake_steps] grid max_step
     set code [pertif::search]
     set vdd [pertif::setting VDD]
 

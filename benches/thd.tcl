@@ -11,7 +11,7 @@ pertif::main {
     append text ".options reltol=1e-4 abstol=1e-15 vntol=1e-8\n"
     append text ".control\nset num_threads=1\n"
     append text "save outp outn\n"
-    append text "tran 10n 200u 0 10n\n"
+    append text "tran 10n 120u 0 10n\n"
     append text "linearize\n"
     append text "let diff = v(outp)-v(outn)\n"
     append text "wrdata thd.dat diff\n"

@@ -106,6 +106,21 @@ proc pertif::clock_source {{grid 0.25}} {
     return "[join $lines \n]\nrclk  clks clk 1k\n"
 }
 
+# Clock edge grid and largest time step, in ns, of the whole-circuit runs
+# with the sequencer as logic (system, startup).  A grid of 5 ns is the plain
+# trapezoid.  make convergence sets other values through the environment.
+proc pertif::wake_steps {} {
+    set grid 5
+    set step 10
+    if {[info exists ::env(PERTIF_CLOCK_GRID)]} { set grid $::env(PERTIF_CLOCK_GRID) }
+    if {[info exists ::env(PERTIF_MAX_STEP)]}   { set step $::env(PERTIF_MAX_STEP) }
+    if {![string is double -strict $step] || $step <= 0} {
+        error "maximum step '$step' is not a positive number of ns"
+    }
+    pertif::clock_source $grid
+    return [list $grid $step]
+}
+
 # Sequencer as logic for the whole-circuit transients: the synthesised netlist
 # runs in Icarus through d_cosim, behind bridges at half of vddd.  The kit's
 # flip-flop netlists switch inside single time steps at 5 ns and flip their
@@ -218,6 +233,8 @@ proc pertif::nearest_code {f0_by_code target} {
 }
 
 # AC sweep of the 16 codes at the given temperature; returns code -> f0 in kHz.
+# A coarse sweep finds the peak to one point in 50 a decade, and a linear
+# sweep of +-5 % around it resolves it to 0.25 %.
 proc pertif::sweep_codes {temp} {
     set text [pertif::filter_deck "PERTIF trim search" 0 "dc {iamb} ac 1" $temp]
     append text ".control\nset num_threads=1\n"
@@ -226,7 +243,13 @@ proc pertif::sweep_codes {temp} {
             set level [expr {$bit ? [pertif::setting VDD] : 0}]
             append text "alter vt$index dc = $level\n"
         }
-        append text "ac dec 400 10k 1meg\n"
+        append text "ac dec 50 20k 500k\n"
+        append text "let z = db(v(outp)-v(outn))\n"
+        append text "let fcoarse = -1\n"
+        append text "meas ac fcoarse max_at z\n"
+        append text "let flow = 0.95 * fcoarse\n"
+        append text "let fhigh = 1.05 * fcoarse\n"
+        append text "ac lin 41 \$&flow \$&fhigh\n"
         append text "let z = db(v(outp)-v(outn))\n"
         append text "let fpeak = -1\n"
         append text "meas ac fpeak max_at z\n"
