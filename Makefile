@@ -44,17 +44,17 @@ typical: build
 
 review: build
 	mkdir -p build/review
+	pids=""; \
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/pertif.toml gbias --corner $$corner \
-	    --out build/signoff/review.gbias \
-	    | tee build/review/gbias.$$corner.txt || exit 1; \
-	done
-	for bench in buffer_dc pd_midcount; do \
-	  for corner in tt ss_cold ff_hot; do \
-	    signoff sim review/pertif_review.toml $$bench --corner $$corner \
-	      | tee build/review/$$bench.$$corner.txt || exit 1; \
-	  done; \
-	done
+	  ( for bench in gbias buffer_dc pd_midcount; do \
+	      signoff sim review/pertif_review.toml $$bench --corner $$corner -j 1 \
+	        --out build/signoff/review.$$bench.$$corner \
+	        > build/review/$$bench.$$corner.txt || exit 1; \
+	    done ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/review/*.txt; exit $$status
 
 signoff: build
 	signoff run signoff/pertif.toml

@@ -20,25 +20,10 @@ rc2    cs count2 1k
 rc3    cs count3 1k
 rc4    cs count4 1k
 rc5    cs count5 1k
-* CLK source, typed out by scripts/clock_pwl.tcl
-vclk  clks 0 pwl( 0 0 500n {vddd*0} 500.25n {vddd*0.05} 500.5n {vddd*0.1} 500.75n {vddd*0.15}
-+ 501n {vddd*0.2} 501.25n {vddd*0.25} 501.5n {vddd*0.3} 501.75n {vddd*0.35} 502n {vddd*0.4}
-+ 502.25n {vddd*0.45} 502.5n {vddd*0.5} 502.75n {vddd*0.55} 503n {vddd*0.6} 503.25n {vddd*0.65}
-+ 503.5n {vddd*0.7} 503.75n {vddd*0.75} 504n {vddd*0.8} 504.25n {vddd*0.85} 504.5n {vddd*0.9}
-+ 504.75n {vddd*0.95} 505n {vddd*1} 505.25n {vddd*1} 505.5n {vddd*1} 505.75n {vddd*1} 506n {vddd*1}
-+ 506.25n {vddd*1} 506.5n {vddd*1} 506.75n {vddd*1} 507n {vddd*1} 507.25n {vddd*1} 507.5n {vddd*1}
-+ 507.75n {vddd*1} 508n {vddd*1} 508.25n {vddd*1} 508.5n {vddd*1} 508.75n {vddd*1} 509n {vddd*1}
-+ 509.25n {vddd*1} 509.5n {vddd*1} 509.75n {vddd*1} 510n {vddd*1} 1000n {vddd*1} 1000.25n {vddd*0.95}
-+ 1000.5n {vddd*0.9} 1000.75n {vddd*0.85} 1001n {vddd*0.8} 1001.25n {vddd*0.75} 1001.5n {vddd*0.7}
-+ 1001.75n {vddd*0.65} 1002n {vddd*0.6} 1002.25n {vddd*0.55} 1002.5n {vddd*0.5} 1002.75n {vddd*0.45}
-+ 1003n {vddd*0.4} 1003.25n {vddd*0.35} 1003.5n {vddd*0.3} 1003.75n {vddd*0.25} 1004n {vddd*0.2}
-+ 1004.25n {vddd*0.15} 1004.5n {vddd*0.1} 1004.75n {vddd*0.05} 1005n {vddd*0} 1005.25n {vddd*0}
-+ 1005.5n {vddd*0} 1005.75n {vddd*0} 1006n {vddd*0} 1006.25n {vddd*0} 1006.5n {vddd*0} 1006.75n {vddd*0}
-+ 1007n {vddd*0} 1007.25n {vddd*0} 1007.5n {vddd*0} 1007.75n {vddd*0} 1008n {vddd*0} 1008.25n {vddd*0}
-+ 1008.5n {vddd*0} 1008.75n {vddd*0} 1009n {vddd*0} 1009.25n {vddd*0} 1009.5n {vddd*0} 1009.75n {vddd*0}
-+ 1010n {vddd*0} 1500n 0 ) r=500n
+* CLK source: the plain 1 MHz trapezoid with 5 ns edges.  The sequencer has
+* no supply in power-down, so its flip-flops need no fine steps at the edges.
+vclk  clks 0 pulse(0 {vddd} 500n 5n 5n 495n 1u)
 rclk  clks clk 1k
-* end of CLK source
 vpd    pds 0 {vddd}
 rpd    pds pd 1k
 

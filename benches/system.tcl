@@ -6,9 +6,14 @@ source [file join [file dirname [info script]] lib pertif_bench.tcl]
 # wake count and timeline, seconds
 set count       48
 set period      1e-6
-set release     10e-6
 set burst       110e-6
 set stop        200e-6
+
+# PD falls 0.1 us before a rising clock edge.  The reset then comes free
+# 0.5 us (ff_hot) to 1.4 us (ss_cold) later, at least 0.28 us from any rising
+# edge of CLKS.  A release at 10 us freed it 2 ns after one at ff_hot, where
+# the first count moved with the time step.
+set release     10.4e-6
 
 pertif::main {
     lassign [pertif::wake_steps] grid max_step

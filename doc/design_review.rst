@@ -148,9 +148,9 @@ Review runs
 
 ``make review`` runs, with ``signoff sim`` at tt, ss_cold and ff_hot, bench gbias of
 signoff/pertif.toml (the bench of the rows triode_overdrive and diode_feed_headroom) and the two
-benches of review/pertif_review.toml, and keeps the printed figures in build/review. The figures
-below come from that run on the schematics (code 8 unless the run sets the codes); none comes
-from an extracted layout.
+benches of review/pertif_review.toml, and keeps the printed figures in build/review. In the figures
+below pertif_core is simulated from its extracted layout, and the followers, pertif_pgate and the
+sequencer from their schematics. The code is 8 unless the run sets the codes.
 
 .. list-table::
    :header-rows: 1
@@ -163,55 +163,38 @@ from an extracted layout.
      - ff_hot
    * - gbias
      - VG - V(P) over codes 0, 8 and 15 at 0 and 100 nA (DR-2), mV
-     - 788.0 to 795.0
-     - 812.3 to 819.1
-     - 767.0 to 773.9
+     - 784.2 to 790.3
+     - 807.2 to 813.2
+     - 764.5 to 770.6
+   * - gbias
+     - VGS - VT of M2 and M3 (R-1), mV
+     - 251.9 to 259.6
+     - 234.7 to 242.4
+     - 289.3 to 296.9
    * - gbias
      - VDDA - VG, across the PMOS unit that feeds the diode (R-1), mV
-     - 541 to 627
-     - 300 to 378
-     - 792 to 890
+     - 545.6 to 630.9
+     - 306.2 to 382.7
+     - 796.2 to 892.8
    * - buffer_dc
      - V(P) at code 0, mV
-     - 378.5
-     - 423.4
-     - 316.5
+     - 378.9
+     - 424.0
+     - 316.6
    * - buffer_dc
      - OUTP = OUTN = shunt drain-source voltage at code 0 (DR-4), mV
-     - 83.7
-     - 72.2
-     - 101.4
-   * - pd_midcount
-     - READY after the second release of PD, which was raised 20 us into the count (DR-3), us
-     - 52.5
-     - 53.5
-     - 52.5
-   * - pd_midcount
-     - highest READY before the second release, mV
-     - 0.9
-     - 0.5
-     - 1.1
-   * - pd_midcount
-     - PRE 5 us after PD rose again, V
-     - 1.80
-     - 1.62
-     - 1.98
-   * - pd_midcount
-     - switched supply VDDS and sequencer reset 8 us after PD rose again, V
-     - 0.94, 0.00
-     - 0.92, 0.00
-     - 0.89, 0.00
+     - 84.8
+     - 73.7
+     - 101.9
+@@PDMID@@
 
-DR-2: VG - V(P) moves by 7 mV over the codes at every corner, against 27 to 77 mV in the
-plan's circuit. R-1: with the triode pair's bodies on R, VG - V(P) is 812 to 819 mV at ss_cold;
-an operating point of one L = 15 um, W = 0.5 um nfet_01v8 at ss, 0 C and no body bias gives
-VT = 571 mV, so M2 and M3 keep 0.24 V of overdrive, and the PMOS unit that feeds the diode keeps
-300 mV or more across it. With the bodies on VSSA instead (planted fault triode_bodies_on_vssa, run
-by ``signoff run signoff/pertif.toml --only faults``), VG - V(P) rises to 901 to 921 mV at
-ss_cold and the PMOS unit keeps only 197.7 mV, below the 200 mV of row diode_feed_headroom; M2
-and M3 still keep 229.9 mV of overdrive there, because the single PMOS unit with no cascode
-still delivers its current. DR-3: PD raised in the middle of the count forces PRE high and READY low,
-switches VDDS off and holds the reset, and the count starts again on the next release.
-DR-4 is met for the gain (row peak_transimpedance) but not for the output level: at code 0 the
-shunt device has 72 to 101 mV across it where 4 UT is 94 to 118 mV. That case stays open in
-the pending list under ``buffer_headroom``.
+DR-2: VG - V(P) moves by about 6 mV over the codes at every corner, against 27 to 77 mV in the
+plan's circuit. R-1: with the triode pair's bodies on R, M2 and M3 keep at least 234.7 mV of
+overdrive at ss_cold, and the PMOS unit that feeds the diode keeps at least 306 mV across it.
+The planted fault that put those bodies on VSSA is retired, because the feed's own loss of
+current held VG back and the fault passed both rows (design notes, "The planted fault on the
+triode bodies is no longer caught"). DR-3: PD raised in the middle of the count forces PRE high
+and READY low, switches VDDS off and holds the reset, and the count starts again on the next
+release. DR-4 is met for the gain (row peak_transimpedance) but not for the output level: at
+code 0 the shunt device has 74 to 102 mV across it where 4 UT is 94 to 118 mV. That case stays
+open in the pending list under ``buffer_headroom``.

@@ -3,7 +3,7 @@
 # clock_pwl.tcl   Types out the CLK source lines of the plain decks
 # ----------------------------------------------------------------------------
 # usage: tclsh scripts/clock_pwl.tcl
-# Prints the lines that benches/pd.sp, benches/vdds.sp and review/pd_midcount.sp
+# Prints the lines that benches/vdds.sp and review/pd_midcount.sp
 # carry between their "CLK source" markers; tests/bench.test checks that
 # they match.  The Tcl benches call pertif::clock_source directly.
 

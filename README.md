@@ -10,17 +10,20 @@ M3) set the bandwidth and the mid-band gain, so the 4-bit trim of M1's current m
 ## 1 Block diagram
 
     IREF ──► pertif_bias ──VBP, VBPC──┬──► pertif_trim ──I1 = Iu (2 + code)──► P ◄── IN (photodiode)
-    100 nA   wide-swing cascode       │     TRIM[3:0]   └──I1/9──► R
-                                      └──► pertif_gbias ──VG──► M2, M3 strings (P to Q)
+    100 nA   unit mirrors, gate line  │     TRIM[3:0]   └──I1/9──► R
+             low-passed to VDDA       └──► pertif_gbias ──VG──► M2, M3 strings (P to Q)
                                                                  P: C1, M1 drain ──► pertif_fvf ──► OUTP
                                                                  Q: C2, M1 gate  ──► pertif_fvf ──► OUTN
     PD ──► pertif_pdsw: P and Q clamped, bias lines pulled off
     PD ──► pertif_pgate: VDDD header off, PRE forced high, READY forced low
     CLK ──► pertif_pgate clock buffer on the switched supply ──► CLKS
-    CLKS, COUNT[5:0] ──► pertif_seq ──► PRE (P shorted to Q), READY
+    CLKS, COUNT[5:0] ──► pertif_seq ──► PRE (P shorted to Q, gate-line filter shorted), READY
 
 The signal is v(OUTP) - v(OUTN). P and Q sit at the same DC level, the VGS of M1 at I1 plus the
-ambient photocurrent, so the difference carries no ambient term.
+ambient photocurrent, so the difference carries no ambient term. Every current of the bias comes
+from units of 0.42 by 16 um (two in series for NMOS), and the gate line of the trim DAC runs
+through a low-pass of about 3 kHz whose capacitor returns to VDDA, so that the DAC's PMOS gates
+follow supply ripple. PRE shorts that low-pass while the IP wakes.
 
 ## 2 Ports
 
@@ -33,7 +36,7 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 | IN | input | photodiode node (core node P) |
 | IREF | input | 100 nA PTAT reference current into the IP |
 | TRIM[3:0] | static input | centre-frequency code, 8 is the mid code |
-| COUNT[5:0] | static input | precharge length in clock cycles |
+| COUNT[5:0] | static input | precharge length in clock cycles, 40 or more |
 | CLK | input | 1 MHz clock |
 | PD | input | power-down, high asleep |
 | READY | output | high once the output is valid |
@@ -41,78 +44,132 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 
 ## 3 Results
 
-The table gives each row of the specification at the typical corner (tt, 1.8 V, 27 C) from the
-schematic, with the bench that made it. Every figure comes from one run of `signoff run
-signoff/pertif.toml` (spec check, schematics with their estimated wire loads), at 0 and 100 nA of
-ambient current where the row asks for both. No figure here comes from an extracted layout or
-from the model, neither of which exists yet. The other corners are in section 4.
+The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 C). All
+figures come from one run of `signoff run signoff/pertif.toml` @RUN@. In that run pertif_core is
+simulated from its extracted layout with coupling capacitances, and the followers (pertif_fvf),
+pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the sequencer runs
+as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run as transistors
+where their current is measured (idd, pd, vdds). Rows at 0 and 100 nA of ambient current give the
+range over both. No figure here comes from the model, which does not exist yet.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
-| f0_trimmed | 85 to 115 kHz | 98.5 to 100.8 kHz at code 8 (0, 27 and 70 C) | trim |
-| peak_transimpedance | 96 to 104 dBOhm | 100.9 to 101.2 dBOhm | ac |
-| bandwidth | 35 to 70 kHz | 50.3 to 53.7 kHz | ac |
-| bandwidth_spread | at most 15 % | 3.3 % (0 nA), 6.3 % (100 nA) | ac |
-| trim_span_down | at least 25 % | 51.0 % | ac |
-| trim_span_up | at least 25 % | 28.1 % | ac |
-| thd | at most 1 % | 0.57 % (0 nA), 0.58 % (100 nA) | thd |
-| powerdown_current | at most 50 nA | 0.07 nA | pd |
-| wake_ready | at most 60 us | 52.5 us (0 and 100 nA) | system |
-| wake_settled | at most 2 mV | 0.16 mV (0 nA), 0.16 mV (100 nA) | system |
-| active_current | at most 6 uA | 4.62 uA | idd |
-| main_typical | 96 to 104 dBOhm | 101.04 dBOhm (0 nA), 101.09 dBOhm (100 nA) | system |
-| buffer_stability | at least 45 deg | 52.6 deg (worse of the two buffers) | stab |
-| peak_transimpedance_mismatch | 96 to 104 dBOhm | 99.8 to 102.1 dBOhm, 20 samples | ac |
-| bandwidth_mismatch | 35 to 70 kHz | 47.5 to 60.8 kHz, 20 samples | ac |
-| bandwidth_spread_mismatch | at most 15 % | at most 6.5 %, 20 samples | ac |
-| f0_trimmed_mismatch | 85 to 115 kHz | 95.6 to 102.7 kHz, 10 samples | trim |
-| output_noise (stretch) | at most 150 uVrms | 291.6 uVrms, not met | noise |
+| f0_trimmed | 85 to 115 kHz | @F0TT@ kHz (0, 27 and 70 C) | trim |
+| peak_transimpedance | 96 to 104 dBOhm | @PKTT@ dBOhm | ac |
+| bandwidth | 35 to 70 kHz | @BWTT@ kHz | ac |
+| bandwidth_spread | at most 15 % | @SPTT@ % | ac |
+| trim_span_down | at least 25 % | @SDTT@ % | ac |
+| trim_span_up | at least 25 % | @SUTT@ % | ac |
+| thd | at most 1 % | @THDTT@ % | thd |
+| powerdown_current | at most 50 nA | @PDTT@ nA | pd |
+| wake_ready | at most 60 us | @WRTT@ us | system |
+| wake_settled | at most 2 mV | @WSTT@ mV | system |
+| active_current | at most 6 uA | @IDDTT@ uA | idd |
+| main_typical | 96 to 104 dBOhm | @MTTT@ dBOhm | system |
+| buffer_stability | at least 45 deg | @PMTT@ deg | stab |
+| bias_startup | at most 60 us | @BSTT@ us | startup |
+| peak_transimpedance_mismatch | 96 to 104 dBOhm | @PKMM@ dBOhm, 20 samples | ac |
+| bandwidth_mismatch | 35 to 70 kHz | @BWMM@ kHz, 20 samples | ac |
+| bandwidth_spread_mismatch | at most 15 % | @SPMM@ %, 20 samples | ac |
+| f0_trimmed_mismatch | 85 to 115 kHz | @F0MM@ kHz, 10 samples at 0 and 70 C | trim |
+| output_noise (stretch) | at most 150 uVrms | @NOTT@ uVrms | noise |
 | model_f0 | at most 3 % | not built | model |
 | sequencer rows | 0 failures, 0 violations, no negative slack | not built | seq, flow |
 
-Two rows are the project's own, beside the specification's (design review R-1), both at codes 0,
-8 and 15 and 0 and 100 nA of ambient current, from bench gbias (`signoff sim signoff/pertif.toml
-gbias --corner tt`, schematic):
+Four rows are the project's own, beside the specification's. Two guard the gate bias of the
+triode strings (design review R-1) at codes 0, 8 and 15, one the trim range under mismatch, and
+one the sequencer's switched supply. They come from the same run.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
-| triode_overdrive, VGS - VT of M2 and M3 | at least 200 mV | 255.6 to 264.5 mV | gbias |
-| diode_feed_headroom, VDDA - VG | at least 200 mV | 541.0 to 627.4 mV | gbias |
+| triode_overdrive, VGS - VT of M2 and M3 | at least 200 mV | @TOTT@ mV | gbias |
+| diode_feed_headroom, VDDA - VG | at least 200 mV | @DHTT@ mV | gbias |
+| trim_code_mismatch, code that the search picks | 1 to 14 | @TCTT@, 10 samples | trim |
+| vdds_droop, largest dip of VDDS over the wake | at most 50 mV | @VDTT@ mV | vdds |
+
+The drawn core has a configuration of its own, signoff/pertif_core.toml (section 7), with the row
+core_peak.
 
 ## 4 Corners
 
-Every transistor row at the three corners of the specification, from the same run as section 3
-(schematic): tt is 1.8 V and 27 C, ss_cold is the ss models at 1.62 V and 0 C with high resistor
-and capacitor values, ff_hot is the ff models at 1.98 V and 70 C with low ones. Each cell gives the
-range over the codes, ambient currents and temperatures that the row runs. The mismatch rows run
-at tt only, and active_current and main_typical are defined there.
+Every transistor row at the three corners of the specification, from the same run as section 3:
+tt is 1.8 V and 27 C, ss_cold is the ss models at 1.62 V and 0 C with high resistor and capacitor
+values, ff_hot is the ff models at 1.98 V and 70 C with low ones. Each cell gives the range over
+the codes, ambient currents and temperatures that the row runs. The mismatch rows of the
+specification run at tt only, and active_current and main_typical are defined there.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0_trimmed | 85 to 115 kHz | 98.5 to 100.8 | 100.1 to 102.0 | 99.2 to 102.2 |
-| peak_transimpedance | 96 to 104 dBOhm | 101.0 to 101.3 | 101.2 to 101.5 | 100.9 to 101.1 |
-| bandwidth | 35 to 70 kHz | 50.3 to 53.7 | 44.4 to 47.6 | 56.4 to 59.8 |
-| bandwidth_spread | at most 15 % | 3.3 to 6.3 | 3.8 to 7.0 | 3.0 to 5.7 |
-| trim_span_down | at least 25 % | 51.0 to 53.2 | 50.5 to 53.0 | 51.0 to 53.0 |
-| trim_span_up | at least 25 % | 28.1 | 28.1 to 28.8 | 28.1 to 28.8 |
-| thd | at most 1 % | 0.57 to 0.58 | 0.60 to 0.61 | 0.54 to 0.56 |
-| powerdown_current | at most 50 nA | 0.07 | 0.05 | 0.11 |
-| wake_ready | at most 60 us | 52.5 | 53.5 | 52.5 |
-| wake_settled | at most 2 mV | 0.16 | 0.13 | 0.19 to 0.20 |
-| main_corners | 96 to 104 dBOhm | 101.0 to 101.1 | 101.2 | 100.9 to 101.0 |
-| buffer_stability | at least 45 deg | 52.6 | 54.7 | 50.5 |
-| output_noise (stretch) | at most 150 uVrms | 291.6 | 271.8 | 326.3 |
-| triode_overdrive (own row) | at least 200 mV | 255.6 to 264.5 | 239.5 to 248.3 | 291.6 to 300.4 |
-| diode_feed_headroom (own row) | at least 200 mV | 541.0 to 627.4 | 299.6 to 378.3 | 791.9 to 890.4 |
+@CORNERS@
 
-The two own rows come from `signoff sim signoff/pertif.toml gbias --corner CORNER` at each corner
-(schematic); the others from the run of section 3.
+All rows of the specification that have a bench are met at the three corners on the extracted
+core, the stretch row output_noise too. The wake time counts from PD falling to READY rising. It
+is COUNT + 4 or 5 clock cycles plus the reset release of 0.5 us (ff_hot) to 1.4 us (ss_cold),
+depending on where PD falls within the clock period.
 
-All rows but the stretch row output_noise are met at the three corners on the schematic. What the
-schematic does not yet show, the extracted core and the crossings of the ranges, stands in
-signoff/pending.
+## 5 Noise and supply rejection
 
-## 5 Use
+The bias chain of the first design set the output noise, the supply rejection and the spread of
+f0 at once (design review RV-1). The table below gives the figures of the first design, from the
+schematic, and of the present one, from the extracted core. Supply rejection is the 100 kHz
+ripple on VDDA referred to the input, in nA per volt, from `signoff sim signoff/pertif.toml psrr
+--corner tt,ss_cold,ff_hot`; the specification has no limit on it. Noise is the .noise estimate
+integrated over the band (row output_noise).
+
+| Figure | Design | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| input-referred VDDA ripple at 100 kHz, nA/V | first design (schematic) | 592 | 614 | 572 |
+| input-referred VDDA ripple at 100 kHz, nA/V | present (extracted core) | 123.7 | 160.6 | 132.8 |
+| output noise, uVrms | first design (schematic) | 291.6 | 271.8 | 326.3 |
+| output noise, uVrms | present (extracted core) | @NOTT@ | @NOSS@ | @NOFF@ |
+
+## 6 Crossings
+
+`make crossings` runs the shortest bench of each block once at nine crossings of the
+specification's ranges (review/crossings.toml), with the extracted core and no mismatch: ac for
+the filter, gbias for the triode gate bias, stab for the followers, pd for the power-down switches,
+vdds for the sequencer's supply and startup for the bias. Every row of those benches was met at
+every crossing. The table gives the figures of that run. The startup and pd benches then ran
+with the clock edge grid of 0.25 ns, their former setting (design notes 41 to 43).
+
+| Crossing | Peak, dBOhm | Bandwidth, kHz | Spread, % | Span up, % | PM, deg | Start-up, us | Overdrive, mV | Feed headroom, mV | VDDS dip, mV | PD current, nA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 70 C | 101.6 to 101.9 | 40.7 to 43.6 | 6.73 | 28.08 | 54.54 | 23.08 | 323.6 | 343.6 | 20.6 | 0.14 |
+| ff, 1.98 V, 0 C | 100.7 to 101.0 | 54.5 to 58.4 | 6.80 | 28.09 | 50.63 | 51.12 | 205.9 | 753.9 | 35.3 | 0.19 |
+| ff, 1.62 V, 70 C | 101.0 to 101.3 | 53.0 to 56.8 | 6.90 | 27.35 | 50.57 | 52.42 | 287.4 | 438.0 | 28.1 | 0.15 |
+| sf, 1.8 V, 27 C | 101.1 to 101.4 | 47.7 to 51.6 | 7.95 | 28.09 | 52.44 | 21.50 | 252.3 | 611.6 | 26.0 | 0.15 |
+| fs, 1.8 V, 27 C | 101.1 to 101.4 | 47.3 to 50.5 | 6.48 | 28.09 | 52.80 | 24.30 | 251.8 | 479.4 | 27.5 | 0.15 |
+| ss, 1.62 V, 0 C, low passives | 101.5 to 101.8 | 49.7 to 53.0 | 6.12 | 27.35 | 50.75 | 25.48 | 234.7 | 306.2 | 25.3 | 0.12 |
+| ff, 1.98 V, 70 C, high passives | 100.8 to 101.1 | 44.8 to 48.3 | 7.51 | 28.09 | 54.52 | 18.70 | 289.3 | 796.2 | 29.6 | 0.22 |
+| tt, VDDA 1.98 V, VDDD 1.62 V | 101.1 to 101.4 | 47.7 to 51.2 | 7.07 | 28.09 | 52.61 | 21.74 | 252.7 | 724.9 | 23.4 | 0.19 |
+| tt, VDDA 1.62 V, VDDD 1.98 V | 101.2 to 101.4 | 47.2 to 50.7 | 7.16 | 27.35 | 52.62 | 22.78 | 250.5 | 367.3 | 30.4 | 0.13 |
+
+The span down is 50.4 % or more at every crossing. Spread is the larger of the two ambient
+currents; span up, phase margin, overdrive and feed headroom are the lowest over the codes and
+ambient currents. The start-up at ff with 1.98 V and 0 C and at ff with 1.62 V and 70 C is
+slower (51 to 52 us) than at the three sign-off corners, and still within the 60 us of row
+bias_startup.
+
+## 7 Layout
+
+pertif_core is drawn by one Magic Tcl script, scripts/pertif_core_layout.tcl, with the kit's own
+device generators and every wire drawn by the script. `make layout` writes the GDS under
+build/layout (it is not committed), and `make layout-png` draws doc/pertif_core_layout.png from it.
+
+![pertif_core layout](doc/pertif_core_layout.png)
+
+The core measures 527.0 by 165.8 um. M1 is drawn in fingers with dummies; the trim legs and the
+mirrors are unit arrays in common centroid with dummies; M2, M3 and the gate-bias diode strings
+share one common-centroid row; C1 and C2 are interleaved arrays of equal MIM units with their
+bottom plates on VSSA. M2, M3 and the diode sit in isolated p-wells in deep n-well. Extraction
+gives 54.8 fF between P and Q, 44 fF of it inside M1's finger row (design note 19).
+
+`signoff run signoff/pertif_core.toml` checks DRC, LVS and extraction of the core and its row
+core_peak, the peak of v(P) - v(Q) over the photodiode current at code 8 (96 to 104 dBOhm), and
+catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. In @RUNCORE@ it
+ended SIGNOFF PASS with core_peak at @CPTT@, @CPSS@ and @CPFF@ dBOhm at tt, ss_cold and ff_hot.
+
+## 8 Use
 
 The sign-off command `signoff` is a tool that this project needs: it is installed on the design
 machine and is not part of the repository. Only a run whose last line reads SIGNOFF PASS is signed
@@ -127,11 +184,22 @@ Run the tests:
 
     make test
 
-Other targets: `make signoff` runs the whole sign-off, and `make review` runs the design-review
-cases of doc/design_review.rst at three corners. The tools are ngspice, xschem, Yosys, Tcl and
-the sky130A PDK under $PDK_ROOT (default /opt/pdk).
+CI (.ci/run) builds everything, runs the tests and then `signoff run` on signoff/pertif.toml and
+signoff/pertif_core.toml. @CITIME@
 
-## 6 Layout of the repository
+The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, Tcl and the sky130A PDK under
+$PDK_ROOT (default /opt/pdk). Other targets:
+
+| Target | Runs |
+|---|---|
+| `make signoff` | the whole sign-off of signoff/pertif.toml |
+| `make layout`, `make layout-check` | the core's GDS; its DRC, LVS and extraction |
+| `make layout-png` | the layout plot of section 7 |
+| `make review` | the design-review runs of doc/design_review.rst at three corners |
+| `make crossings` | the crossings of section 6 |
+| `make convergence` | the whole-circuit benches against clock edge grid and time step (design note 42) |
+
+## 9 Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -139,8 +207,8 @@ the sky130A PDK under $PDK_ROOT (default /opt/pdk).
 | netlist/ | hand-written SPICE assembly (pertif_core, pertif) |
 | rtl/ | wake-up sequencer, SystemVerilog |
 | benches/ | ngspice decks and Tcl command benches, with their library in benches/lib |
-| review/ | runs behind the design review findings |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| scripts/ | netlisting, synthesis and schematic generators |
-| doc/ | design review table and design notes |
+| review/ | runs behind the design review findings, and the crossings |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| scripts/ | netlisting, synthesis, layout and schematic generators |
+| doc/ | design review, design notes and the layout plot |
 | tests/ | tests of the bench measurements, planted faults |

@@ -265,8 +265,8 @@ of that run (schematic, sequencer as d_cosim logic, one core a run).
 | grid halved again | 0.0625 ns | 5 ns | 52.510 | 0.1292 | 101.2298 | 13.7 min |
 | step halved | 0.25 ns | 2.5 ns | 52.510 | 0.1292 | 101.2299 | 6.8 min |
 
-Every figure holds to its fourth digit, so the system bench keeps the 0.25 ns grid and the 5 ns
-step. The run was made at ss_cold alone, where the false wake had been seen. No convergence run
+Every figure holds to its fourth digit, so the system bench kept the 0.25 ns grid and the 5 ns
+step (until note 41). The run was made at ss_cold alone, where the false wake had been seen. No convergence run
 was made of the transistor-level sequencer in the idd, pd and vdds benches.
 
 ## 25 Units beyond the latch-up distance
@@ -433,3 +433,77 @@ low-passed gate line had come down (note 36), and it read 0.93 uA, a current tha
 but was not the IP's. It now wakes with the system bench's COUNT = 48 and averages from 70 to
 80 us, about 16 us after READY, and reads 4.78 uA at tt (idd bench, extracted core). COUNT must
 stay at 40 or more while the gate line settles only under PRE.
+
+## 41 CI took 54 minutes
+
+The CI run of the first commit with the drawn core took 3242 s on 8 cores, against the 30 minutes
+that the specification aims at. The six system runs took 25 to 30 minutes each and the three
+startup runs 13 to 19 (a full `signoff run` with four jobs, extracted core). Both benches still
+carried the clock source of note 11, with PWL points every 0.25 ns through each edge, and a 5 ns
+maximum step. The points are there for the kit's flip-flops, which these two benches no longer
+simulate since note 20, and they cost ngspice a short step after each one. Scratch runs of the
+system deck over its first 30 us (tt, extracted core, one core each) gave these times:
+
+| Clock edge grid | Maximum step | Time points | Run time |
+|---|---|---|---|
+| 0.25 ns | 5 ns | 17253 | 236 s |
+| 0.25 ns | 10 ns | 14402 | 194 s |
+| plain trapezoid | 5 ns | 8260 | 125 s |
+| plain trapezoid | 10 ns | 5365 | 78 s |
+
+The system and startup benches now use the plain trapezoid (5 ns edges) and a 10 ns step. The
+idd, pd and vdds benches simulate the kit's flip-flops and keep the 0.25 ns points and their
+steps. `make convergence` now runs both benches with the new setting as the base, the edge grid
+at 2.5 and 1.25 ns, the step at 5 ns, and the former setting; note 42 gives its result.
+
+The trim search, which every system, thd and trim run starts with, spent most of its 37 s in
+16 AC sweeps of 400 points a decade. It now sweeps 50 points a decade from 20 kHz to 500 kHz and
+then 41 linear points over 5 % either side of the coarse peak, which resolves f0 to 0.25 % in
+18 s. The f0 of the 16 codes moved by at most 0.3 %, the step of the former sweep (scratch run
+of the search deck, tt, mismatch sample 1, extracted core). The thd bench ran 200 us to measure
+its last five periods; the band-pass settles with a time constant of about 7 us, so it now runs
+120 us. At ss_cold with 100 nA the THD moved from 0.58840 to 0.58828 % and the fundamental stayed
+at 101.43 dBOhm (thd bench, extracted core).
+
+## 42 Convergence of the coarser whole-circuit runs
+
+After note 41, `make convergence` (ss_cold, no ambient current, four runs at a time, extracted
+core, sequencer as d_cosim logic) ran the system and startup benches with the plain trapezoid
+and a 10 ns step as the base. It failed no figure. The tolerances are 0.05 us, mV or dB for the
+system rows and 0.5 us for bias_startup.
+
+| Run | Clock edge grid | Maximum step | ready_us | settle_mv | tone_dbohm | settle_us (startup) | Minutes, system and startup |
+|---|---|---|---|---|---|---|---|
+| base (as signed off) | plain trapezoid | 10 ns | 52.510 | 1.1113 | 101.4037 | 29.72 | 10.3 and 5.7 |
+| grid at 2.5 ns | 2.5 ns | 10 ns | 52.510 | 1.1113 | 101.4038 | 29.72 | 9.6 and 5.2 |
+| grid at 1.25 ns | 1.25 ns | 10 ns | 52.510 | 1.1114 | 101.4037 | 29.72 | 11.8 and 6.9 |
+| step halved | plain trapezoid | 5 ns | 52.510 | 1.1118 | 101.4038 | 29.72 | 14.2 and 9.3 |
+| former setting | 0.25 ns | 5 ns | 52.510 | 1.1119 | 101.4038 | 29.72 | 25.2 and 15.7 |
+
+The settle figure is 1.11 mV on the extracted core at ss_cold, against 0.13 mV on the schematic
+in note 24. In the base run's waveform it is a ring at about 100 kHz that starts as PRE falls,
+reaches 1.11 mV 1.6 us after READY and decays with the band-pass's time constant, to 0.14 mV at
+80 us. The extracted coupling from PRE to P and to Q is about 0.1 fF each, so the ring does not
+come from PRE's wire; its cause on the extracted core is not traced yet. It stays within the
+2 mV of row wake_settled at every corner.
+
+## 43 The first count moved with the time step at ff_hot
+
+In the first full run after note 41 (`signoff run signoff/pertif.toml`, four jobs, extracted
+core) the system bench at ff_hot read ready_us = 51.51 with no ambient current and 52.51 with
+100 nA, where every earlier run had read 52.51. Scratch runs of the system deck to 14 us saved
+RSTN and CLKS. The reset comes free 0.505 us after PD falls at ff_hot, 0.78 us at tt and 1.38 us
+at ss_cold, and with PD falling at 10 us RSTN crossed half of VDDD at ff_hot 2.3 ns after CLKS
+did, inside the flip-flops' recovery window. Which edge counts first then depends on a few
+nanoseconds of the analog waveforms, and so on the step. The circuit handles such a release, as
+note 21 says, at the cost of one cycle of wake time. The bench now lets PD fall at 10.4 us, which
+puts the reset release at least 0.28 us from a rising edge of CLKS at the three corners. At
+ss_cold the wake time became 53.11 us, one cycle longer, with settle_mv = 1.104 and
+tone_dbohm = 101.40 (system bench, extracted core).
+
+The pd bench simulated the kit's flip-flops with the 0.25 ns clock edge points of note 11 and
+took about 7 minutes a corner. In power-down the sequencer has no supply, so nothing counts. With
+the plain 1 MHz trapezoid the power-down current at tt moved from 0.1502 to 0.1492 nA and the run
+took 74 s instead of 371 s (scratch runs of the pd deck, extracted core), so the pd bench now
+uses the plain trapezoid. The vdds, idd and pd_midcount benches, where the flip-flops count,
+keep the fine points.
