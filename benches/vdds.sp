@@ -34,7 +34,7 @@ vclk  clks 0 pwl( 0 0 500n {vddd*0} 500.25n {vddd*0.05} 500.5n {vddd*0.1} 500.75
 + 1010n {vddd*0} 1500n 0 ) r=500n
 rclk  clks clk 1k
 * end of CLK source
-vpd    pds 0 pwl(0 {vddd} 10u {vddd} 10.005u 0)
+vpd    pds 0 pwl(0 {vddd} 2u {vddd} 2.005u 0)
 rpd    pds pd 1k
 
 * PRE and READY loaded by an estimate of the power-down switches and the pin
@@ -49,12 +49,12 @@ cready ready 0 20f
 .control
 set num_threads=1
 save vddd vdds ready
-tran 20n 66u 0 5n
+tran 20n 58u 0 10n
 let half = 0.5*v(vddd)[0]
 meas tran tready when v(ready)=$&half rise=1
-meas tran vdds_min min v(vdds) from=10.5u to=66u
+meas tran vdds_min min v(vdds) from=2.5u to=58u
 let droop = (v(vddd)[0] - vdds_min)*1e3
-let ready_us = (tready - 10u)*1e6
+let ready_us = (tready - 2u)*1e6
 echo "droop_mv = $&droop"
 echo "ready_us = $&ready_us"
 .endc

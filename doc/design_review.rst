@@ -186,7 +186,26 @@ sequencer from their schematics. The code is 8 unless the run sets the codes.
      - 84.8
      - 73.7
      - 101.9
-@@PDMID@@
+   * - pd_midcount
+     - READY after the second release of PD, which was raised 20 us into the count (DR-3), us
+     - 52.50
+     - 52.51
+     - 52.50
+   * - pd_midcount
+     - highest READY before the second release, mV
+     - 0.10
+     - 0.08
+     - 0.11
+   * - pd_midcount
+     - PRE 5 us after PD rose again, V
+     - 1.80
+     - 1.62
+     - 1.98
+   * - pd_midcount
+     - switched supply VDDS and sequencer reset 8 us after PD rose again, V
+     - 1.66, 0.00
+     - 1.51, 0.00
+     - 1.75, 0.00
 
 DR-2: VG - V(P) moves by about 6 mV over the codes at every corner, against 27 to 77 mV in the
 plan's circuit. R-1: with the triode pair's bodies on R, M2 and M3 keep at least 234.7 mV of
@@ -195,6 +214,7 @@ The planted fault that put those bodies on VSSA is retired, because the feed's o
 current held VG back and the fault passed both rows (design notes, "The planted fault on the
 triode bodies is no longer caught"). DR-3: PD raised in the middle of the count forces PRE high
 and READY low, switches VDDS off and holds the reset, and the count starts again on the next
-release. DR-4 is met for the gain (row peak_transimpedance) but not for the output level: at
+release. VDDS falls slowly after PD rises, because the decoupling of RV-2 has no path to
+discharge but leakage; the reset is held low all the same. DR-4 is met for the gain (row peak_transimpedance) but not for the output level: at
 code 0 the shunt device has 74 to 102 mV across it where 4 UT is 94 to 118 mV. That case stays
 open in the pending list under ``buffer_headroom``.

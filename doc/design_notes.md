@@ -499,11 +499,17 @@ nanoseconds of the analog waveforms, and so on the step. The circuit handles suc
 note 21 says, at the cost of one cycle of wake time. The bench now lets PD fall at 10.4 us, which
 puts the reset release at least 0.28 us from a rising edge of CLKS at the three corners. At
 ss_cold the wake time became 53.11 us, one cycle longer, with settle_mv = 1.104 and
-tone_dbohm = 101.40 (system bench, extracted core).
+tone_dbohm = 101.40 (system bench, extracted core). At ff_hot it reads 52.11 us, settle_mv =
+0.8579 and tone_dbohm = 101.00 with the plain trapezoid and a 10 ns step, and 52.11 us, 0.8581 mV
+and 101.00 dBOhm with the 0.25 ns edge points and a 5 ns step (system bench, no ambient current,
+extracted core).
 
 The pd bench simulated the kit's flip-flops with the 0.25 ns clock edge points of note 11 and
 took about 7 minutes a corner. In power-down the sequencer has no supply, so nothing counts. With
 the plain 1 MHz trapezoid the power-down current at tt moved from 0.1502 to 0.1492 nA and the run
 took 74 s instead of 371 s (scratch runs of the pd deck, extracted core), so the pd bench now
 uses the plain trapezoid. The vdds, idd and pd_midcount benches, where the flip-flops count,
-keep the fine points.
+keep the fine points. The vdds bench, which the planted fault vdds_decap_on_vdds reruns at the
+three corners after the rest of the sign-off, now releases PD at 2 us instead of 10 us and steps
+at most 10 ns between the clock edges. At tt the dip stayed at 26.80 mV and READY at 52.504 us
+after the release, and the run took 223 s instead of 282 s (scratch runs of the vdds deck).
