@@ -44,6 +44,7 @@ typical: build
 
 review: build
 	mkdir -p build/review
+	rm -f build/review/*.txt
 	pids=""; \
 	for corner in tt ss_cold ff_hot; do \
 	  ( for bench in gbias buffer_dc pd_midcount; do \

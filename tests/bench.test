@@ -316,6 +316,34 @@ test clock-4 {a level outside vddd expressions fails} -body {
     clock_points "vclk clks 0 pwl( 0 0 500n 1.8 ) r=500n"
 } -returnCodes error -result {bad level 1.8}
 
+# whole-circuit steps, with and without the environment's settings
+proc with_steps {grid step} {
+    set saved [array get ::env PERTIF_*]
+    array unset ::env PERTIF_*
+    if {$grid ne ""} { set ::env(PERTIF_CLOCK_GRID) $grid }
+    if {$step ne ""} { set ::env(PERTIF_MAX_STEP) $step }
+    set status [catch {pertif::wake_steps} result]
+    array unset ::env PERTIF_*
+    array set ::env $saved
+    return -code $status $result
+}
+
+test steps-1 {plain trapezoid and 10 ns by default} -body {
+    with_steps "" ""
+} -result {5 10}
+
+test steps-2 {the environment sets grid and step} -body {
+    with_steps 0.25 2.5
+} -result {0.25 2.5}
+
+test steps-3 {a step that is no number fails} -body {
+    with_steps "" ten
+} -returnCodes error -match glob -result {maximum step 'ten'*}
+
+test steps-4 {a grid of 0 ns fails} -body {
+    with_steps 0 10
+} -returnCodes error -match glob -result {clock grid '0'*}
+
 # ----------------------------------------------------------------------------
 # Device values from ngspice `show`
 # ----------------------------------------------------------------------------
