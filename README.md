@@ -45,34 +45,35 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 ## 3 Results
 
 The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 C). All
-figures come from one run of `signoff run signoff/pertif.toml` @RUN@. In that run pertif_core is
-simulated from its extracted layout with coupling capacitances, and the followers (pertif_fvf),
-pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the sequencer runs
-as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run as transistors
-where their current is measured (idd, pd, vdds). Rows at 0 and 100 nA of ambient current give the
+figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a
+clean clone of revision 7d1128d with 8 cores (its folders are build/signoff/pertif). In that run
+pertif_core is simulated from its extracted layout with coupling capacitances, and the followers
+(pertif_fvf), pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the
+sequencer runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run
+as transistors where their current is measured (idd, pd, vdds). Rows at 0 and 100 nA of ambient current give the
 range over both. No figure here comes from the model, which does not exist yet.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
-| f0_trimmed | 85 to 115 kHz | @F0TT@ kHz (0, 27 and 70 C) | trim |
-| peak_transimpedance | 96 to 104 dBOhm | @PKTT@ dBOhm | ac |
-| bandwidth | 35 to 70 kHz | @BWTT@ kHz | ac |
-| bandwidth_spread | at most 15 % | @SPTT@ % | ac |
-| trim_span_down | at least 25 % | @SDTT@ % | ac |
-| trim_span_up | at least 25 % | @SUTT@ % | ac |
-| thd | at most 1 % | @THDTT@ % | thd |
-| powerdown_current | at most 50 nA | @PDTT@ nA | pd |
-| wake_ready | at most 60 us | @WRTT@ us | system |
-| wake_settled | at most 2 mV | @WSTT@ mV | system |
-| active_current | at most 6 uA | @IDDTT@ uA | idd |
-| main_typical | 96 to 104 dBOhm | @MTTT@ dBOhm | system |
-| buffer_stability | at least 45 deg | @PMTT@ deg | stab |
-| bias_startup | at most 60 us | @BSTT@ us | startup |
-| peak_transimpedance_mismatch | 96 to 104 dBOhm | @PKMM@ dBOhm, 20 samples | ac |
-| bandwidth_mismatch | 35 to 70 kHz | @BWMM@ kHz, 20 samples | ac |
-| bandwidth_spread_mismatch | at most 15 % | @SPMM@ %, 20 samples | ac |
-| f0_trimmed_mismatch | 85 to 115 kHz | @F0MM@ kHz, 10 samples at 0 and 70 C | trim |
-| output_noise (stretch) | at most 150 uVrms | @NOTT@ uVrms | noise |
+| f0_trimmed | 85 to 115 kHz | 98.7 to 101.3 kHz (0, 27 and 70 C) | trim |
+| peak_transimpedance | 96 to 104 dBOhm | 101.1 to 101.4 dBOhm | ac |
+| bandwidth | 35 to 70 kHz | 47.5 to 51.1 kHz | ac |
+| bandwidth_spread | at most 15 % | 4.2 % (0 nA), 7.2 % (100 nA) | ac |
+| trim_span_down | at least 25 % | 51.0 % | ac |
+| trim_span_up | at least 25 % | 27.4 % | ac |
+| thd | at most 1 % | 0.56 % (0 nA), 0.58 % (100 nA) | thd |
+| powerdown_current | at most 50 nA | 0.15 nA | pd |
+| wake_ready | at most 60 us | 52.11 us | system |
+| wake_settled | at most 2 mV | 0.96 mV | system |
+| active_current | at most 6 uA | 4.78 uA | idd |
+| main_typical | 96 to 104 dBOhm | 101.14 dBOhm (0 nA), 101.17 dBOhm (100 nA) | system |
+| buffer_stability | at least 45 deg | 52.6 deg (worse of the two buffers) | stab |
+| bias_startup | at most 60 us | 22.18 us | startup |
+| peak_transimpedance_mismatch | 96 to 104 dBOhm | 101.0 to 101.5 dBOhm, 20 samples | ac |
+| bandwidth_mismatch | 35 to 70 kHz | 47.1 to 51.8 kHz, 20 samples | ac |
+| bandwidth_spread_mismatch | at most 15 % | at most 5.8 %, 20 samples | ac |
+| f0_trimmed_mismatch | 85 to 115 kHz | 97.4 to 102.2 kHz, 10 samples at 0 and 70 C | trim |
+| output_noise (stretch) | at most 150 uVrms | 104.6 uVrms | noise |
 | model_f0 | at most 3 % | not built | model |
 | sequencer rows | 0 failures, 0 violations, no negative slack | not built | seq, flow |
 
@@ -82,10 +83,10 @@ one the sequencer's switched supply. They come from the same run.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
-| triode_overdrive, VGS - VT of M2 and M3 | at least 200 mV | @TOTT@ mV | gbias |
-| diode_feed_headroom, VDDA - VG | at least 200 mV | @DHTT@ mV | gbias |
-| trim_code_mismatch, code that the search picks | 1 to 14 | @TCTT@, 10 samples | trim |
-| vdds_droop, largest dip of VDDS over the wake | at most 50 mV | @VDTT@ mV | vdds |
+| triode_overdrive, VGS - VT of M2 and M3 | at least 200 mV | 251.9 to 259.6 mV | gbias |
+| diode_feed_headroom, VDDA - VG | at least 200 mV | 545.6 to 630.9 mV | gbias |
+| trim_code_mismatch, code that the search picks | 1 to 14 | codes 9 and 10, 10 samples | trim |
+| vdds_droop, largest dip of VDDS over the wake | at most 50 mV | 26.8 mV | vdds |
 
 The drawn core has a configuration of its own, signoff/pertif_core.toml (section 7), with the row
 core_peak.
@@ -100,12 +101,31 @@ specification run at tt only, and active_current and main_typical are defined th
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-@CORNERS@
+| f0_trimmed | 85 to 115 kHz | 98.7 to 101.3 | 98.3 to 101.0 | 99.9 to 102.7 |
+| peak_transimpedance | 96 to 104 dBOhm | 101.1 to 101.4 | 101.4 to 101.7 | 101.0 to 101.2 |
+| bandwidth | 35 to 70 kHz | 47.5 to 51.1 | 41.8 to 44.9 | 53.4 to 57.1 |
+| bandwidth_spread | at most 15 % | 4.2 to 7.2 | 3.9 to 7.0 | 4.2 to 6.7 |
+| trim_span_down | at least 25 % | 51.0 to 53.2 | 50.7 to 53.2 | 51.0 to 53.2 |
+| trim_span_up | at least 25 % | 27.4 to 28.1 | 27.4 to 28.1 | 28.1 |
+| thd | at most 1 % | 0.56 to 0.58 | 0.58 to 0.59 | 0.54 to 0.55 |
+| powerdown_current | at most 50 nA | 0.15 | 0.12 | 0.22 |
+| wake_ready | at most 60 us | 52.11 | 53.11 | 52.11 |
+| wake_settled | at most 2 mV | 0.96 | 1.10 | 0.85 to 0.86 |
+| main_corners | 96 to 104 dBOhm | 101.1 to 101.2 | 101.4 | 101.0 |
+| buffer_stability | at least 45 deg | 52.6 | 54.7 | 50.6 |
+| bias_startup | at most 60 us | 22.18 | 29.72 | 15.70 |
+| output_noise (stretch) | at most 150 uVrms | 104.6 | 96.2 | 116.6 |
+| triode_overdrive (own row) | at least 200 mV | 251.9 to 259.6 | 234.7 to 242.4 | 289.3 to 296.9 |
+| diode_feed_headroom (own row) | at least 200 mV | 545.6 to 630.9 | 306.2 to 382.7 | 796.2 to 892.8 |
+| trim_code_mismatch (own row) | 1 to 14 | 9 to 10 | 12 to 13 | 6 to 7 |
+| vdds_droop (own row) | at most 50 mV | 26.8 | 20.2 | 37.0 |
 
-All rows of the specification that have a bench are met at the three corners on the extracted
-core, the stretch row output_noise too. The wake time counts from PD falling to READY rising. It
-is COUNT + 4 or 5 clock cycles plus the reset release of 0.5 us (ff_hot) to 1.4 us (ss_cold),
-depending on where PD falls within the clock period.
+All rows of the specification that have a bench, and the project's own rows, are met at the
+three corners on the extracted core, the stretch row output_noise too. The wake time counts from PD falling to READY rising. The
+sequencer's reset comes free 0.5 us (ff_hot) to 1.4 us (ss_cold) after PD falls, and READY rises
+COUNT + 3 clock cycles after the first rising edge of CLK that follows, so the wake time varies by
+up to one clock period with the phase of PD. The system bench lets PD fall 0.1 us before a rising
+edge (design note 43).
 
 ## 5 Noise and supply rejection
 
@@ -114,14 +134,20 @@ f0 at once (design review RV-1). The table below gives the figures of the first 
 schematic, and of the present one, from the extracted core. Supply rejection is the 100 kHz
 ripple on VDDA referred to the input, in nA per volt, from `signoff sim signoff/pertif.toml psrr
 --corner tt,ss_cold,ff_hot`; the specification has no limit on it. Noise is the .noise estimate
-integrated over the band (row output_noise).
+integrated over the band (row output_noise). The first design's figures come from the same
+benches on its schematic (design note 29).
 
 | Figure | Design | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | input-referred VDDA ripple at 100 kHz, nA/V | first design (schematic) | 592 | 614 | 572 |
 | input-referred VDDA ripple at 100 kHz, nA/V | present (extracted core) | 123.7 | 160.6 | 132.8 |
 | output noise, uVrms | first design (schematic) | 291.6 | 271.8 | 326.3 |
-| output noise, uVrms | present (extracted core) | @NOTT@ | @NOSS@ | @NOFF@ |
+| output noise, uVrms | present (extracted core) | 104.6 | 96.2 | 116.6 |
+
+Over 20 mismatch samples at ss_cold the untrimmed f0 at code 8 spread from 76 to 102 kHz in the
+first design, and spreads from 87.0 to 90.3 kHz now (scratch runs of the core and followers,
+schematic, design note 34). The row trim_code_mismatch keeps the code that the search picks away
+from both ends of the range at every corner.
 
 ## 6 Crossings
 
@@ -166,8 +192,8 @@ gives 54.8 fF between P and Q, 44 fF of it inside M1's finger row (design note 1
 
 `signoff run signoff/pertif_core.toml` checks DRC, LVS and extraction of the core and its row
 core_peak, the peak of v(P) - v(Q) over the photodiode current at code 8 (96 to 104 dBOhm), and
-catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. In @RUNCORE@ it
-ended SIGNOFF PASS with core_peak at @CPTT@, @CPSS@ and @CPFF@ dBOhm at tt, ss_cold and ff_hot.
+catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. In the same CI run it
+ended SIGNOFF PASS with core_peak at 100.71, 101.06 and 100.51 dBOhm at tt, ss_cold and ff_hot.
 
 ## 8 Use
 
@@ -185,7 +211,10 @@ Run the tests:
     make test
 
 CI (.ci/run) builds everything, runs the tests and then `signoff run` on signoff/pertif.toml and
-signoff/pertif_core.toml. @CITIME@
+signoff/pertif_core.toml. On a clean clone of revision 7d1128d with an empty HOME it took 1498 s
+(25.0 minutes) on 8 cores: 1233 s of specification rows and 214 s of planted faults in
+signoff/pertif.toml, and 42 s for signoff/pertif_core.toml. The whole-circuit benches were made
+faster for this (design notes 41 to 43); the idd run, 16.5 minutes on one core, is the longest.
 
 The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, Tcl and the sky130A PDK under
 $PDK_ROOT (default /opt/pdk). Other targets:

@@ -310,7 +310,9 @@ of them in series at 0.3 V. A low-pass on the DAC gate line, twenty 0.42/16 NMOS
 (AC injection into the diode node, schematic). A switch shorts the resistor while PRE is high.
 The output noise is now 105.8 uVrms at tt, 97.1 at ss_cold and 118.2 at ff_hot (noise bench,
 schematic). The bias gives 10.8 uVrms of it and the DAC 15.8 at tt; the two followers' input and
-shunt devices (49.7, 47.9, 34.4 and 33.8 uVrms) and M1 (40.1) lead.
+shunt devices (49.7, 47.9, 34.4 and 33.8 uVrms) and M1 (40.1) lead. The input-referred VDDA
+ripple at 100 kHz fell from 592, 614 and 572 nA/V to 157, 186 and 175 nA/V at tt, ss_cold and
+ff_hot (psrr bench on the first-cut bias and on the new one, schematic).
 
 ## 30 The NMOS model fails at VDS = 0 for long devices at the ss corner
 
