@@ -10,8 +10,8 @@ set code        8
 set count       48
 set period      1e-6
 set release     2e-6
-set from        70e-6
-set stop        80e-6
+set from        60e-6
+set stop        70e-6
 
 pertif::main {
     set vdd [pertif::setting VDD]
@@ -28,7 +28,7 @@ pertif::main {
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
     append text ".control\nset num_threads=1\n"
     append text "save vdda#branch vddd#branch ready\n"
-    append text "tran 10n $stop 0 5n\n"
+    append text "tran 10n $stop 0 10n\n"
     append text "meas tran ia avg vdda#branch from=$from to=$stop\n"
     append text "meas tran id avg vddd#branch from=$from to=$stop\n"
     append text "echo \"current_vdda = \$&ia\"\necho \"current_vddd = \$&id\"\n"

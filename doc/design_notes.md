@@ -515,3 +515,13 @@ keep the fine points. The vdds bench, which the planted fault vdds_decap_on_vdds
 three corners after the rest of the sign-off, now releases PD at 2 us instead of 10 us and steps
 at most 10 ns between the clock edges. At tt the dip stayed at 26.80 mV and READY at 52.504 us
 after the release, and the run took 223 s instead of 282 s (scratch runs of the vdds deck).
+
+## 44 The idd run set the length of CI
+
+A second CI run on a clean clone took 1741 s, against 1498 s for the first, because the idd run
+took 1241 s instead of 991 s; it starts about 4 minutes into the sign-off and is its longest run.
+Scratch runs of the idd deck (tt, extracted core, both on an otherwise quiet machine) gave the
+same active current, 4.776834 uA, with a 5 ns step in 834 s and with a 10 ns step between the
+fine clock edge points in 715 s. Averaged from 60 to 70 us, about 5.5 us after READY, the current
+read 4.77459 uA, 0.05 % below the window from 70 to 80 us. The idd bench now steps at most 10 ns
+and averages from 60 to 70 us, and stops there.
