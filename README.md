@@ -46,7 +46,7 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 
 The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 C). All
 figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a
-clean clone of revision 7d1128d with 8 cores (its folders are build/signoff/pertif). In that run
+clean clone of revision 8c60506 with 8 cores (its folders are build/signoff/pertif). In that run
 pertif_core is simulated from its extracted layout with coupling capacitances, and the followers
 (pertif_fvf), pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the
 sequencer runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run
@@ -65,7 +65,7 @@ range over both. No figure here comes from the model, which does not exist yet.
 | powerdown_current | at most 50 nA | 0.15 nA | pd |
 | wake_ready | at most 60 us | 52.11 us | system |
 | wake_settled | at most 2 mV | 0.96 mV | system |
-| active_current | at most 6 uA | 4.78 uA | idd |
+| active_current | at most 6 uA | 4.77 uA | idd |
 | main_typical | 96 to 104 dBOhm | 101.14 dBOhm (0 nA), 101.17 dBOhm (100 nA) | system |
 | buffer_stability | at least 45 deg | 52.6 deg (worse of the two buffers) | stab |
 | bias_startup | at most 60 us | 22.18 us | startup |
@@ -211,10 +211,12 @@ Run the tests:
     make test
 
 CI (.ci/run) builds everything, runs the tests and then `signoff run` on signoff/pertif.toml and
-signoff/pertif_core.toml. On a clean clone of revision 7d1128d with an empty HOME it took 1498 s
-(25.0 minutes) on 8 cores: 1233 s of specification rows and 214 s of planted faults in
-signoff/pertif.toml, and 42 s for signoff/pertif_core.toml. The whole-circuit benches were made
-faster for this (design notes 41 to 43); the idd run, 16.5 minutes on one core, is the longest.
+signoff/pertif_core.toml. On a clean clone of revision 8c60506 with an empty HOME it took 1671 s
+(27.9 minutes) on 8 cores: 1371 s of specification rows and 251 s of planted faults in
+signoff/pertif.toml, and under a minute for signoff/pertif_core.toml. The specification rows use
+about 10300 s of one core in all, so they fill the 8 cores, and the time of the same run varies
+by a few minutes from one run to the next (1498 s and 1741 s for two earlier revisions with
+slower idd runs). The whole-circuit benches were made faster for this (design notes 41 to 44).
 
 The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, Tcl and the sky130A PDK under
 $PDK_ROOT (default /opt/pdk). Other targets:

@@ -524,4 +524,6 @@ Scratch runs of the idd deck (tt, extracted core, both on an otherwise quiet mac
 same active current, 4.776834 uA, with a 5 ns step in 834 s and with a 10 ns step between the
 fine clock edge points in 715 s. Averaged from 60 to 70 us, about 5.5 us after READY, the current
 read 4.77459 uA, 0.05 % below the window from 70 to 80 us. The idd bench now steps at most 10 ns
-and averages from 60 to 70 us, and stops there.
+and averages from 60 to 70 us, and stops there. The next CI run took 1671 s, with the idd run at
+958 s and the specification rows using about 10300 s of one core in all, so the 8 cores rather
+than one run now set the time.
