@@ -45,13 +45,13 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 ## 3 Results
 
 The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 C). All
-figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a
-clean clone of revision 8c60506 with 8 cores (its folders are build/signoff/pertif). In that run
+figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a clean
+clone of revision 8c60506 with 8 cores (its folders are build/signoff/pertif). In that run
 pertif_core is simulated from its extracted layout with coupling capacitances, and the followers
 (pertif_fvf), pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the
 sequencer runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run
-as transistors where their current is measured (idd, pd, vdds). Rows at 0 and 100 nA of ambient current give the
-range over both. No figure here comes from the model, which does not exist yet.
+as transistors where their current is measured (idd, pd, vdds). Rows at 0 and 100 nA of ambient
+current give the range over both. No figure here comes from the model, which does not exist yet.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
@@ -120,12 +120,12 @@ specification run at tt only, and active_current and main_typical are defined th
 | trim_code_mismatch (own row) | 1 to 14 | 9 to 10 | 12 to 13 | 6 to 7 |
 | vdds_droop (own row) | at most 50 mV | 26.8 | 20.2 | 37.0 |
 
-All rows of the specification that have a bench, and the project's own rows, are met at the
-three corners on the extracted core, the stretch row output_noise too. The wake time counts from PD falling to READY rising. The
-sequencer's reset comes free 0.5 us (ff_hot) to 1.4 us (ss_cold) after PD falls, and READY rises
-COUNT + 3 clock cycles after the first rising edge of CLK that follows, so the wake time varies by
-up to one clock period with the phase of PD. The system bench lets PD fall 0.1 us before a rising
-edge (design note 43).
+All rows of the specification that have a bench, and the project's own rows, are met at the three
+corners on the extracted core, the stretch row output_noise too. The wake time counts from PD
+falling to READY rising. The sequencer's reset comes free 0.5 us (ff_hot) to 1.4 us (ss_cold) after
+PD falls, and READY rises COUNT + 3 clock cycles after the first rising edge of CLK that follows, so
+the wake time varies by up to one clock period with the phase of PD. The system bench lets PD fall
+0.1 us before a rising edge (design note 43).
 
 ## 5 Noise and supply rejection
 
@@ -155,8 +155,9 @@ from both ends of the range at every corner.
 specification's ranges (review/crossings.toml), with the extracted core and no mismatch: ac for
 the filter, gbias for the triode gate bias, stab for the followers, pd for the power-down switches,
 vdds for the sequencer's supply and startup for the bias. Every row of those benches was met at
-every crossing. The table gives the figures of that run. The startup and pd benches then ran
-with the clock edge grid of 0.25 ns, their former setting (design notes 41 to 43).
+every crossing. The table gives the figures of that run. The run came before design notes 41
+to 43: the startup bench then used the 0.25 ns clock edge grid and a 5 ns step, the pd bench the
+0.25 ns grid, and the vdds bench released PD at 10 us with a 5 ns step.
 
 | Crossing | Peak, dBOhm | Bandwidth, kHz | Spread, % | Span up, % | PM, deg | Start-up, us | Overdrive, mV | Feed headroom, mV | VDDS dip, mV | PD current, nA |
 |---|---|---|---|---|---|---|---|---|---|---|
