@@ -9,8 +9,8 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CORNER     ?= tt
 CONVERGENCE_CORNER ?= ss_cold
 
-.PHONY: all build netlists seq typical test signoff review crossings convergence layout layout-check \
-        layout-png clean
+.PHONY: all build netlists seq typical test signoff review crossings convergence count-sweep layout \
+        layout-check layout-png clean
 
 all: build
 
@@ -79,6 +79,20 @@ convergence: build
 	mkdir -p build/convergence
 	tclsh benches/convergence.tcl $(CONVERGENCE_CORNER) 0 $(JOBS) > build/convergence/$(CONVERGENCE_CORNER).txt; \
 	  status=$$?; cat build/convergence/$(CONVERGENCE_CORNER).txt; exit $$status
+
+# Whole-circuit wake at each count, ambient 0, for the settle figure
+COUNTS ?= 8 12 16 24
+
+count-sweep: build
+	mkdir -p build/count_sweep
+	rm -f build/count_sweep/*.txt
+	for count in $(COUNTS); do \
+	  echo "count-sweep: COUNT = $$count"; \
+	  PERTIF_COUNT=$$count signoff sim signoff/pertif.toml system --corner tt,ss_cold,ff_hot \
+	    --at iamb=0 -j $(JOBS) --out build/signoff/count_sweep.$$count \
+	    > build/count_sweep/$$count.txt || { cat build/count_sweep/$$count.txt; exit 1; }; \
+	  grep '^system' build/count_sweep/$$count.txt; \
+	done
 
 # ----------------------------------------------------------------------------
 # Layout

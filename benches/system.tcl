@@ -3,17 +3,27 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib pertif_bench.tcl]
 
-# wake count and timeline, seconds
+# wake count and timeline, seconds.  The burst starts 40 us after the
+# earliest READY and runs 60 us, of which the tone takes the last five periods.
+# make count-sweep sets other counts through PERTIF_COUNT.
 set count       48
 set period      1e-6
-set burst       110e-6
-set stop        200e-6
 
 # PD falls 0.1 us before a rising clock edge.  The reset then comes free
 # 0.5 us (ff_hot) to 1.4 us (ss_cold) later, at least 0.28 us from any rising
 # edge of CLKS.  A release at 10 us freed it 2 ns after one at ff_hot, where
 # the first count moved with the time step.
 set release     10.4e-6
+
+if {[info exists ::env(PERTIF_COUNT)]} {
+    set count $::env(PERTIF_COUNT)
+}
+if {![string is integer -strict $count] || $count < 0 || $count > 63} {
+    puts stderr "error: wake count '$count' is not 0 to 63"
+    exit 1
+}
+set burst [expr {$release + ($count + 4) * $period + 40e-6}]
+set stop  [expr {$burst + 60e-6}]
 
 pertif::main {
     lassign [pertif::wake_steps] grid max_step
@@ -33,15 +43,15 @@ pertif::main {
     append text "+ count0 count1 count2 count3 count4 count5 clk pd ready outp outn pertif\n"
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
     append text ".control\nset num_threads=1\n"
-    append text "save outp outn ready\n"
+    append text "save outp outn ready xdut.pre\n"
     append text "tran 20n $stop 0 ${max_step}n\n"
     append text "linearize\n"
     append text "let diff = v(outp)-v(outn)\n"
-    append text "wrdata system.dat diff v(ready)\n"
+    append text "wrdata system.dat diff v(ready) v(xdut.pre)\n"
     append text ".endc\n.end\n"
     pertif::run system $text
 
-    lassign [pertif::read_wave [file join [pertif::setting DIR] system.dat] 2] times diff ready
+    lassign [pertif::read_wave [file join [pertif::setting DIR] system.dat] 3] times diff ready
     set t_ready [pertif::ready_edge $times $ready [expr {$vdd / 2}] $release \
                      [expr {($count + 1) * $period}] $burst]
     set baseline [pertif::mean $times $diff [expr {$burst - 10e-6}] $burst]
@@ -49,6 +59,7 @@ pertif::main {
     set tone [lindex [pertif::harmonics $times $diff $pertif::f_signal 5 1] 0]
 
     puts "trim_code = $code"
+    puts "wake_count = $count"
     puts "ready_us = [expr {($t_ready - $release) * 1e6}]"
     puts "settle_mv = [expr {$settle * 1e3}]"
     puts "tone_dbohm = [expr {20 * log10($tone / $pertif::amplitude)}]"
