@@ -39,8 +39,15 @@ build/seq/pertif_seq.vvp: build/seq/pertif_seq.v scripts/seq_cosim.tcl
 # ----------------------------------------------------------------------------
 # Simulations
 # ----------------------------------------------------------------------------
-typical: build
-	signoff sim signoff/pertif.toml system --corner tt
+typical:
+	@echo "typical: [1/4] leaf cell netlists"
+	@$(MAKE) -s netlists
+	@echo "typical: [2/4] sequencer synthesis and logic model"
+	@$(MAKE) -s seq
+	@echo "typical: [3/4] core layout"
+	@$(MAKE) -s layout
+	@echo "typical: [4/4] whole circuit at tt (trim search, then the wake and the tone burst)"
+	@tclsh scripts/typical.tcl
 
 review: build
 	mkdir -p build/review

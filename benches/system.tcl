@@ -4,8 +4,10 @@
 source [file join [file dirname [info script]] lib pertif_bench.tcl]
 
 # wake count and timeline, seconds.  The burst starts 40 us after the
-# earliest READY and runs 60 us, of which the tone takes the last five periods.
-# make count-sweep sets other counts through PERTIF_COUNT.
+# earliest READY and runs 70 us.  The tone is taken from its last three
+# periods, 40 us in, where the ring-up (time constant 1/(pi BW), under 8 us)
+# has decayed below 0.5 %.  make count-sweep sets other counts through
+# PERTIF_COUNT.
 set count       48
 set period      1e-6
 
@@ -23,7 +25,7 @@ if {![string is integer -strict $count] || $count < 0 || $count > 63} {
     exit 1
 }
 set burst [expr {$release + ($count + 4) * $period + 40e-6}]
-set stop  [expr {$burst + 60e-6}]
+set stop  [expr {$burst + 70e-6}]
 
 pertif::main {
     lassign [pertif::wake_steps] grid max_step
@@ -56,7 +58,7 @@ pertif::main {
                      [expr {($count + 1) * $period}] $burst]
     set baseline [pertif::mean $times $diff [expr {$burst - 10e-6}] $burst]
     set settle [pertif::deviation $times $diff $baseline $t_ready $burst]
-    set tone [lindex [pertif::harmonics $times $diff $pertif::f_signal 5 1] 0]
+    set tone [lindex [pertif::harmonics $times $diff $pertif::f_signal 3 1] 0]
 
     puts "trim_code = $code"
     puts "wake_count = $count"

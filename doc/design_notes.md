@@ -527,3 +527,34 @@ read 4.77459 uA, 0.05 % below the window from 70 to 80 us. The idd bench now ste
 and averages from 60 to 70 us, and stops there. The next CI run took 1671 s, with the idd run at
 958 s and the specification rows using about 10300 s of one core in all, so the 8 cores rather
 than one run now set the time.
+
+## 45 The followers' shunt device leaves saturation at codes 0 and 1
+
+The output of each follower sits one VGS of its input device below P, and the shunt device's
+drain-source voltage is that output. At code 0 it is 84.7, 73.7 and 101.9 mV (tt, ss_cold,
+ff_hot, 0 nA), which is 3.28, 3.13 and 3.45 thermal voltages against the 4 that saturation
+needs (buffer_dc bench, `signoff sim signoff/pertif.toml buffer_dc`, extracted core). Codes 2 to
+15 pass at every corner; at ss_cold code 2 gives 4.18. The row buffer_headroom holds the figure.
+Three attempts were run with the same bench and the ac and stab benches at tt (schematic
+followers, extracted core):
+
+| Attempt | Input device and current | Code 0, tt / ss_cold / ff_hot | Spread at tt | Margin at tt |
+|---|---|---|---|---|
+| design | W = 1500, L = 0.5, 0.3 uA | 3.28 / 3.13 / 3.45 UT | 7.2 % | 52.6 deg |
+| 1, wider | W = 3000, L = 0.5, 0.3 uA | 4.28 / 4.13 / 4.44 UT | 13.7 % | 48.6 deg |
+| 1, wider | W = 4500, L = 0.5, 0.3 uA | 4.86 / 4.71 / 5.02 UT | 49.5 % | 47.7 deg |
+| 2, channel length | W = 3150, L = 0.35, 0.3 uA | 4.31 / 4.08 / 4.59 UT | 10.1 % | 51.4 deg |
+| 2, channel length | W = 3000, L = 1, 0.3 uA | 4.22 / 4.20 / 4.25 UT | 76.0 % | 37.5 deg |
+| 3, lower current | W = 1500, L = 0.5, 0.2 uA | 3.85 / 3.71 / 4.02 UT | 9.0 % | 52.5 deg |
+| 3, lower current | W = 2100, L = 0.35, 0.2 uA | 4.30 / 4.08 / 4.58 UT | 16.0 % | 53.1 deg |
+
+Every step that lowers the input device's current density adds gate area or width in
+proportion, and the bandwidth spread over the codes grows with it. The cause is the follower's
+input admittance: its gate capacitance to the output is bootstrapped through a loop that lags
+at 100 kHz, which gives a negative input conductance rising with the square of frequency. It
+takes damping from the biquad at the upper codes, so the bandwidth falls with the code (46 to
+31 kHz at W = 4500, tt). Removing the input device's junction areas at W = 4500 still left a
+spread of 30.8 %, so the gate, not the drain junction, carries most of it. No sizing reaches 4
+thermal voltages at ss_cold with the spread under 10 %, and the design keeps the sizes it had.
+The remaining route is a level shift ahead of the follower, which changes the buffer's topology
+and needs its own review before it is built.
