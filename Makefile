@@ -87,8 +87,9 @@ convergence: build
 	tclsh benches/convergence.tcl $(CONVERGENCE_CORNER) 0 $(JOBS) > build/convergence/$(CONVERGENCE_CORNER).txt; \
 	  status=$$?; cat build/convergence/$(CONVERGENCE_CORNER).txt; exit $$status
 
-# Whole-circuit wake at each count, ambient 0, for the settle figure
-COUNTS ?= 8 12 16 24
+# Whole-circuit wake at each count, ambient 0: settle and tone figures.  A
+# count too short for the bias misses rows, and the sweep goes on.
+COUNTS ?= 8 16 24 32 40 48
 
 count-sweep: build
 	mkdir -p build/count_sweep
@@ -97,8 +98,8 @@ count-sweep: build
 	  echo "count-sweep: COUNT = $$count"; \
 	  PERTIF_COUNT=$$count signoff sim signoff/pertif.toml system --corner tt,ss_cold,ff_hot \
 	    --at iamb=0 -j $(JOBS) --out build/signoff/count_sweep.$$count \
-	    > build/count_sweep/$$count.txt || { cat build/count_sweep/$$count.txt; exit 1; }; \
-	  grep '^system' build/count_sweep/$$count.txt; \
+	    > build/count_sweep/$$count.txt; \
+	  grep -E '^(system|row)' build/count_sweep/$$count.txt; \
 	done
 
 # ----------------------------------------------------------------------------
