@@ -6,17 +6,16 @@ source [file join [file dirname [info script]] lib pertif_model.tcl]
 
 set codes      {0 8 15}
 set time_step  20e-9
-set sweep      {ac lin 31 30k 180k}
 set band_sweep {ac dec 200 20k 500k}
-set buffer_f   100k
+set fit_f      100k
 
 # ----------------------------------------------------------------------------
 # Core: admittance matrix at P and Q, 16 codes
 # ----------------------------------------------------------------------------
 # P and Q are opened from their sources (1 TOhm) for the operating point,
 # then driven from sources at that point through 1 mOhm for the AC runs.
-proc core_sweep {stimulus} {
-    global sweep
+proc core_run {stimulus} {
+    global fit_f
     set text [pertif::preamble "PERTIF model: core admittances"]
     append text $stimulus
     append text "vpd  pds 0 0\nrpd  pds pd 1k\n"
@@ -26,6 +25,7 @@ proc core_sweep {stimulus} {
     append text "vsp  sp 0 dc 0 ac 0\nrsp  sp in 1e12\n"
     append text "vsq  sq 0 dc 0 ac 0\nrsq  sq q 1e12\n"
     append text ".control\nset num_threads=1\n"
+    set names {}
     for {set code 0} {$code < 16} {incr code} {
         append text [pertif::model::alter_code $code]
         append text "alter rsp = 1e12\nalter rsq = 1e12\n"
@@ -34,40 +34,33 @@ proc core_sweep {stimulus} {
         append text "echo \"level_code$code = \$&vp\"\n"
         append text "alter vsp dc = \$&vp\nalter vsq dc = \$&vq\n"
         append text "alter rsp = 1m\nalter rsq = 1m\n"
-        foreach {driven file} {p y1 q y2} {
+        lappend names level_code$code
+        foreach {driven at_p at_q} {p y11 y21 q y12 y22} {
             set other [expr {$driven eq "p" ? "q" : "p"}]
             append text "alter vs$driven ac = 1\nalter vs$other ac = 0\n"
-            append text "$sweep\n"
-            append text "let ypr = real(-i(vsp))\nlet ypi = imag(-i(vsp))\n"
-            append text "let yqr = real(-i(vsq))\nlet yqi = imag(-i(vsq))\n"
-            append text "wrdata ${file}_code$code.dat ypr ypi yqr yqi\n"
+            append text "ac lin 1 $fit_f $fit_f\n"
+            foreach name [list $at_p $at_q] node {p q} {
+                append text "let re = real(-i(vs$node))\nlet im = imag(-i(vs$node))\n"
+                append text "echo \"${name}_re_code$code = \$&re\"\n"
+                append text "echo \"${name}_im_code$code = \$&im\"\n"
+                lappend names ${name}_re_code$code ${name}_im_code$code
+            }
         }
         append text "destroy all\n"
     }
     append text ".endc\n.end\n"
-    set output [pertif::run core $text]
+    set figures [pertif::figures [pertif::run core $text] $names]
 
-    set names {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend names level_code$code
-    }
-    set figures [pertif::figures $output $names]
-    set dir [pertif::setting DIR]
+    set frequency [pertif::model::spice_number $fit_f]
     set result [dict create]
     for {set code 0} {$code < 16} {incr code} {
-        dict set result $code level [lindex [dict get $figures level_code$code] 0]
-        lassign [pertif::read_wave [file join $dir y1_code$code.dat] 4] \
-            frequencies y11r y11i y21r y21i
-        lassign [pertif::read_wave [file join $dir y2_code$code.dat] 4] \
-            frequencies2 y12r y12i y22r y22i
-        if {$frequencies ne $frequencies2} {
-            error "the two admittance sweeps of code $code differ in frequency"
+        foreach name {y11 y12 y21 y22} {
+            set $name [list [lindex [dict get $figures ${name}_re_code$code] 0] \
+                           [lindex [dict get $figures ${name}_im_code$code] 0]]
         }
-        set points {}
-        foreach f $frequencies a $y11r b $y11i c $y12r d $y12i e $y21r g $y21i h $y22r k $y22i {
-            lappend points [list $f [list $a $b] [list $c $d] [list $e $g] [list $h $k]]
-        }
-        dict set result $code sweep $points
+        set core [pertif::model::core_params $y11 $y12 $y21 $y22 $frequency]
+        dict set core level [lindex [dict get $figures level_code$code] 0]
+        dict set result $code $core
     }
     return $result
 }
@@ -78,7 +71,7 @@ proc core_sweep {stimulus} {
 # The core at the mid code biases the follower; the follower under test is
 # driven from a source set to V(P) and carries its 2 pF sample capacitor.
 proc buffer_run {stimulus} {
-    global buffer_f
+    global fit_f
     set text [pertif::preamble "PERTIF model: output follower"]
     append text $stimulus
     append text "vpd  pds 0 0\nrpd  pds pd 1k\n"
@@ -93,7 +86,7 @@ proc buffer_run {stimulus} {
     append text "op\nlet vp = v(in)\nalter vbi dc = \$&vp\nop\n"
     append text "let vin = v(bi)\nlet vout = v(bo)\n"
     append text "echo \"buffer_input = \$&vin\"\necho \"buffer_level = \$&vout\"\n"
-    append text "ac lin 1 $buffer_f $buffer_f\n"
+    append text "ac lin 1 $fit_f $fit_f\n"
     append text "let gain = mag(v(bo)/v(bi))\n"
     append text "let yre = real(-i(vbi)/v(bi))\nlet yim = imag(-i(vbi)/v(bi))\n"
     append text "echo \"buffer_gain = \$&gain\"\n"
@@ -105,7 +98,7 @@ proc buffer_run {stimulus} {
     foreach name $names {
         dict set result $name [lindex [dict get $figures $name] 0]
     }
-    set omega [expr {2.0 * $pertif::model::pi * [pertif::model::spice_number $buffer_f]}]
+    set omega [expr {2.0 * $pertif::model::pi * [pertif::model::spice_number $fit_f]}]
     dict set result buffer_cin [expr {[dict get $result buffer_yim] / $omega}]
     dict set result buffer_gin [dict get $result buffer_yre]
     return $result
@@ -127,7 +120,7 @@ proc reset_run {} {
     append text "xseq  vdds 0 clkss rstn pd 0 0 0 0 0 0 pre_seq ready_seq pertif_seq\n"
     append text ".control\nset num_threads=1\n"
     append text "save pd rstn\n"
-    append text "tran 2n 5u 0 5n\n"
+    append text "tran 2n 3.5u 0 5n\n"
     append text "let delay = -1\n"
     append text "meas tran delay trig v(pd) val=$half fall=1 targ v(rstn) val=$half rise=1\n"
     append text "echo \"reset_delay = \$&delay\"\n"
@@ -201,23 +194,14 @@ pertif::main {
     lassign [pertif::model::photodiode [pertif::stimulus 8]] photodiode_c photodiode_r stimulus
 
     set buffer [buffer_run $stimulus]
-    set loads [dict create \
-        cp [expr {$photodiode_c + [dict get $buffer buffer_cin]}] \
-        gp [expr {1.0 / $photodiode_r + [dict get $buffer buffer_gin]}] \
-        cq [dict get $buffer buffer_cin] \
-        gq [dict get $buffer buffer_gin]]
-
-    set core [core_sweep $stimulus]
+    set core [core_run $stimulus]
+    set codes_params [dict create]
     foreach name $pertif::model::per_code {
-        set values($name) {}
-    }
-    for {set code 0} {$code < 16} {incr code} {
-        set params [pertif::model::core_at_f0 [dict get $core $code sweep] $loads 100e3]
-        lappend values(level) [dict get $core $code level]
-        foreach name [lrange $pertif::model::per_code 1 end] {
-            lappend values($name) [dict get $params $name]
+        set values {}
+        for {set code 0} {$code < 16} {incr code} {
+            lappend values [dict get $core $code $name]
         }
-        lappend fitted [format %.0f [dict get $params frequency]]
+        dict set codes_params $name $values
     }
 
     set delay [reset_run]
@@ -227,14 +211,11 @@ pertif::main {
     foreach name {buffer_gain buffer_input buffer_level buffer_cin buffer_gin} {
         dict set scalars $name [dict get $buffer $name]
     }
-    set codes_params [dict create]
-    foreach name $pertif::model::per_code {
-        dict set codes_params $name $values($name)
-    }
     set path [file join [pertif::setting DIR] pertif_model.params]
     pertif::model::write_params $path [list \
         "PERTIF model parameters, corner [pertif::setting CORNER], written by benches/model.tcl" \
-        "core admittances per code at (Hz): $fitted"] $scalars $codes_params
+        "core and follower admittances at [pertif::model::spice_number $fit_f] Hz"] \
+        $scalars $codes_params
     pertif::model::read_params $path
 
     set transistors [filter_run $codes]

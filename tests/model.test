@@ -70,7 +70,6 @@ proc near {value expected tolerance} {
 
 set core_known [dict create gm1 73e-6 g_gamma 4.4e-6 gds1 0.6e-6 g_q 0.25e-6 \
     c1 23.6e-12 cb 30.9e-12 c_pq 2.7e-12 c_qp 0.17e-12]
-set no_loads [dict create cp 0 gp 0 cq 0 gq 0]
 
 proc params_text {{skip ""} {replace {}}} {
     set text ""
@@ -158,42 +157,6 @@ test core-2 {signs: gm1 positive with Y12 above Y21, couplings positive} -body {
 test core-3 {an admittance that is not a number fails} -body {
     pertif::model::core_params {5e-6 1e-5} {7e-5 nan} {-4e-6 0} {4e-6 1e-5} 100e3
 } -returnCodes error -match glob -result {imaginary part of y12 is not a number*}
-
-test f0-1 {thesis biquad: f0 = sqrt(gm1 g_gamma / (C1 Cb)) / 2 pi} -body {
-    set core [dict create gm1 80e-6 g_gamma 5e-6 gds1 0 g_q 0 c1 31.8e-12 cb 32e-12 c_pq 0 c_qp 0]
-    set expected [expr {sqrt(80e-6 * 5e-6 / (31.8e-12 * 32e-12)) / (2 * $pi)}]
-    near [pertif::model::f0_estimate $core $no_loads] $expected 1e-9
-} -result 1
-
-test f0-2 {a load at P lowers the estimate by the root of the capacitance} -body {
-    set core [dict create gm1 80e-6 g_gamma 5e-6 gds1 0 g_q 0 c1 20e-12 cb 32e-12 c_pq 0 c_qp 0]
-    set bare [pertif::model::f0_estimate $core $no_loads]
-    set loaded [pertif::model::f0_estimate $core [dict create cp 60e-12 gp 0 cq 0 gq 0]]
-    near [expr {$bare / $loaded}] 2.0 1e-9
-} -result 1
-
-test f0-3 {a core without resonance fails} -body {
-    set core [dict create gm1 0 g_gamma 5e-6 gds1 0 g_q 0 c1 20e-12 cb 32e-12 c_pq 0 c_qp 0]
-    dict set core gm1 -10e-6
-    pertif::model::f0_estimate $core $no_loads
-} -returnCodes error -match glob -result {no resonance*}
-
-test pick-1 {the point nearest the code's own f0 is used} -body {
-    # gm1 read at 50 kHz gives f0 near 50 kHz; the 100 kHz point gives a
-    # value that points there
-    set sweep {}
-    foreach f {50e3 100e3 150e3} gm1 {18e-6 20e-6 90e-6} {
-        set core $core_known
-        dict set core gm1 $gm1
-        lappend sweep [list $f {*}[core_admittances $core $f]]
-    }
-    set core [pertif::model::core_at_f0 $sweep $no_loads 100e3]
-    list [expr {[dict get $core frequency] == 50e3}] [near [dict get $core gm1] 18e-6 1e-9]
-} -result {1 1}
-
-test pick-2 {an empty sweep fails} -body {
-    pertif::model::core_at_f0 {} $no_loads 100e3
-} -returnCodes error -result {no admittance sweep}
 
 # ----------------------------------------------------------------------------
 # Parameter file

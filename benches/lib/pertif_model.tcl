@@ -94,52 +94,6 @@ proc pertif::model::core_params {y11 y12 y21 y22 frequency} {
         c_qp    [expr {-$im(y21) / $omega}]]
 }
 
-# Centre frequency estimate sqrt(det G / det C) / 2 pi, with the loads at P
-# and Q that the model adds (loads: cp gp cq gq).
-proc pertif::model::f0_estimate {core loads} {
-    variable pi
-    set gpp [expr {[dict get $core g_gamma] + [dict get $core gds1] + [dict get $loads gp]}]
-    set gpq [expr {[dict get $core gm1] - [dict get $core g_gamma]}]
-    set gqp [expr {-[dict get $core g_gamma]}]
-    set gqq [expr {[dict get $core g_gamma] + [dict get $core g_q] + [dict get $loads gq]}]
-    set cpp [expr {[dict get $core c1] + [dict get $loads cp]}]
-    set cqq [expr {[dict get $core cb] + [dict get $loads cq]}]
-    set det_g [expr {$gpp * $gqq - $gpq * $gqp}]
-    set det_c [expr {$cpp * $cqq - [dict get $core c_pq] * [dict get $core c_qp]}]
-    if {!($det_g > 0) || !($det_c > 0)} {
-        error "no resonance: det G = $det_g, det C = $det_c"
-    }
-    return [expr {sqrt($det_g / $det_c) / (2.0 * $pi)}]
-}
-
-# Core parameters at the swept frequency nearest the code's own centre
-# frequency.  sweep: list of {frequency y11 y12 y21 y22}; the first estimate
-# uses the point nearest start.
-proc pertif::model::core_at_f0 {sweep loads start} {
-    if {[llength $sweep] == 0} {
-        error "no admittance sweep"
-    }
-    set target $start
-    for {set pass 0} {$pass < 2} {incr pass} {
-        set best ""
-        foreach point $sweep {
-            if {[llength $point] != 5} {
-                error "sweep point is not {frequency y11 y12 y21 y22}: '$point'"
-            }
-            set distance [expr {abs([lindex $point 0] - $target)}]
-            if {$best eq "" || $distance < $best_distance} {
-                set best $point
-                set best_distance $distance
-            }
-        }
-        lassign $best frequency y11 y12 y21 y22
-        set core [pertif::model::core_params $y11 $y12 $y21 $y22 $frequency]
-        set target [pertif::model::f0_estimate $core $loads]
-    }
-    dict set core frequency $frequency
-    return $core
-}
-
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
