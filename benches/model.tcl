@@ -68,7 +68,7 @@ proc core_run {stimulus} {
 # ----------------------------------------------------------------------------
 # Follower: gain and input admittance at the level of P
 # ----------------------------------------------------------------------------
-# The core at the mid code biases the follower; the follower under test is
+# The core at the mid code biases the follower.  The follower under test is
 # driven from a source set to V(P) and carries its 2 pF sample capacitor.
 proc buffer_run {stimulus} {
     global fit_f
@@ -107,7 +107,7 @@ proc buffer_run {stimulus} {
 # ----------------------------------------------------------------------------
 # Power gate: PD falling to the sequencer's reset release
 # ----------------------------------------------------------------------------
-# The sequencer's cells load VDDS and RSTN as in the assembly; the clock is
+# The sequencer's cells load VDDS and RSTN as in the assembly.  The clock is
 # held low, since the release does not depend on it.
 proc reset_run {} {
     set vddd [pertif::setting VDDD]

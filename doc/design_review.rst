@@ -50,7 +50,8 @@ RV-3 (the buffers' output level) and RV-6 (the wake count) are not handled yet.
      - serious
      - The input device sits in its own p-well with its body on its source, and its current
        density is at least 30 times below M1's.
-     - rows peak_transimpedance, buffer_stability; ``make review`` run buffer_dc
+     - rows peak_transimpedance, buffer_stability, buffer_gain (fault fvf_body_on_vssa,
+       design note 48); ``make review`` run buffer_dc
    * - DR-5
      - M2 and M3 give about 0.4 % second harmonic at 0.2 V overdrive, so with M1's 0.56 %
        only 0.2 % is left for the third harmonic and the buffers.

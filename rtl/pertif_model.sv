@@ -167,7 +167,7 @@ module pertif_model (
     // Sequencer and power gate
     // ------------------------------------------------------------------------
     // The reset is asserted as soon as PD rises and released reset_delay
-    // after PD falls, as pertif_pgate does; a release still pending when PD
+    // after PD falls, as in pertif_pgate.  A release still pending when PD
     // rises again is dropped, so that a short pulse costs a whole wake.
     logic   rst_n = 1'b0;
     logic   pre_seq;
@@ -207,9 +207,9 @@ module pertif_model (
     // Biquad: P and Q about their operating point
     // ------------------------------------------------------------------------
     // Node equations of the core with the photodiode and the buffer inputs,
-    // integrated by the trapezoidal rule at time_step.  Trapezoidal
-    // integration is A-stable and keeps the peak and the bandwidth; it only
-    // warps frequency by (w h)^2 / 12, 0.03 % at 100 kHz and 20 ns.
+    // integrated by the trapezoidal rule at time_step.  The rule is A-stable
+    // and keeps peak and bandwidth, and only warps frequency by (w h)^2 / 12,
+    // 0.03 % at 100 kHz and 20 ns.
     //   P:  cpp dvp/dt - c_pq dvq/dt + gpp vp + gpq vq = in - ambient
     //   Q: -c_qp dvp/dt + cqq dvq/dt + gqp vp + gqq vq = 0
     real vp = 0.0;
@@ -279,7 +279,7 @@ module pertif_model (
     // Output buffers
     // ------------------------------------------------------------------------
     // The followers are linear about their operating point and cannot pull
-    // below VSSA; asleep they are off and their loads sit at VSSA.
+    // below VSSA.  Asleep they are off and their loads sit at VSSA.
     function automatic real follower(input real node);
         real value;
         value = buffer_level + buffer_gain * (node - buffer_input);

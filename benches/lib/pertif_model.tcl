@@ -97,7 +97,7 @@ proc pertif::model::core_params {y11 y12 y21 y22 frequency} {
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
-# scalars: name -> value; codes: name -> list of 16 values.
+# scalars: name -> value, codes: name -> list of 16 values
 proc pertif::model::write_params {path comments scalars codes} {
     variable per_code
     set text ""
@@ -204,8 +204,8 @@ proc pertif::model::read_columns {path columns} {
     return $result
 }
 
-# |DFT(output) / DFT(input)| at each frequency, on a uniform time grid; both
-# waves lose their first sample as a baseline.
+# |DFT(output) / DFT(input)| at each frequency, on a uniform time grid.  The
+# first sample of each wave is its baseline.
 proc pertif::model::response {times input output frequencies} {
     variable pi
     set n [llength $times]
@@ -261,7 +261,7 @@ proc pertif::model::response {times input output frequencies} {
 # Band figures
 # ----------------------------------------------------------------------------
 # f0 and peak from a parabola through the highest point and its neighbours
-# (dB against log f); -3 dB edges interpolated in dB against log f.
+# (dB against log f), and -3 dB edges interpolated in dB against log f.
 proc pertif::model::band {frequencies magnitudes} {
     set n [llength $frequencies]
     if {$n < 5 || [llength $magnitudes] != $n} {
@@ -335,7 +335,7 @@ proc pertif::model::band {frequencies magnitudes} {
 # Model against transistors
 # ----------------------------------------------------------------------------
 # Largest |model / transistor - 1| in percent over the codes of two dicts
-# code -> f0; returns {percent code}.  The lower code wins a tie.
+# code -> f0, as {percent code}.  The lower code wins a tie.
 proc pertif::model::worst_error {model transistors} {
     if {[dict size $model] == 0} {
         error "no codes to compare"

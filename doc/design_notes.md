@@ -527,3 +527,51 @@ read 4.77459 uA, 0.05 % below the window from 70 to 80 us. The idd bench now ste
 and averages from 60 to 70 us, and stops there. The next CI run took 1671 s, with the idd run at
 958 s and the specification rows using about 10300 s of one core in all, so the 8 cores rather
 than one run now set the time.
+
+## 45 One coupling capacitance between P and Q was not enough for the model
+
+The core's admittance matrix at P and Q (code 8, tt, 100 kHz, extracted core) couples Q into P by
+2.68 pF but P into Q by only 0.17 pF, where the non-ideal analysis of New Analog Filter Design
+Possibilities with MOSFET-C Technique, Section 3.2.1, has the one Cgd1 in both places. Evaluated
+with the smaller coupling in both places, the model's response at that code peaked at
+96.3 dBOhm with a bandwidth of 80 kHz, against 101.2 dBOhm and 50.1 kHz from the transistors
+(scratch evaluation of the admittance run and the filter AC run). The coupling from Q into P grows
+with the code, from 2.22 to 2.85 pF at tt, as M1's channel charge does, so it is taken to be M1's
+drain charge following its gate; the cause is not traced further. The model carries both
+couplings, c_pq and c_qp, as measured.
+
+## 46 Admittances read at each code's own centre frequency moved code 0 further off
+
+The core's admittances change with frequency: from 40 to 160 kHz at code 8 (tt, extracted core)
+g_gamma falls from 4.42 to 4.34 uS and the coupling from P into Q rises from -0.03 to 0.22 pF. The
+first model bench read them at the point of a 5 kHz sweep nearest each code's own centre
+frequency, estimated from the matrix. At tt the model's f0 at code 0 then came 0.46 % below the
+transistors' and its peak 0.56 dB above. Read at 100 kHz like the follower, as now for every
+code, the same figures are 0.11 % above and 0.41 dB above, and the error at codes 8 and 15 moves
+by less than 0.02 % (model bench, tt, both ways). Each code now takes two single-point AC runs
+in place of two sweeps of 31 points.
+
+## 47 The model's pulse sat on the tail of its own wake
+
+The first pulse testbench of the model bench woke the model with COUNT = 0 and applied its
+current pulse 30 us after READY. outp - outn still moved by about 90 uV a microsecond there,
+from -96 to -68 uV over the 0.3 us before the pulse (code 8, parameters of a scratch run at tt),
+and the DFT, which takes the first sample as its baseline, would have read that drift as
+response. The testbench now waits 200 us after READY, where the difference is below 1e-15 V.
+
+## 48 The peak row does not catch a follower with its body on VSSA
+
+With the follower's input device body on VSSA (design review DR-4, the planted fault
+fvf_body_on_vssa), the follower's gain at 100 kHz falls to 0.829 at tt, 0.836 at ss_cold and
+0.820 at ff_hot, but the transistors' peak at code 8 still reads 99.1, 99.5 and 98.9 dBOhm,
+inside the 96 to 104 dBOhm of row peak_transimpedance (model bench on a scratch copy of
+revision 7043b72 with the patch applied, extracted core). The intact follower gives 1.031, 1.036 and 1.024. The project's
+row buffer_gain holds the follower's gain, as the model bench measures it, to at least 0.9.
+
+## 49 Icarus 13 lacks some constructs of the parameter reader
+
+The first reader of the model's parameter file used `inside`, a `case` on strings and queues
+passed to functions. Icarus 13 stops at `inside` with "sorry: inside expressions not supported
+yet", runs a `case` on strings into "%cmp/u operand width mismatch" errors, and mishandles a
+queue passed as an argument. The reader now looks each name up by index in fixed arrays of names and
+compares strings with `==`.
