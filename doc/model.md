@@ -54,8 +54,8 @@ The outputs follow the two nodes through the gain of the followers and cannot fa
     outp = max(0, buffer_level + buffer_gain (level + vP - buffer_input))
 
 and the same for outn with vQ. A DC input current shifts P and Q together by about
-in / (gm1 + gds1), so the ambient photocurrent appears as a common-mode shift and leaves
-outp - outn at zero (g_q aside, a few percent of the shift).
+in / (gm1 + gds1), so the ambient photocurrent appears as a common-mode shift of P and Q. g_q
+and the followers' input conductance leave about 2 % of that shift between them.
 
 ## 4 Parameters
 
