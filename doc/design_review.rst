@@ -51,7 +51,7 @@ RV-3 (the buffers' output level) and RV-6 (the wake count) are not handled yet.
      - The input device sits in its own p-well with its body on its source, and its current
        density is at least 30 times below M1's.
      - rows peak_transimpedance, buffer_stability, buffer_gain (fault fvf_body_on_vssa,
-       design note 48); ``make review`` run buffer_dc
+       design note 48), buffer_headroom (bench buffer_dc)
    * - DR-5
      - M2 and M3 give about 0.4 % second harmonic at 0.2 V overdrive, so with M1's 0.56 %
        only 0.2 % is left for the third harmonic and the buffers.
@@ -124,6 +124,19 @@ RV-3 (the buffers' output level) and RV-6 (the wake count) are not handled yet.
        falls again or never rises.
      - ``make convergence``; row vdds_droop; pertif::ready_edge in benches system and idd,
        with its tests; planted fault vdds_decap_on_vdds
+   * - RV-3
+     - At code 0 the followers' outputs sit 74 to 102 mV above VSSA, which leaves the shunt
+       device in triode (3.13 to 3.45 thermal voltages across it, 4 needed).
+     - moderate
+     - Not fixed. Codes 2 to 15 keep 4 thermal voltages at every corner and both ambients;
+       codes 0 and 1 do not. A wider or longer input device and a lower follower current
+       were tried (design note 50): each step that lowers the input device's current density
+       adds gate capacitance that the lagging follower turns into a negative input
+       conductance, and the bandwidth spread over the codes rose to 10 to 76 % before the
+       shunt device reached 4 thermal voltages at ss_cold. A level shift ahead of the
+       follower would change the buffer's topology and needs its own review first.
+     - row buffer_headroom (bench buffer_dc, every corner, both ambients, all 16 codes),
+       in the pending list with its best figure
    * - RV-4
      - At ss_cold the thd bench's operating point failed gmin and source stepping and started
        from a state with 62 uA of supply current; no start-up bench existed.
