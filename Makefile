@@ -9,8 +9,8 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CORNER     ?= tt
 CONVERGENCE_CORNER ?= ss_cold
 
-.PHONY: all build netlists seq typical test signoff review crossings convergence layout layout-check \
-        layout-png clean
+.PHONY: all build netlists seq flow typical test signoff review crossings convergence layout \
+        layout-check layout-png clean
 
 all: build
 
@@ -35,6 +35,10 @@ build/seq/pertif_seq.spice: build/seq/pertif_seq.v scripts/seq_spice.tcl
 
 build/seq/pertif_seq.vvp: build/seq/pertif_seq.v scripts/seq_cosim.tcl
 	tclsh scripts/seq_cosim.tcl build/seq/pertif_seq.v build/seq/pertif_seq.vvp
+
+# stock OpenROAD flow of the sequencer, into build/flow
+flow:
+	tclsh scripts/flow_seq.tcl
 
 # ----------------------------------------------------------------------------
 # Simulations
