@@ -527,3 +527,35 @@ read 4.77459 uA, 0.05 % below the window from 70 to 80 us. The idd bench now ste
 and averages from 60 to 70 us, and stops there. The next CI run took 1671 s, with the idd run at
 958 s and the specification rows using about 10300 s of one core in all, so the 8 cores rather
 than one run now set the time.
+
+## 45 The reset test passed a synchronous reset
+
+The first reset test asserted the reset once, with the clock running, and then held it while the
+clock stopped low, stopped high and went unknown. An RTL copy with every register on a
+synchronous reset read unknown_outputs = 48, all of them from the few cycles before the first
+clock edge, and none from the phases with the clock stopped, because the registers had already
+been reset while the clock ran (scratch Icarus runs of the reset test). The test now also wakes
+the sequencer, stops the clock and only then asserts the reset, with PD and COUNT unknown and
+then toggling. The same copy then fails in that phase as well, and tests/seq.test keeps it as
+test reset-3.
+
+## 46 The seq bench gives no figure without the model testbench
+
+The seq bench runs the reset test first and the testbench around the model last, and a missing
+testbench ends the bench with exit status 1. signoff then keeps no figure of the run, so
+sequencer_reset reads "not measured" although the bench had already printed
+unknown_outputs = 0 for the RTL and for the gate netlist (`signoff sim signoff/pertif.toml seq
+--corner tt`). For the same reason the planted fault seq_count_short cannot be caught yet, since
+sequencer_bench already fails without it. Both rows and the fault stay in signoff/pending until
+the testbench around the model is in the tree. With tests/cases/seq_tb_count.sv copied to
+benches/seq/pertif_seq_tb.sv and an empty pertif_model in a scratch copy, the bench read
+failures = 0 and unknown_outputs = 0, and the faults check caught seq_count_short with
+failures = 2 (PRE fell on edge 19 for COUNT = 48 and on edge 34 for COUNT = 63).
+
+## 47 A faults check alone still runs the whole specification
+
+`signoff run signoff/pertif.toml --only faults` starts with a clean run of every row of the
+specification, so that it knows which rows pass, before it applies a patch. On two cores it had
+reached the thd runs after 9 minutes and was stopped there. A single fault was therefore checked
+in a scratch copy whose configuration keeps only the seq bench and that fault. The clean run and
+the fault run took 4 s together.
