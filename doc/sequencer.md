@@ -7,7 +7,8 @@ VDDS, the supply that pertif_pgate switches off in power-down, and pertif_pgate 
 asynchronous reset until VDDS is up. PD passes a two-flip-flop synchroniser. While the
 synchronised PD is high, PRE is held high, READY low and the six-bit count at zero. Once it is
 low, the count advances on each rising clock edge until it equals COUNT. PRE then falls, and READY
-rises one cycle later. A PD that rises again restarts the sequence from the reset state. The
+rises one cycle later. When PD rises again, the outputs and the count return to their reset
+values once the synchroniser passes it. The
 sequencer is synthesised to sky130_fd_sc_hd by scripts/synth_seq.tcl for the whole-circuit runs,
 and taken through the stock OpenROAD flow by scripts/flow_seq.tcl.
 
@@ -40,7 +41,7 @@ The sequencer holds ten flip-flops. Each one is reset asynchronously to the valu
 ## 4 Wake timing
 
 With PD falling between two clock edges, the edges are counted from the first rising edge that
-follows. The table gives the edge on which each output changes.
+follows. The table gives the edge on which each event takes place.
 
 | Event | Rising edge |
 |---|---|
@@ -49,7 +50,9 @@ follows. The table gives the edge on which each output changes.
 | READY rises | COUNT + 4 |
 
 COUNT = 0 releases PRE on the first edge after the synchroniser. The whole-circuit benches use
-COUNT = 48, so READY rises 51 cycles after the first edge.
+COUNT = 48, so READY rises 51 cycles after the first edge. The stand-in testbench
+tests/cases/seq_tb_count.sv checks these edges on the RTL at COUNT = 0, 5, 48 and 63 in
+`make test`.
 
 ## 5 Verification in Icarus
 
