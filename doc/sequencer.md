@@ -8,9 +8,9 @@ asynchronous reset until VDDS is up. PD passes a two-flip-flop synchroniser. Whi
 synchronised PD is high, PRE is held high, READY low and the six-bit count at zero. Once it is
 low, the count advances on each rising clock edge until it equals COUNT. PRE then falls, and READY
 rises one cycle later. When PD rises again, the outputs and the count return to their reset
-values once the synchroniser passes it. The
-sequencer is synthesised to sky130_fd_sc_hd by scripts/synth_seq.tcl for the whole-circuit runs,
-and taken through the stock OpenROAD flow by scripts/flow_seq.tcl.
+values once the synchroniser passes it. The sequencer is synthesised to sky130_fd_sc_hd by
+scripts/synth_seq.tcl for the whole-circuit runs, and taken through the stock OpenROAD flow by
+scripts/flow_seq.tcl.
 
 ## 2 Ports
 
