@@ -606,3 +606,22 @@ spread of 30.8 %, so the gate, not the drain junction, carries most of it. No si
 thermal voltages at ss_cold with the spread under 10 %, and the design keeps the sizes it had.
 The remaining route is a level shift ahead of the follower, which changes the buffer's topology
 and needs its own review before it is built.
+
+## 51 The reset test passed a synchronous reset
+
+The first reset test asserted the reset once, with the clock running, and then held it while the
+clock stopped low, stopped high and went unknown. An RTL copy with every register on a
+synchronous reset read unknown_outputs = 48, all of them from the few cycles before the first
+clock edge, and none from the phases with the clock stopped, because the registers had already
+been reset while the clock ran (scratch Icarus runs of the reset test). The test now also wakes
+the sequencer, stops the clock and only then asserts the reset, with PD and COUNT unknown and
+then toggling. The same copy then fails in that phase as well, and tests/seq.test keeps it as
+test reset-3.
+
+## 52 A faults check alone still runs the whole specification
+
+`signoff run signoff/pertif.toml --only faults` starts with a clean run of every row of the
+specification, so that it knows which rows pass, before it applies a patch. On two cores it had
+reached the thd runs after 9 minutes and was stopped there. A single fault was therefore checked
+in a scratch copy whose configuration keeps only the seq bench and that fault. The clean run and
+the fault run took 4 s together.
