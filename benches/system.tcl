@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib pertif_bench.tcl]
 
-# wake count and timeline, seconds.  The burst starts 40 us after the
-# earliest READY and runs 70 us.  The tone is taken from its last three
-# periods, 40 us in, where the ring-up (time constant 1/(pi BW), under 8 us)
-# has decayed below 0.5 %.  make count-sweep sets other counts through
-# PERTIF_COUNT.
+# wake count and timeline, seconds.  The burst starts 47.6 us after the
+# earliest READY (at 110 us for COUNT = 48) and runs 70 us.  The tone is
+# taken from its last three periods, 40 us in, where the ring-up (time
+# constant 1/(pi BW), under 8 us) has decayed below 0.5 %.  make count-sweep
+# sets other counts through PERTIF_COUNT.
 set count       48
 set period      1e-6
 
@@ -24,7 +24,7 @@ if {![string is integer -strict $count] || $count < 0 || $count > 63} {
     puts stderr "error: wake count '$count' is not 0 to 63"
     exit 1
 }
-set burst [expr {$release + ($count + 4) * $period + 40e-6}]
+set burst [expr {$release + ($count + 4) * $period + 47.6e-6}]
 set stop  [expr {$burst + 70e-6}]
 
 pertif::main {

@@ -5,15 +5,30 @@
 # usage (from the repository root): tclsh scripts/typical.tcl ?OUT?
 
 set out   build/signoff/typical
-set poll  15
-set polls 160
+set poll  20
+set polls 120
 if {[llength $argv] > 0} { set out [lindex $argv 0] }
 
 # Progress comes from the files that each run leaves in its folder, because
 # the sign-off command prints a bench's figures only once the bench ends.
+# ngspice logs the time it has reached as "Reference value" lines.
+proc reached_us {log} {
+    if {[catch {open $log} channel]} { return "" }
+    seek $channel [expr {max(0, [file size $log] - 4096)}]
+    set tail [read $channel]
+    close $channel
+    set values [regexp -all -inline {Reference value\s*:\s*([-+0-9.eE]+)} $tail]
+    if {[llength $values] == 0} { return "" }
+    return [format %.0f [expr {[lindex $values end] * 1e6}]]
+}
+
 proc step {folder} {
     if {[file exists [file join $folder system.dat]]} { return "transient done" }
-    if {[file exists [file join $folder system.sp]]}  { return "transient running" }
+    if {[file exists [file join $folder system.sp]]} {
+        set reached [reached_us [file join $folder system.log]]
+        if {$reached eq ""} { return "transient running" }
+        return "transient at $reached us"
+    }
     if {[file exists [file join $folder search.sp]]}  { return "trim search running" }
     return "starting"
 }
@@ -24,13 +39,10 @@ proc report {out elapsed} {
     foreach folder [lsort [glob -nocomplain -type d [file join $out spec system *]]] {
         set state [step $folder]
         set name [file tail $folder]
-        if {![info exists last($name)] || $last($name) ne $state} {
+        if {![info exists last($name)] || $last($name) ne $state || $elapsed % 60 == 0} {
             set last($name) $state
             lappend lines "typical: [format %4d $elapsed] s  $name: $state"
         }
-    }
-    if {[llength $lines] == 0 && $elapsed % 60 == 0} {
-        lappend lines "typical: [format %4d $elapsed] s  still running"
     }
     foreach line $lines { puts $line }
 }
