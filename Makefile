@@ -10,7 +10,7 @@ CORNER     ?= tt
 CONVERGENCE_CORNER ?= ss_cold
 
 .PHONY: all build netlists seq typical test signoff review crossings convergence count-sweep layout \
-        layout-check layout-png clean
+        layout-check layout-png trim-sweep datasheet datasheet-table gnuplot clean
 
 all: build
 
@@ -122,6 +122,52 @@ layout-png: doc/pertif_core_layout.png
 
 doc/pertif_core_layout.png: $(LAYOUT)/pertif_core.gds scripts/layout_png.tcl
 	tclsh scripts/layout_png.tcl $< pertif_core $@ 2400
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+DATASHEET_LOGS    := build/datasheet
+
+# taken before any run rewrites the generated documents
+DATASHEET_COMMIT  := $(shell git describe --always --dirty --abbrev=7)
+
+# Every trim code at 0, 27 and 70 C; the tables are written even when points
+# fail, and the target fails after them.
+trim-sweep: build
+	@echo "trim-sweep: codes 0 to 15 at 0, 27 and 70 C, $(DATASHEET_CORNERS), 0 and 100 nA"
+	@mkdir -p $(DATASHEET_LOGS)
+	@signoff sim review/datasheet.toml sweep --corner $(DATASHEET_CORNERS) --at iamb=0,100n \
+	  --samples 0 -j 2 --out build/signoff/ds.sweep > $(DATASHEET_LOGS)/sweep.txt 2>&1; \
+	  status=$$?; grep '^sweep' $(DATASHEET_LOGS)/sweep.txt; \
+	  [ $$status -eq 0 ] || tail -5 $(DATASHEET_LOGS)/sweep.txt; \
+	  echo "trim-sweep: tables"; \
+	  tclsh scripts/trim_table.tcl build/signoff/ds.sweep doc/trim_sweep.md doc/datasheet.md \
+	    $(DATASHEET_COMMIT) || exit 1; \
+	  exit $$status
+
+gnuplot:
+	@command -v gnuplot > /dev/null || { echo "datasheet: installing gnuplot-nox"; \
+	  apt-get install -y gnuplot-nox > /dev/null; }
+
+datasheet: trim-sweep gnuplot
+	@echo "datasheet: response at codes 0, 8 and 15, $(DATASHEET_CORNERS)"
+	@signoff sim review/datasheet.toml response --corner $(DATASHEET_CORNERS) --at iamb=0 \
+	  --samples 0 -j 2 --out build/signoff/ds.response > $(DATASHEET_LOGS)/response.txt 2>&1 \
+	  || { cat $(DATASHEET_LOGS)/response.txt; exit 1; }
+	@echo "datasheet: wake transient at tt (5 to 8 minutes)"
+	@signoff sim signoff/pertif.toml system --corner tt --at iamb=0 -j 2 \
+	  --out build/signoff/ds.system > $(DATASHEET_LOGS)/system.txt 2>&1 \
+	  || { cat $(DATASHEET_LOGS)/system.txt; exit 1; }
+	@grep '^system' $(DATASHEET_LOGS)/system.txt
+	@echo "datasheet: curves"
+	@tclsh scripts/datasheet_plots.tcl build/signoff/ds.sweep build/signoff/ds.response \
+	  build/signoff/ds.system doc/datasheet.md $(DATASHEET_COMMIT)
+
+# Electrical characteristics from a sign-off run folder, RUN=.../signoff/pertif
+datasheet-table:
+	@test -n "$(RUN)" || { echo "datasheet-table: give RUN, the folder of a sign-off run"; exit 1; }
+	tclsh scripts/datasheet_table.tcl $(RUN) doc/datasheet.md $(COMMIT)
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -232,28 +232,42 @@ proc pertif::nearest_code {f0_by_code target} {
     return $best
 }
 
+# Control lines that set the trim pins of a filter deck to code.
+proc pertif::alter_code {code} {
+    set text ""
+    foreach bit [pertif::code_bits $code] index {0 1 2 3} {
+        set level [expr {$bit ? [pertif::setting VDD] : 0}]
+        append text "alter vt$index dc = $level\n"
+    }
+    return $text
+}
+
+# Control lines that print f0_codeCODE in Hz.  A coarse sweep finds the peak
+# to one point in 50 a decade, and a linear sweep of +-5 % around it resolves
+# it to 0.25 %.
+proc pertif::f0_lines {code} {
+    set text ""
+    append text "ac dec 50 20k 500k\n"
+    append text "let z = db(v(outp)-v(outn))\n"
+    append text "let fcoarse = -1\n"
+    append text "meas ac fcoarse max_at z\n"
+    append text "let flow = 0.95 * fcoarse\n"
+    append text "let fhigh = 1.05 * fcoarse\n"
+    append text "ac lin 41 \$&flow \$&fhigh\n"
+    append text "let z = db(v(outp)-v(outn))\n"
+    append text "let fpeak = -1\n"
+    append text "meas ac fpeak max_at z\n"
+    append text "echo \"f0_code$code = \$&fpeak\"\n"
+    return $text
+}
+
 # AC sweep of the 16 codes at the given temperature; returns code -> f0 in kHz.
-# A coarse sweep finds the peak to one point in 50 a decade, and a linear
-# sweep of +-5 % around it resolves it to 0.25 %.
 proc pertif::sweep_codes {temp} {
     set text [pertif::filter_deck "PERTIF trim search" 0 "dc {iamb} ac 1" $temp]
     append text ".control\nset num_threads=1\n"
     for {set code 0} {$code < 16} {incr code} {
-        foreach bit [pertif::code_bits $code] index {0 1 2 3} {
-            set level [expr {$bit ? [pertif::setting VDD] : 0}]
-            append text "alter vt$index dc = $level\n"
-        }
-        append text "ac dec 50 20k 500k\n"
-        append text "let z = db(v(outp)-v(outn))\n"
-        append text "let fcoarse = -1\n"
-        append text "meas ac fcoarse max_at z\n"
-        append text "let flow = 0.95 * fcoarse\n"
-        append text "let fhigh = 1.05 * fcoarse\n"
-        append text "ac lin 41 \$&flow \$&fhigh\n"
-        append text "let z = db(v(outp)-v(outn))\n"
-        append text "let fpeak = -1\n"
-        append text "meas ac fpeak max_at z\n"
-        append text "echo \"f0_code$code = \$&fpeak\"\n"
+        append text [pertif::alter_code $code]
+        append text [pertif::f0_lines $code]
         append text "destroy all\n"
     }
     append text ".endc\n.end\n"
@@ -271,6 +285,97 @@ proc pertif::sweep_codes {temp} {
 
 proc pertif::search {} {
     return [pertif::nearest_code [pertif::sweep_codes 27] 100.0]
+}
+
+# ----------------------------------------------------------------------------
+# Trim sweep
+# ----------------------------------------------------------------------------
+# Control lines that print the peak (dBOhm) and both -3 dB edges (Hz) of a
+# code, from the sweep and measures of the ac bench.
+proc pertif::band_lines {code} {
+    set text ""
+    append text "ac dec 400 10k 1meg\n"
+    append text "let z = db(v(outp)-v(outn))\n"
+    append text "let pk = -1\n"
+    append text "meas ac pk max z\n"
+    append text "let lvl = pk - 3\n"
+    append text "let flo = -1\n"
+    append text "let fhi = -1\n"
+    append text "meas ac flo when z=lvl rise=1\n"
+    append text "meas ac fhi when z=lvl fall=last\n"
+    append text "echo \"peak_code$code = \$&pk\"\n"
+    append text "echo \"flo_code$code = \$&flo\"\n"
+    append text "echo \"fhi_code$code = \$&fhi\"\n"
+    return $text
+}
+
+# One sweep record of a code from the output of a run: {temp code f0_khz
+# peak_dbohm bw_khz}, or {temp code failed reason} where a figure is missing
+# or left at its preset.
+proc pertif::sweep_record {output temp code} {
+    set names [list f0_code$code peak_code$code flo_code$code fhi_code$code]
+    if {[catch {pertif::figures $output $names} figures]} {
+        return [list $temp $code failed $figures]
+    }
+    foreach name $names {
+        set values [dict get $figures $name]
+        if {[llength $values] != 1} {
+            return [list $temp $code failed "$name printed [llength $values] times"]
+        }
+        set $name [lindex $values 0]
+    }
+    set f0   [set f0_code$code]
+    set peak [set peak_code$code]
+    set flo  [set flo_code$code]
+    set fhi  [set fhi_code$code]
+    if {$f0 <= 0 || $peak == -1} {
+        return [list $temp $code failed "no peak"]
+    }
+    if {$flo <= 0 || $fhi <= $flo} {
+        return [list $temp $code failed "no band edges ($flo, $fhi Hz)"]
+    }
+    return [list $temp $code [format %.6g [expr {$f0 / 1e3}]] $peak \
+                [format %.6g [expr {($fhi - $flo) / 1e3}]]]
+}
+
+# Sweep records, one a line, as written by the sweep bench.  A line that is
+# neither a point nor a failure with its reason is an error.
+proc pertif::read_sweep {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set records {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count]} {
+            error "$path: not a record: '$line'"
+        }
+        lassign $line temp code
+        if {![string is double -strict $temp] || ![string is integer -strict $code]
+                || $code < 0 || $code > 15} {
+            error "$path: no temperature and code: '$line'"
+        }
+        if {$count == 4 && [lindex $line 2] eq "failed"} {
+            lappend records $line
+            continue
+        }
+        if {$count != 5} {
+            error "$path: not a record: '$line'"
+        }
+        foreach value [lrange $line 2 end] {
+            if {![string is double -strict $value]} {
+                error "$path: not a number: '$value'"
+            }
+        }
+        lappend records $line
+    }
+    if {[llength $records] == 0} {
+        error "$path: no records"
+    }
+    return $records
 }
 
 # Core and buffers with PRE low and PD low, outputs loaded by 2 pF.
@@ -585,10 +690,9 @@ proc pertif::overdrive_mv {text keys} {
     return [tcl::mathfunc::min {*}$overdrive]
 }
 
-# Value of each of the named rows in a sign-off values.csv (row, where, value,
-# unit, netlist).  A row that is missing, appears twice or has no number is an
-# error.
-proc pertif::row_values {path rows} {
+# Lines of a sign-off values.csv as lists {row where value unit netlist}.  A
+# wrong header or a line of other than five fields is an error.
+proc pertif::values_csv {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -596,12 +700,22 @@ proc pertif::row_values {path rows} {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header '[lindex $lines 0]'"
     }
-    set values [dict create]
+    set records {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
         if {[llength $fields] != 5} {
             error "$path: expected 5 fields: '$line'"
         }
+        lappend records $fields
+    }
+    return $records
+}
+
+# Value of each of the named rows in a sign-off values.csv.  A row that is
+# missing, appears twice or has no number is an error.
+proc pertif::row_values {path rows} {
+    set values [dict create]
+    foreach fields [pertif::values_csv $path] {
         lassign $fields row where value
         if {$row ni $rows} {
             continue
