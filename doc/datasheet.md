@@ -1,0 +1,161 @@
+# PERTIF datasheet
+
+## 1 Description
+
+PERTIF is a power-gated MOSFET-C transimpedance band-pass filter for the analog front end of an
+optical proximity sensor on SKY130. It turns the photodiode current, modulated at 100 kHz, into a
+band-passed pseudo-differential voltage (OUTP - OUTN) for an ADC, with a peak transimpedance near
+100 dBOhm. The core is a grounded-capacitor transimpedance biquad. A subthreshold NMOS (M1) sets
+the centre frequency through its transconductance, and two triode NMOS strings (M2, M3) set the
+bandwidth and the mid-band gain. The 4-bit trim of the drain current of M1 therefore moves f0
+without moving the gain or the bandwidth. The IP sleeps between LED bursts, and its own sequencer
+wakes it with a precharge of both capacitor nodes.
+
+The block diagram shows the signal path and the controls.
+
+    IREF ──► pertif_bias ──VBP, VBPC──┬──► pertif_trim ──I1──► P ◄── IN (photodiode)
+    100 nA   unit mirrors             │     TRIM[3:0]
+                                      └──► pertif_gbias ──VG──► M2, M3 (P to Q)
+                                                                P: C1, M1 drain ──► pertif_fvf ──► OUTP
+                                                                Q: C2, M1 gate  ──► pertif_fvf ──► OUTN
+    PD ──► pertif_pdsw: P and Q clamped, bias lines pulled off
+    PD ──► pertif_pgate: sequencer supply off, PRE forced high, READY forced low
+    CLK, COUNT[5:0] ──► pertif_seq ──► PRE (P shorted to Q), READY
+
+P and Q sit at the same DC level, the VGS of M1 at I1 plus the ambient photocurrent, so the output
+difference carries no ambient term. The core (pertif_core) is drawn as one cell by
+scripts/pertif_core_layout.tcl, and the picture below is made from its GDS by `make layout-png`.
+
+![pertif_core layout](pertif_core_layout.png)
+
+## 2 Ports
+
+The top-level subcircuit `pertif` in netlist/pertif.spice has the following ports.
+
+| Port       | Direction    | Function                                                      |
+| ---------- | ------------ | ------------------------------------------------------------- |
+| VDDA, VSSA | supply       | analog supply                                                 |
+| VDDD, VSSD | supply       | sequencer supply, switched off inside the IP in power-down    |
+| IN         | input        | photodiode node (core node P)                                 |
+| IREF       | input        | 100 nA PTAT reference current into the IP                     |
+| TRIM[3:0]  | static input | centre-frequency code, 0 to 15, mid code 8                    |
+| COUNT[5:0] | static input | precharge length in clock cycles                              |
+| CLK        | input        | 1 MHz clock                                                   |
+| PD         | input        | power-down, high asleep, asynchronous                         |
+| READY      | output       | high once the output is valid                                 |
+| OUTP, OUTN | output       | buffered P and Q, one 2 pF sample capacitor each              |
+
+## 3 Operating conditions
+
+The IP is specified over the conditions in the following table.
+
+| Parameter                         | Min  | Typ | Max  | Unit |
+| --------------------------------- | ---: | --: | ---: | ---- |
+| Supply, VDDA and VDDD             | 1.62 | 1.8 | 1.98 | V    |
+| Temperature                       |    0 |  27 |   70 | C    |
+| Clock frequency                   |      |   1 |      | MHz  |
+| IREF at 27 C, PTAT                |      | 100 |      | nA   |
+| Photodiode capacitance            |      |   5 |      | pF   |
+| Photodiode shunt resistance       |      | 100 |      | MOhm |
+| Ambient photocurrent              |    0 |     |  100 | nA   |
+| Sample load on each output        |      |   2 |      | pF   |
+
+The testbenches model the photodiode as a current source from ground into IN with the capacitance
+and the shunt resistance above. IREF is fed from its own bench supply, so the supply currents in
+section 4 exclude it. CLK, PD, TRIM and COUNT are driven through 1 kOhm with 5 ns edges.
+
+Every figure of section 4 is given at the three corners of the following table.
+
+| Corner  | Process | Supply | Temperature | Resistors and capacitors |
+| ------- | ------- | -----: | ----------: | ------------------------ |
+| tt      | tt      | 1.8 V  |        27 C | typical                  |
+| ss_cold | ss      | 1.62 V |         0 C | high                     |
+| ff_hot  | ff      | 1.98 V |        70 C | low                      |
+
+## 4 Electrical characteristics
+
+Every figure comes from ngspice on the transistors. Extracted core means pertif_core from its
+extracted layout with coupling capacitance, with the followers (pertif_fvf) from their schematics.
+The schematic rows are the phase margin of the followers and the dip of the switched sequencer
+supply, which is simulated with pertif_pgate and the kit's cells of pertif_seq. Rows from the
+extracted core and schematics simulate the whole IP. In those the sequencer runs as its
+synthesised netlist in Icarus (wake time, output error and transimpedance at 100 kHz) or as the
+kit's transistor cells (supply currents).
+
+<!-- characteristics: generated by scripts/datasheet_table.tcl from build/signoff/pertif at f4d8784 -->
+The table gives the figures of the sign-off run in build/signoff/pertif (`signoff run
+signoff/pertif.toml` at commit f4d8784). Minimum and maximum are taken over the three corners and
+every code, temperature, ambient current and sample that the row runs, and typical is the median at
+tt.
+
+| Parameter                       | Conditions                                 | Ambient, nA | Min    | Typ    | Max    | Limit                 | Unit  | Source                        |
+| ------------------------------- | ------------------------------------------ | ----------: | -----: | -----: | -----: | --------------------- | ----- | ----------------------------- |
+| Centre frequency, trimmed       | code of the 27 C search, 0 to 70 C         |      0, 100 |  98.29 |  99.66 |  102.7 | 85 to 115             | kHz   | extracted core                |
+| Peak transimpedance             | each code, untrimmed                       |      0, 100 |  101.0 |  101.2 |  101.7 | 96 to 104             | dBOhm | extracted core                |
+| -3 dB bandwidth                 | each code, untrimmed                       |      0, 100 |  41.81 |  49.75 |  57.08 | 35 to 70              | kHz   | extracted core                |
+| Bandwidth spread over the codes | largest against smallest                   |      0, 100 |  3.868 |  4.181 |  7.181 | at most 15            | %     | extracted core                |
+| Trim span down                  | 1 - f0(code 0) / f0(code 8)                |      0, 100 |  50.74 |  51.02 |  53.23 | at least 25           | %     | extracted core                |
+| Trim span up                    | f0(code 15) / f0(code 8) - 1               |      0, 100 |  27.35 |  27.35 |  28.09 | at least 25           | %     | extracted core                |
+| Total harmonic distortion       | 50 nA peak at 100 kHz, trimmed             |      0, 100 | 0.5392 | 0.5637 | 0.5883 | at most 1             | %     | extracted core                |
+| Output noise                    | 1 kHz to 1 MHz, .noise estimate            |           0 |  96.15 |  104.6 |  116.6 | at most 150 (stretch) | uVrms | extracted core                |
+| Transimpedance at 100 kHz       | whole IP woken by the sequencer            |      0, 100 |  101.0 |  101.1 |  101.4 | 96 to 104             | dBOhm | extracted core and schematics |
+| Transimpedance at 100 kHz       | the same, tt only                          |      0, 100 |  101.1 |  101.1 |  101.2 | 96 to 104             | dBOhm | extracted core and schematics |
+| Active supply current           | tt, code 8, READY high, reference excluded |           0 |  4.775 |  4.775 |  4.775 | at most 6             | uA    | extracted core and schematics |
+| Power-down supply current       | PD high, clock running, reference off      |           0 | 0.1236 | 0.1492 | 0.2216 | at most 50            | nA    | extracted core and schematics |
+| Wake time                       | PD falling to READY rising, COUNT = 48     |      0, 100 |  52.11 |  52.11 |  53.11 | at most 60            | us    | extracted core and schematics |
+| Output error at READY           | against the settled baseline               |      0, 100 | 0.8514 | 0.9570 |  1.104 | at most 2             | mV    | extracted core and schematics |
+| Follower phase margin           | 2 pF load                                  |           0 |  50.57 |  52.62 |  54.71 | at least 45           | deg   | schematic                     |
+| Bias start-up time              | VDDA ramp of 10 us, V(P) within 1 mV       |           0 |  15.70 |  22.18 |  29.72 | at most 60            | us    | extracted core                |
+| Overdrive of M2 and M3          | codes 0, 8 and 15                          |           0 |  234.7 |  257.6 |  296.9 | at least 200          | mV    | extracted core                |
+| Headroom of the gate-bias feed  | VDDA - VG, codes 0, 8 and 15               |           0 |  306.2 |  567.3 |  892.8 | at least 200          | mV    | extracted core                |
+| Dip of the sequencer supply     | wake with the clock running                |           0 |  20.25 |  26.80 |  36.95 | at most 50            | mV    | schematic                     |
+| Code picked by the search       | 10 mismatch samples at each corner         |           0 |      6 |      9 |     13 | 1 to 14               |       | extracted core                |
+| Peak transimpedance             | tt, 20 mismatch samples                    |           0 |  101.0 |  101.3 |  101.5 | 96 to 104             | dBOhm | extracted core                |
+| -3 dB bandwidth                 | tt, 20 mismatch samples                    |           0 |  47.09 |  49.57 |  51.77 | 35 to 70              | kHz   | extracted core                |
+| Bandwidth spread                | tt, 20 mismatch samples                    |           0 |  2.614 |  4.345 |  5.801 | at most 15            | %     | extracted core                |
+| Centre frequency, trimmed       | tt, 10 mismatch samples, 0 and 70 C        |           0 |  97.39 |  99.20 |  102.2 | 85 to 115             | kHz   | extracted core                |
+| Model f0 against transistors    | codes 0, 8 and 15                          |             |        |        |        |                       |       | model                         |
+
+The run has no figure for model_f0, so those cells are empty. The run met every row with a figure.
+<!-- end characteristics -->
+
+## 5 Typical performance curves
+
+`make datasheet` remakes the curves below from runs of its own.
+
+<!-- curves: generated by scripts/datasheet_plots.tcl -->
+<!-- end curves -->
+
+## 6 Application information
+
+### 6.1 Trim
+
+The centre frequency is trimmed once, at 27 C. The peak frequency of v(OUTP,OUTN)/i(IN) is
+measured at each of the 16 codes, and the code nearest 100 kHz is kept on TRIM[3:0]. The code then
+stays fixed over temperature and supply. The centre-frequency rows of section 4 and figure 3 are
+taken in this way, with the search made at each corner and ambient current.
+
+### 6.2 Choosing COUNT
+
+COUNT[5:0] sets how many clock cycles PRE holds P and Q together after the sequencer starts.
+READY rises COUNT + 4 clock cycles after PD falls, within one clock period depending on the phase
+of PD, and must rise within 60 us. At 1 MHz COUNT can therefore be at most 56. COUNT must also be
+long enough for the output to be within 2 mV of its settled baseline when READY rises. COUNT table:
+the smallest COUNT that meets both at each corner is not entered yet.
+
+### 6.3 Power-down
+
+PD high clamps P and Q to VSSA and pulls the bias lines off. It also switches off the sequencer
+supply through the header in pertif_pgate, and READY falls at once whatever the state of the
+sequencer. The ambient photocurrent then flows to ground through the clamp, and the clock may keep
+running. A PD pulse while the IP is awake resets the sequencer, even when the pulse is shorter
+than a clock period, so it costs a whole wake. READY comes back COUNT + 4 clock cycles after PD
+falls again.
+
+## 7 Trim sweep
+
+`make trim-sweep` simulates every trim code at 0, 27 and 70 C at the three corners and at 0 and
+100 nA of ambient current, and records each point in doc/trim_sweep.md, failures included.
+
+<!-- trim sweep: generated by scripts/trim_table.tcl -->
+<!-- end trim sweep -->
