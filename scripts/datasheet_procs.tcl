@@ -15,40 +15,42 @@ namespace eval datasheet {
 # l or r for each column.
 proc datasheet::table {header align rows} {
     set columns [llength $header]
-    foreach row [linsert $rows 0 $header] {
+    set all [linsert $rows 0 $header]
+    foreach row $all {
         if {[llength $row] != $columns} {
             error "table row of [llength $row] cells, not $columns: '$row'"
         }
     }
     for {set i 0} {$i < $columns} {incr i} {
         set width($i) 3
-        foreach row [linsert $rows 0 $header] {
+        foreach row $all {
             set width($i) [expr {max($width($i), [string length [lindex $row $i]])}]
         }
     }
-    set lines {}
-    foreach row [linsert $rows 0 $header] {
+
+    # header and rule
+    set cells {}
+    set rules {}
+    for {set i 0} {$i < $columns} {incr i} {
+        lappend cells [format "%-*s" $width($i) [lindex $header $i]]
+        if {[lindex $align $i] eq "r"} {
+            lappend rules "[string repeat - [expr {$width($i) - 1}]]:"
+        } else {
+            lappend rules [string repeat - $width($i)]
+        }
+    }
+    set lines [list "| [join $cells { | }] |" "| [join $rules { | }] |"]
+
+    foreach row $rows {
         set cells {}
         for {set i 0} {$i < $columns} {incr i} {
-            set cell [lindex $row $i]
-            if {[lindex $align $i] eq "r" && $row ne $header} {
-                lappend cells [format "%*s" $width($i) $cell]
+            if {[lindex $align $i] eq "r"} {
+                lappend cells [format "%*s" $width($i) [lindex $row $i]]
             } else {
-                lappend cells [format "%-*s" $width($i) $cell]
+                lappend cells [format "%-*s" $width($i) [lindex $row $i]]
             }
         }
         lappend lines "| [join $cells { | }] |"
-        if {$row eq $header} {
-            set rules {}
-            for {set i 0} {$i < $columns} {incr i} {
-                if {[lindex $align $i] eq "r"} {
-                    lappend rules "[string repeat - [expr {$width($i) - 1}]]:"
-                } else {
-                    lappend rules [string repeat - $width($i)]
-                }
-            }
-            lappend lines "| [join $rules { | }] |"
-        }
     }
     return [join $lines \n]
 }

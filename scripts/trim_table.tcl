@@ -147,7 +147,9 @@ proc document {sweeps temps commit date summary} {
         (pertif_core from its layout, with coupling capacitance) and the followers from their\
         schematics. f0 is the peak of v(outp,outn)/i(photodiode), found to 0.25 % as the trim\
         search finds it, and the peak and the -3 dB bandwidth come from a sweep of 400 points\
-        a decade, as in the ac bench. $summary"]
+        a decade, as in the ac bench. The sign-off trim bench reads the trimmed f0 from a\
+        sweep of 1000 points a decade instead, so its figures can differ from these by a few\
+        tenths of a percent. $summary"]
     append text "\n\n## 1 Trim\n\n"
     append text [datasheet::wrap "The table gives the code that the one-point search at 27 C\
         picks as nearest 100 kHz, and the f0 of that code at each temperature."]

@@ -8,10 +8,11 @@ Every trim code is simulated at 0, 27 and 70 C at the corners tt, ss_cold and ff
 ngspice run per temperature. All figures come from the extracted core (pertif_core from its layout,
 with coupling capacitance) and the followers from their schematics. f0 is the peak of
 v(outp,outn)/i(photodiode), found to 0.25 % as the trim search finds it, and the peak and the -3 dB
-bandwidth come from a sweep of 400 points a decade, as in the ac bench. Of the 288 points of the
-sweep, none failed. Over the points that ran, f0 spans 39.29 to 137.8 kHz, the peak 100.7 to 101.9
-dBOhm and the -3 dB bandwidth 40.75 to 58.43 kHz. With the code of the 27 C search, f0 stays within
-98.43 to 102.9 kHz from 0 to 70 C.
+bandwidth come from a sweep of 400 points a decade, as in the ac bench. The sign-off trim bench
+reads the trimmed f0 from a sweep of 1000 points a decade instead, so its figures can differ from
+these by a few tenths of a percent. Of the 288 points of the sweep, none failed. Over the points
+that ran, f0 spans 39.29 to 137.8 kHz, the peak 100.7 to 101.9 dBOhm and the -3 dB bandwidth 40.75
+to 58.43 kHz. With the code of the 27 C search, f0 stays within 98.43 to 102.9 kHz from 0 to 70 C.
 
 ## 1 Trim
 
