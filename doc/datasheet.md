@@ -64,7 +64,7 @@ The testbenches model the photodiode as a current source from ground into IN wit
 and the shunt resistance above. IREF is fed from its own bench supply, so the supply currents in
 section 4 exclude it. CLK, PD, TRIM and COUNT are driven through 1 kOhm with 5 ns edges.
 
-Every figure of section 4 is given at the three corners of the following table.
+The sign-off corners are given in the following table.
 
 | Corner  | Process | Supply | Temperature | Resistors and capacitors |
 | ------- | ------- | -----: | ----------: | ------------------------ |
