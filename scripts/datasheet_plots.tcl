@@ -19,10 +19,13 @@ set dashes   {tt 1 ss_cold 2 ff_hot 3}
 # Data from the run folders
 # ----------------------------------------------------------------------------
 # Run folder of a bench at each corner with no ambient current.
-proc corner_folders {run bench} {
+proc corner_folders {run bench {corners ""}} {
+    if {$corners eq ""} {
+        set corners $datasheet::corners
+    }
     set folders [datasheet::run_folders $run $bench]
     set result [dict create]
-    foreach corner $datasheet::corners {
+    foreach corner $corners {
         if {![dict exists $folders $corner 0]} {
             error "no $bench run at $corner with 0 nA under $run"
         }
@@ -47,6 +50,7 @@ proc gnuplot {script png} {
     append text $script
     append text "unset output\n"
     datasheet::write_text $path $text
+    file delete -force $png
 
     # a curve whose points all failed is left out with a warning; the
     # failures are listed in the trim sweep tables
@@ -187,7 +191,7 @@ pertif::main {
 
     set sweeps [datasheet::sweeps $sweep_run $temps {0 100}]
 
-    set wake_folder [dict get [datasheet::run_folders $system_run system] tt 0]
+    set wake_folder [dict get [corner_folders $system_run system tt] tt]
     response_plot [corner_folders $response_run response] [file join $doc_dir datasheet_response.png]
     f0_code_plot $sweeps [file join $doc_dir datasheet_f0_code.png]
     f0_temp_plot $sweeps [file join $doc_dir datasheet_f0_temp.png]
