@@ -6,8 +6,7 @@ The plan was reviewed before design work by reading and hand calculation, agains
 specification and its locked rows. Each finding was worked as a concrete failing case at the
 worst corner. The table below gives the case, its severity, the fix taken into the design (or
 the reason for none) and the run or row that shows it. A second review of the plan added the
-cases R-1 and R-2, and a review of the first cut the cases RV-1, RV-2, RV-4 and RV-5. Its cases
-RV-3 (the buffers' output level) and RV-6 (the wake count) are not handled yet.
+cases R-1 and R-2, and a review of the first cut the cases RV-1 to RV-6.
 
 .. list-table::
    :header-rows: 1
@@ -156,13 +155,26 @@ RV-3 (the buffers' output level) and RV-6 (the wake count) are not handled yet.
        prints no spread or span where a code lacks a peak or a band edge. The idd bench
        wakes with COUNT = 48, because the gate line settles only while PRE is high.
      - row active_current; tests of pertif::ready_edge
+   * - RV-6
+     - With COUNT = 48 READY comes at 52.5 us where COUNT = 16 had settled at ss_cold, and
+       COUNT = 8 left 30 to 123 mV; nothing keeps a user from programming a short count.
+     - minor
+     - The premise no longer holds. With the present bias the gate line settles only while PRE
+       is high, and COUNT = 16 and 24 leave 65 to 470 mV; the smallest working count is 40 at
+       tt and ss_cold and 32 at ff_hot (design note 53). The benches keep COUNT = 48. The
+       sequencer has no floor on the count, because the count needed depends on the corner and
+       COUNT = 0 stays defined; the datasheet gives the smallest working count and says that a
+       PD pulse while awake costs a whole wake.
+     - ``make count-sweep``; rows wake_ready, wake_settled; row sequencer_bench (COUNT = 0, 1,
+       16, 48, 63, PD in the count, a PD pulse shorter than a clock period)
 
 Review runs
 ===========
 
-``make review`` runs, with ``signoff sim`` at tt, ss_cold and ff_hot, bench gbias of
-signoff/pertif.toml (the bench of the rows triode_overdrive and diode_feed_headroom) and the two
-benches of review/pertif_review.toml, and keeps the printed figures in build/review. In the figures
+``make review`` runs, with ``signoff sim`` at tt, ss_cold and ff_hot, the benches gbias (rows
+triode_overdrive and diode_feed_headroom) and buffer_dc (row buffer_headroom) of
+signoff/pertif.toml and the bench pd_midcount of review/pertif_review.toml, and keeps the printed
+figures in build/review. In the figures
 below pertif_core is simulated from its extracted layout, and the followers, pertif_pgate and the
 sequencer from their schematics. The code is 8 unless the run sets the codes.
 
@@ -191,15 +203,15 @@ sequencer from their schematics. The code is 8 unless the run sets the codes.
      - 306.2 to 382.7
      - 796.2 to 892.8
    * - buffer_dc
-     - V(P) at code 0, mV
-     - 378.9
-     - 424.0
-     - 316.6
-   * - buffer_dc
-     - OUTP = OUTN = shunt drain-source voltage at code 0 (DR-4), mV
-     - 84.8
+     - OUTP = OUTN = shunt drain-source voltage at code 0, 0 nA (DR-4, RV-3), mV
+     - 84.7
      - 73.7
      - 101.9
+   * - buffer_dc
+     - the same at code 2, 0 nA, mV
+     - 111.8
+     - 98.4
+     - 132.6
    * - pd_midcount
      - READY after the second release of PD, which was raised 20 us into the count (DR-3), us
      - 52.50
@@ -229,6 +241,10 @@ current held VG back and the fault passed both rows (design notes, "The planted 
 triode bodies is no longer caught"). DR-3: PD raised in the middle of the count forces PRE high
 and READY low, switches VDDS off and holds the reset, and the count starts again on the next
 release. VDDS falls slowly after PD rises, because the decoupling of RV-2 has no path to
-discharge but leakage; the reset is held low all the same. DR-4 is met for the gain (row peak_transimpedance) but not for the output level: at
-code 0 the shunt device has 74 to 102 mV across it where 4 UT is 94 to 118 mV. That case stays
-open in the pending list under ``buffer_headroom``.
+discharge but leakage; the reset is held low all the same. DR-4 is met for the gain (rows
+peak_transimpedance and buffer_gain) but not for the output level: at code 0 the shunt device has
+74 to 102 mV across it where 4 UT is 94 to 118 mV, and code 2 is the lowest code that keeps 4 UT
+at every corner. That case (RV-3) stays open in the pending list under ``buffer_headroom``. The
+buffer_dc figures come from ``signoff sim signoff/pertif.toml buffer_dc`` at the three corners,
+the bench that ``make review`` now runs; the other figures are from the ``make review`` run of the
+drawn core before it.

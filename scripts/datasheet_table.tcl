@@ -26,6 +26,8 @@ set rows {
     wake_ready          "Wake time"                       "PD falling to READY rising, COUNT = @count"  "extracted core and schematics"
     wake_settled        "Output error at READY"           "against the settled baseline"                "extracted core and schematics"
     buffer_stability    "Follower phase margin"           "2 pF load"                                   "schematic"
+    buffer_gain         "Follower gain at 100 kHz"        "2 pF load, input at the level of P"          "schematic"
+    buffer_headroom     "Follower shunt device VDS"       "every code, in thermal voltages"             "extracted core and schematics"
     bias_startup        "Bias start-up time"              "VDDA ramp of 10 us, V(P) within 1 mV"        "extracted core"
     triode_overdrive    "Overdrive of M2 and M3"          "codes 0, 8 and 15"                           "extracted core"
     diode_feed_headroom "Headroom of the gate-bias feed"  "VDDA - VG, codes 0, 8 and 15"                "extracted core"
@@ -35,7 +37,14 @@ set rows {
     bandwidth_mismatch  "-3 dB bandwidth"                 "tt, 20 mismatch samples"                     "extracted core"
     bandwidth_spread_mismatch "Bandwidth spread"          "tt, 20 mismatch samples"                     "extracted core"
     f0_trimmed_mismatch "Centre frequency, trimmed"       "tt, 10 mismatch samples, 0 and 70 C"         "extracted core"
-    model_f0            "Model f0 against transistors"    "codes 0, 8 and 15"                           "model"
+    model_f0            "Model f0 against transistors"    "codes 0, 8 and 15"                           "model and extracted core"
+    sequencer_bench     "Sequencer testbench failures"    "COUNT 0, 1, 16, 48, 63 and PD cases"         "RTL in the model"
+    sequencer_reset     "Unknown outputs after reset"     "RTL and synthesised netlist"                 "RTL and gate netlist"
+    sequencer_routed    "Sequencer route violations"      "stock flow, sky130_fd_sc_hd"                 "routed sequencer"
+    sequencer_setup_slow "Sequencer setup slack"          "slow Liberty, 1 MHz, 5 % derate"             "routed sequencer"
+    sequencer_hold_slow "Sequencer hold slack"            "slow Liberty, 5 % derate"                    "routed sequencer"
+    sequencer_setup_fast "Sequencer setup slack"          "fast Liberty, 1 MHz, 5 % derate"             "routed sequencer"
+    sequencer_hold_fast "Sequencer hold slack"            "fast Liberty, 5 % derate"                    "routed sequencer"
 }
 
 # ----------------------------------------------------------------------------

@@ -625,3 +625,31 @@ specification, so that it knows which rows pass, before it applies a patch. On t
 reached the thd runs after 9 minutes and was stopped there. A single fault was therefore checked
 in a scratch copy whose configuration keeps only the seq bench and that fault. The clean run and
 the fault run took 4 s together.
+
+## 53 Short wake counts leave the bias unsettled
+
+The first cut's review found the whole circuit settled to 0.18 mV at ss_cold with COUNT = 16 and
+asked for a shorter count. The present bias no longer allows it: the gate line of the trim DAC
+settles only while PRE shorts its low-pass (note 36), so a short count releases the filter with
+I1 still moving. `make count-sweep` (system bench at each count, 0 nA, extracted core, schematic
+followers and power gate, sequencer as logic) gave the figures below, as the largest output error
+from READY to the burst in mV and the 100 kHz tone in dBOhm.
+
+| COUNT | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 8 | 0.12, 30.4 | 0.12, 31.9 | 0.03, 114.2 |
+| 16 | 390.7, 100.6 | 64.5, 117.6 | 470.4, 101.1 |
+| 24 | 299.2, 101.2 | 466.9, 101.5 | 5.6, 101.0 |
+| 32 | 2.73, 101.1 | 3.21, 101.4 | 1.55, 101.0 |
+| 40 | 1.13, 101.1 | 1.49, 101.4 | 0.92, 101.0 |
+
+At COUNT = 8 the output error looks small only because the filter had not yet moved, and the
+tone is 70 dB off. A count is counted as working when the error stays within the 2 mV of row
+wake_settled and the tone is within 0.1 dB of its value at COUNT = 48. The smallest working
+count is 40 at tt and ss_cold and 32 at ff_hot, to the 8-cycle step of the sweep. The benches
+keep COUNT = 48, eight cycles above the worst corner's smallest count, which lowers the error at
+ss_cold from 1.49 to about 1.1 mV and leaves READY at 53 us against the 60 us of row wake_ready.
+The sequencer holds PRE for exactly COUNT cycles and has no floor: the count that the bias needs
+depends on the corner, a floor would have to be the worst corner's and would leave most of the
+register's range without effect, and COUNT = 0 and 1 stay defined as the sequencer testbench
+checks them. The datasheet gives the smallest working count.
