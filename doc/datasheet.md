@@ -39,7 +39,7 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has the following port
 | IN         | input        | photodiode node (core node P)                                 |
 | IREF       | input        | 100 nA PTAT reference current into the IP                     |
 | TRIM[3:0]  | static input | centre-frequency code, 0 to 15, mid code 8                    |
-| COUNT[5:0] | static input | precharge length in clock cycles                              |
+| COUNT[5:0] | static input | precharge length in clock cycles, 48 recommended              |
 | CLK        | input        | 1 MHz clock                                                   |
 | PD         | input        | power-down, high asleep, asynchronous                         |
 | READY      | output       | high once the output is valid                                 |
@@ -161,9 +161,26 @@ taken in this way, with the search made at each corner and ambient current.
 
 COUNT[5:0] sets how many clock cycles PRE holds P and Q together after the sequencer starts.
 READY rises COUNT + 4 clock cycles after PD falls, within one clock period depending on the phase
-of PD, and must rise within 60 us. At 1 MHz COUNT can therefore be at most 56. COUNT must also be
-long enough for the output to be within 2 mV of its settled baseline when READY rises. COUNT table:
-the smallest COUNT that meets both at each corner is not entered yet.
+of PD, and must rise within 60 us, so at 1 MHz COUNT can be at most 55. COUNT must also be long
+enough for the bias to settle while PRE is high, because the gate line of the trim DAC settles
+only then. The table gives the output error at READY (largest |v(OUTP,OUTN)| deviation from the
+settled baseline until the input burst) and the 100 kHz transimpedance at each count of
+`make count-sweep`, at 0 nA and the code of the 27 C search, on the extracted core.
+
+| COUNT | Error, tt, mV | Error, ss_cold, mV | Error, ff_hot, mV | Transimpedance, tt / ss_cold / ff_hot, dBOhm |
+| ----: | ------------: | -----------------: | ----------------: | -------------------------------------------- |
+|     8 |          0.12 |               0.12 |              0.03 | 30.4 / 31.9 / 114.2                          |
+|    16 |         390.7 |               64.5 |             470.4 | 100.6 / 117.6 / 101.1                        |
+|    24 |         299.2 |              466.9 |              5.64 | 101.2 / 101.5 / 101.0                        |
+|    32 |          2.73 |               3.21 |              1.55 | 101.1 / 101.4 / 101.0                        |
+|    40 |          1.13 |               1.49 |              0.92 | 101.1 / 101.4 / 101.0                        |
+|    48 |          0.96 |               1.10 |              0.86 | 101.1 / 101.4 / 101.0                        |
+
+The smallest working COUNT, with the error within 2 mV and the transimpedance within 0.1 dB of
+its value at COUNT = 48, is 40 at tt and ss_cold and 32 at ff_hot, to the 8-cycle step of the
+sweep. Below that the filter starts with I1 still moving, and at COUNT = 8 the error reads small
+only because the filter has not yet responded. COUNT = 48 is recommended and is the count of
+every figure in section 4. The sequencer holds PRE for exactly COUNT cycles and sets no floor.
 
 ### 6.3 Power-down
 
@@ -172,7 +189,10 @@ supply through the header in pertif_pgate, and READY falls at once whatever the 
 sequencer. The ambient photocurrent then flows to ground through the clamp, and the clock may keep
 running. A PD pulse while the IP is awake resets the sequencer, even when the pulse is shorter
 than a clock period, so it costs a whole wake. READY comes back COUNT + 4 clock cycles after PD
-falls again.
+falls again: 52.5 us at COUNT = 48 after PD was raised 20 us into a count and released again, at
+each corner (review run pd_midcount, extracted core with the sequencer's transistor cells). The
+sequencer testbench checks the same behaviour on the RTL for a pulse shorter than a clock period
+(row sequencer_bench).
 
 ## 7 Trim sweep
 
@@ -184,3 +204,22 @@ The sweep of 2026-12-25 at commit 7fc34e7, recorded in doc/trim_sweep.md, has 28
 which failed, and with the code of the 27 C search f0 stays within 98.43 to 102.9 kHz from 0 to 70 C
 at every corner and ambient current.
 <!-- end trim sweep -->
+
+## 8 Real-number model
+
+rtl/pertif_model.sv is a real-number SystemVerilog model of the whole IP for chip simulations in
+Icarus. It carries the band-pass response of the core and its followers, the ambient current,
+power-down and the wake timing, with the sequencer RTL inside it. Its parameters come from block
+simulations at one corner that the model bench (`model`) makes and writes to a file, and its f0,
+peak and bandwidth are measured from its own simulated response. Row model_f0 in section 4
+compares its f0 with the transistors' at codes 0, 8 and 15. The model's ports, equations,
+parameters and limits are described in doc/model.md.
+
+## 9 Wake-up sequencer
+
+pertif_seq (rtl/pertif_seq.sv) synchronises PD in two flip-flops, holds PRE for COUNT cycles and
+raises READY one cycle later. It is synthesised to sky130_fd_sc_hd for the whole-circuit runs
+and taken through the stock OpenROAD flow by scripts/flow_seq.tcl, whose route violations and
+slacks are the sequencer rows of section 4. Its registers, timing and verification are described
+in doc/sequencer.md.
+

@@ -642,13 +642,14 @@ from READY to the burst in mV and the 100 kHz tone in dBOhm.
 | 24 | 299.2, 101.2 | 466.9, 101.5 | 5.6, 101.0 |
 | 32 | 2.73, 101.1 | 3.21, 101.4 | 1.55, 101.0 |
 | 40 | 1.13, 101.1 | 1.49, 101.4 | 0.92, 101.0 |
+| 48 | 0.96, 101.1 | 1.10, 101.4 | 0.86, 101.0 |
 
 At COUNT = 8 the output error looks small only because the filter had not yet moved, and the
 tone is 70 dB off. A count is counted as working when the error stays within the 2 mV of row
 wake_settled and the tone is within 0.1 dB of its value at COUNT = 48. The smallest working
 count is 40 at tt and ss_cold and 32 at ff_hot, to the 8-cycle step of the sweep. The benches
 keep COUNT = 48, eight cycles above the worst corner's smallest count, which lowers the error at
-ss_cold from 1.49 to about 1.1 mV and leaves READY at 53 us against the 60 us of row wake_ready.
+ss_cold from 1.49 to 1.10 mV and leaves READY at 53 us against the 60 us of row wake_ready.
 The sequencer holds PRE for exactly COUNT cycles and has no floor: the count that the bias needs
 depends on the corner, a floor would have to be the worst corner's and would leave most of the
 register's range without effect, and COUNT = 0 and 1 stay defined as the sequencer testbench
