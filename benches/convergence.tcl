@@ -15,10 +15,10 @@ if {[llength $argv] > 2} { set jobs    [lindex $argv 2] }
 # name, clock edge grid (ns), largest step (ns); the first is the benches as
 # signed off, the last the finer setting that they used before
 set variants {
-    base       5       10
-    grid_half  2.5     10
-    grid_qtr   1.25    10
-    step_half  5       5
+    base       5       20
+    grid_half  2.5     20
+    step_half  5       10
+    step_qtr   5       5
     fine       0.25    5
 }
 

@@ -328,9 +328,9 @@ proc with_steps {grid step} {
     return -code $status $result
 }
 
-test steps-1 {plain trapezoid and 10 ns by default} -body {
+test steps-1 {plain trapezoid and 20 ns by default} -body {
     with_steps "" ""
-} -result {5 10}
+} -result {5 20}
 
 test steps-2 {the environment sets grid and step} -body {
     with_steps 0.25 2.5

@@ -111,7 +111,7 @@ proc pertif::clock_source {{grid 0.25}} {
 # trapezoid.  make convergence sets other values through the environment.
 proc pertif::wake_steps {} {
     set grid 5
-    set step 10
+    set step 20
     if {[info exists ::env(PERTIF_CLOCK_GRID)]} { set grid $::env(PERTIF_CLOCK_GRID) }
     if {[info exists ::env(PERTIF_MAX_STEP)]}   { set step $::env(PERTIF_MAX_STEP) }
     if {![string is double -strict $step] || $step <= 0} {
