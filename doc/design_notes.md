@@ -654,3 +654,24 @@ The sequencer holds PRE for exactly COUNT cycles and has no floor: the count tha
 depends on the corner, a floor would have to be the worst corner's and would leave most of the
 register's range without effect, and COUNT = 0 and 1 stay defined as the sequencer testbench
 checks them. The datasheet gives the smallest working count.
+
+## 54 The whole-circuit step was coarser than it needed
+
+`make typical` took 6.0 minutes with a 10 ns maximum step, nearly all of it the transient. With
+a 20 ns step the system bench gave the same figures at every corner to the digits below (system
+and startup benches, `signoff sim` with PERTIF_MAX_STEP=20 against the sign-off run of ca0e3bc at
+10 ns, extracted core), and took 4.2 minutes at tt on one core.
+
+| Figure | tt, 10 / 20 ns | ss_cold, 10 / 20 ns | ff_hot, 10 / 20 ns |
+|---|---|---|---|
+| settle_mv, 0 nA | 0.9623 / 0.9623 | 1.1040 / 1.1037 | 0.8579 / 0.8580 |
+| settle_mv, 100 nA | 0.9570 | 1.1014 / 1.1012 | 0.8514 / 0.8514 |
+| tone_dbohm, 0 nA | 101.14 / 101.14 | 101.40 / 101.40 | 101.00 / 101.00 |
+| ready_us | 52.11 / 52.11 | 53.11 / 53.11 | 52.11 / 52.11 |
+| startup settle_us | 22.18 / 22.18 | 29.72 / 29.72 | 15.70 / 15.70 |
+
+The whole-circuit benches now step at 20 ns at most, and `make convergence` takes 20 ns as its
+base, with the grid halved and the step halved and quartered beside it. The count sweep of note
+53 also explains the ring of note 42: the output error at READY falls from 3.21 to 1.10 mV at
+ss_cold as COUNT rises from 32 to 48, so it is the common-mode error that PRE leaves while the
+DAC's gate line is still settling, not a coupling in the layout.
