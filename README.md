@@ -36,7 +36,7 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 | IN | input | photodiode node (core node P) |
 | IREF | input | 100 nA PTAT reference current into the IP |
 | TRIM[3:0] | static input | centre-frequency code, 8 is the mid code |
-| COUNT[5:0] | static input | precharge length in clock cycles, 40 or more |
+| COUNT[5:0] | static input | precharge length in clock cycles, 48 recommended (section 4) |
 | CLK | input | 1 MHz clock |
 | PD | input | power-down, high asleep |
 | READY | output | high once the output is valid |
@@ -45,13 +45,15 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 ## 3 Results
 
 The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 C). All
-figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a clean
-clone of revision 8c60506 with 8 cores (its folders are build/signoff/pertif). In that run
-pertif_core is simulated from its extracted layout with coupling capacitances, and the followers
-(pertif_fvf), pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the
-sequencer runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run
-as transistors where their current is measured (idd, pd, vdds). Rows at 0 and 100 nA of ambient
-current give the range over both. No figure here comes from the model, which does not exist yet.
+figures come from one run of `signoff run signoff/pertif.toml` on revision ca0e3bc with 8 cores,
+the command that CI runs (its folders are build/signoff/pertif). In that run pertif_core is
+simulated from its extracted layout with coupling capacitances, and the followers (pertif_fvf),
+pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the sequencer
+runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run as
+transistors where their current is measured (idd, pd, vdds). The model row compares the
+real-number model (rtl/pertif_model.sv) with the transistors, and the sequencer rows come from
+Icarus runs of the RTL and from the stock OpenROAD flow. Rows at 0 and 100 nA of ambient current
+give the range over both.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
@@ -66,6 +68,7 @@ current give the range over both. No figure here comes from the model, which doe
 | wake_ready | at most 60 us | 52.11 us | system |
 | wake_settled | at most 2 mV | 0.96 mV | system |
 | active_current | at most 6 uA | 4.77 uA | idd |
+| model_f0 | at most 3 % | 0.66 % (worst of codes 0, 8 and 15) | model |
 | main_typical | 96 to 104 dBOhm | 101.14 dBOhm (0 nA), 101.17 dBOhm (100 nA) | system |
 | buffer_stability | at least 45 deg | 52.6 deg (worse of the two buffers) | stab |
 | bias_startup | at most 60 us | 22.18 us | startup |
@@ -73,13 +76,17 @@ current give the range over both. No figure here comes from the model, which doe
 | bandwidth_mismatch | 35 to 70 kHz | 47.1 to 51.8 kHz, 20 samples | ac |
 | bandwidth_spread_mismatch | at most 15 % | at most 5.8 %, 20 samples | ac |
 | f0_trimmed_mismatch | 85 to 115 kHz | 97.4 to 102.2 kHz, 10 samples at 0 and 70 C | trim |
+| sequencer_bench | no failure | 0 failures | seq |
+| sequencer_reset | no unknown output | 0 unknown outputs (RTL and gate netlist) | seq |
+| sequencer_routed | no violation | 0 route violations | flow |
+| sequencer_setup_slow, sequencer_hold_slow | at least 0 ns | 797.34 ns, 0.62 ns | flow |
+| sequencer_setup_fast, sequencer_hold_fast | at least 0 ns | 799.16 ns, 0.20 ns | flow |
 | output_noise (stretch) | at most 150 uVrms | 104.6 uVrms | noise |
-| model_f0 | at most 3 % | not built | model |
-| sequencer rows | 0 failures, 0 violations, no negative slack | not built | seq, flow |
 
-Four rows are the project's own, beside the specification's. Two guard the gate bias of the
-triode strings (design review R-1) at codes 0, 8 and 15, one the trim range under mismatch, and
-one the sequencer's switched supply. They come from the same run.
+Six rows are the project's own, beside the specification's. Two guard the gate bias of the
+triode strings (design review R-1) at codes 0, 8 and 15, one the trim range under mismatch, one
+the sequencer's switched supply, and two the followers: their gain, and the drain-source voltage
+of their shunt device over all 16 codes (design review RV-3). They come from the same run.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
@@ -87,9 +94,19 @@ one the sequencer's switched supply. They come from the same run.
 | diode_feed_headroom, VDDA - VG | at least 200 mV | 545.6 to 630.9 mV | gbias |
 | trim_code_mismatch, code that the search picks | 1 to 14 | codes 9 and 10, 10 samples | trim |
 | vdds_droop, largest dip of VDDS over the wake | at most 50 mV | 26.8 mV | vdds |
+| buffer_gain, follower gain at 100 kHz | at least 0.9 | 1.031 | model |
+| buffer_headroom, shunt device VDS in thermal voltages | at least 4 | 3.28 (0 nA), 3.51 (100 nA), missed | buffer_dc |
 
+buffer_headroom is missed at codes 0 and 1 at every corner; codes 2 to 15 meet it. Three sizings
+of the follower were tried and each traded the row against the bandwidth spread (design note 50),
+so the row stands in signoff/pending with its best figure, and `signoff run signoff/pertif.toml`
+ends SIGNOFF OPEN. A level shift ahead of the follower would change its topology and is not built.
 The drawn core has a configuration of its own, signoff/pertif_core.toml (section 7), with the row
 core_peak.
+
+The datasheet, doc/datasheet.md, gives the same figures as minimum, typical and maximum over the
+corners, with curves, the trim sweep over temperature (doc/trim_sweep.md) and the choice of COUNT.
+The model and the sequencer are described in doc/model.md and doc/sequencer.md.
 
 ## 4 Corners
 
@@ -111,6 +128,7 @@ specification run at tt only, and active_current and main_typical are defined th
 | powerdown_current | at most 50 nA | 0.15 | 0.12 | 0.22 |
 | wake_ready | at most 60 us | 52.11 | 53.11 | 52.11 |
 | wake_settled | at most 2 mV | 0.96 | 1.10 | 0.85 to 0.86 |
+| model_f0 | at most 3 % | 0.66 | 0.52 | 0.80 |
 | main_corners | 96 to 104 dBOhm | 101.1 to 101.2 | 101.4 | 101.0 |
 | buffer_stability | at least 45 deg | 52.6 | 54.7 | 50.6 |
 | bias_startup | at most 60 us | 22.18 | 29.72 | 15.70 |
@@ -119,13 +137,23 @@ specification run at tt only, and active_current and main_typical are defined th
 | diode_feed_headroom (own row) | at least 200 mV | 545.6 to 630.9 | 306.2 to 382.7 | 796.2 to 892.8 |
 | trim_code_mismatch (own row) | 1 to 14 | 9 to 10 | 12 to 13 | 6 to 7 |
 | vdds_droop (own row) | at most 50 mV | 26.8 | 20.2 | 37.0 |
+| buffer_gain (own row) | at least 0.9 | 1.031 | 1.036 | 1.024 |
+| buffer_headroom (own row) | at least 4 | 3.28 to 3.51 | 3.13 to 3.39 | 3.45 to 3.65 |
 
-All rows of the specification that have a bench, and the project's own rows, are met at the three
-corners on the extracted core, the stretch row output_noise too. The wake time counts from PD
-falling to READY rising. The sequencer's reset comes free 0.5 us (ff_hot) to 1.4 us (ss_cold) after
-PD falls, and READY rises COUNT + 3 clock cycles after the first rising edge of CLK that follows, so
-the wake time varies by up to one clock period with the phase of PD. The system bench lets PD fall
-0.1 us before a rising edge (design note 43).
+Every row of the specification is met at the three corners on the extracted core, the stretch
+row output_noise too, and so are the project's own rows except buffer_headroom. The wake time
+counts from PD falling to READY rising. The sequencer's reset comes free 0.5 us (ff_hot) to
+1.4 us (ss_cold) after PD falls, and READY rises COUNT + 3 clock cycles after the first rising
+edge of CLK that follows, so the wake time varies by up to one clock period with the phase of PD.
+The system bench lets PD fall 0.1 us before a rising edge (design note 43).
+
+Every whole-circuit figure uses COUNT = 48. The bias settles only while PRE is high, so a short
+count releases the filter with I1 still moving. `make count-sweep` (system bench at COUNT = 8 to
+48 in steps of 8, 0 nA) gives 2.73, 3.21 and 1.55 mV of output error at READY at COUNT = 32 (tt,
+ss_cold, ff_hot) and 1.13, 1.49 and 0.92 mV at COUNT = 40, so the smallest count that meets row
+wake_settled is 40 at tt and ss_cold and 32 at ff_hot (design note 53, datasheet section 6.2).
+COUNT = 48 keeps eight cycles above the worst corner. A PD pulse while awake, even one shorter than
+a clock period, costs a whole wake: READY comes back COUNT + 4 cycles after PD falls again.
 
 ## 5 Noise and supply rejection
 
@@ -193,43 +221,48 @@ gives 54.8 fF between P and Q, 44 fF of it inside M1's finger row (design note 1
 
 `signoff run signoff/pertif_core.toml` checks DRC, LVS and extraction of the core and its row
 core_peak, the peak of v(P) - v(Q) over the photodiode current at code 8 (96 to 104 dBOhm), and
-catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. In the same CI run it
-ended SIGNOFF PASS with core_peak at 100.71, 101.06 and 100.51 dBOhm at tt, ss_cold and ff_hot.
+catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. Run on revision
+ca0e3bc it ended SIGNOFF PASS with core_peak at 100.71, 101.06 and 100.51 dBOhm at tt, ss_cold and
+ff_hot.
 
 ## 8 Use
 
 The sign-off command `signoff` is a tool that this project needs: it is installed on the design
 machine and is not part of the repository. Only a run whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in signoff/pending, which lists what is not met
-or not built yet.
+and why.
 
 Build everything and run the whole-circuit simulation at the typical corner, printing its figures:
 
     make typical
+
+It builds the leaf netlists, the sequencer and the core layout, then runs the system bench at tt
+at 0 and 100 nA on two cores, with a line for each step and for the simulated time every 20 s.
+@TYPICAL@
 
 Run the tests:
 
     make test
 
 CI (.ci/run) builds everything, runs the tests and then `signoff run` on signoff/pertif.toml and
-signoff/pertif_core.toml. On a clean clone of revision 8c60506 with an empty HOME it took 1671 s
-(27.9 minutes) on 8 cores: 1371 s of specification rows and 251 s of planted faults in
-signoff/pertif.toml, and under a minute for signoff/pertif_core.toml. The specification rows use
-about 10300 s of one core in all, so they fill the 8 cores, and the time of the same run varies
-by a few minutes from one run to the next (1498 s and 1741 s for two earlier revisions with
-slower idd runs). The whole-circuit benches were made faster for this (design notes 41 to 44).
+signoff/pertif_core.toml. @CITIME@
 
-The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, Tcl and the sky130A PDK under
-$PDK_ROOT (default /opt/pdk). Other targets:
+The tools are ngspice, xschem, Magic, KLayout, Yosys, Icarus Verilog, OpenROAD with its stock flow
+(ORFS, under $FLOW_HOME), Tcl and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Other targets:
 
 | Target | Runs |
 |---|---|
 | `make signoff` | the whole sign-off of signoff/pertif.toml |
 | `make layout`, `make layout-check` | the core's GDS; its DRC, LVS and extraction |
 | `make layout-png` | the layout plot of section 7 |
+| `make flow` | the sequencer through the stock OpenROAD flow alone (scripts/flow_seq.tcl) |
 | `make review` | the design-review runs of doc/design_review.rst at three corners |
 | `make crossings` | the crossings of section 6 |
 | `make convergence` | the whole-circuit benches against clock edge grid and time step (design note 42) |
+| `make count-sweep` | the system bench at several wake counts (section 4) |
+| `make trim-sweep` | every trim code at 0, 27 and 70 C at every corner, into doc/trim_sweep.md |
+| `make datasheet` | the trim sweep and the curves of doc/datasheet.md (installs gnuplot-nox) |
+| `make datasheet-table RUN=...` | the characteristics of doc/datasheet.md from a sign-off run folder |
 
 ## 9 Layout of the repository
 
@@ -237,10 +270,10 @@ $PDK_ROOT (default /opt/pdk). Other targets:
 |---|---|
 | xschem/ | leaf-cell schematics; pertif_trim.sch is generated by scripts/trim_sch.tcl |
 | netlist/ | hand-written SPICE assembly (pertif_core, pertif) |
-| rtl/ | wake-up sequencer, SystemVerilog |
-| benches/ | ngspice decks and Tcl command benches, with their library in benches/lib |
-| review/ | runs behind the design review findings, and the crossings |
+| rtl/ | wake-up sequencer and the real-number model, SystemVerilog |
+| benches/ | ngspice decks, Tcl command benches and the SystemVerilog testbenches, with their library in benches/lib |
+| review/ | runs behind the design review findings, the crossings and the datasheet runs |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| scripts/ | netlisting, synthesis, layout and schematic generators |
-| doc/ | design review, design notes and the layout plot |
+| scripts/ | netlisting, synthesis, stock flow, layout, schematic and datasheet generators |
+| doc/ | datasheet with its curves and trim sweep, model and sequencer descriptions, design review, design notes |
 | tests/ | tests of the bench measurements, planted faults |

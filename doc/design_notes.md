@@ -665,7 +665,7 @@ and startup benches, `signoff sim` with PERTIF_MAX_STEP=20 against the sign-off 
 | Figure | tt, 10 / 20 ns | ss_cold, 10 / 20 ns | ff_hot, 10 / 20 ns |
 |---|---|---|---|
 | settle_mv, 0 nA | 0.9623 / 0.9623 | 1.1040 / 1.1037 | 0.8579 / 0.8580 |
-| settle_mv, 100 nA | 0.9570 | 1.1014 / 1.1012 | 0.8514 / 0.8514 |
+| settle_mv, 100 nA | 0.9570 / not run | 1.1014 / 1.1012 | 0.8514 / 0.8514 |
 | tone_dbohm, 0 nA | 101.14 / 101.14 | 101.40 / 101.40 | 101.00 / 101.00 |
 | ready_us | 52.11 / 52.11 | 53.11 / 53.11 | 52.11 / 52.11 |
 | startup settle_us | 22.18 / 22.18 | 29.72 / 29.72 | 15.70 / 15.70 |
