@@ -238,14 +238,17 @@ Build everything and run the whole-circuit simulation at the typical corner, pri
 
 It builds the leaf netlists, the sequencer and the core layout, then runs the system bench at tt
 at 0 and 100 nA on two cores, with a line for each step and for the simulated time every 20 s.
-@TYPICAL@
+On a fresh clone of revision 89b6a02 with an empty HOME it took 4.7 minutes on this machine, with
+one other simulation running; the whole-circuit runs step at 20 ns at most (design note 54).
 
 Run the tests:
 
     make test
 
 CI (.ci/run) builds everything, runs the tests and then `signoff run` on signoff/pertif.toml and
-signoff/pertif_core.toml. @CITIME@
+signoff/pertif_core.toml. The sign-off run of section 3 (revision ca0e3bc, whole-circuit
+runs at a 10 ns step) took 30.2 minutes for signoff/pertif.toml on 8 cores, 1384 s of them the
+specification rows and 425 s the four planted faults.
 
 The tools are ngspice, xschem, Magic, KLayout, Yosys, Icarus Verilog, OpenROAD with its stock flow
 (ORFS, under $FLOW_HOME), Tcl and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Other targets:

@@ -670,8 +670,18 @@ and startup benches, `signoff sim` with PERTIF_MAX_STEP=20 against the sign-off 
 | ready_us | 52.11 / 52.11 | 53.11 / 53.11 | 52.11 / 52.11 |
 | startup settle_us | 22.18 / 22.18 | 29.72 / 29.72 | 15.70 / 15.70 |
 
-The whole-circuit benches now step at 20 ns at most, and `make convergence` takes 20 ns as its
-base, with the grid halved and the step halved and quartered beside it. The count sweep of note
+The whole-circuit benches now step at 20 ns at most. `make convergence` takes 20 ns as its base,
+with the grid halved and the step halved and quartered beside it, and its run at ss_cold (0 nA,
+five runs at a time) failed no figure:
+
+| Run | Clock edge grid | Maximum step | ready_us | settle_mv | tone_dbohm | settle_us (startup) | Minutes, system and startup |
+|---|---|---|---|---|---|---|---|
+| base (as signed off) | plain trapezoid | 20 ns | 53.110 | 1.1037 | 101.4021 | 29.72 | 4.9 and 3.2 |
+| grid halved | 2.5 ns | 20 ns | 53.110 | 1.1033 | 101.4020 | 29.72 | 4.8 and 3.1 |
+| step halved | plain trapezoid | 10 ns | 53.110 | 1.1040 | 101.4020 | 29.72 | 6.0 and 4.1 |
+| step quartered | plain trapezoid | 5 ns | 53.110 | 1.1041 | 101.4022 | 29.72 | 8.0 and 5.4 |
+| fine | 0.25 ns | 5 ns | 53.110 | 1.1043 | 101.4021 | 29.72 | 13.0 and 8.7 |
+ The count sweep of note
 53 also explains the ring of note 42: the output error at READY falls from 3.21 to 1.10 mV at
 ss_cold as COUNT rises from 32 to 48, so it is the common-mode error that PRE leaves while the
 DAC's gate line is still settling, not a coupling in the layout.
