@@ -27,7 +27,7 @@ proc core_run {stimulus} {
     append text ".control\nset num_threads=1\n"
     set names {}
     for {set code 0} {$code < 16} {incr code} {
-        append text [pertif::model::alter_code $code]
+        append text [pertif::alter_code $code]
         append text "alter rsp = 1e12\nalter rsq = 1e12\n"
         append text "op\n"
         append text "let vp = v(in)\nlet vq = v(q)\n"
@@ -138,7 +138,7 @@ proc filter_run {codes} {
     set text [pertif::filter_deck "PERTIF model: filter response" 0 "dc {iamb} ac 1"]
     append text ".control\nset num_threads=1\n"
     foreach code $codes {
-        append text [pertif::model::alter_code $code]
+        append text [pertif::alter_code $code]
         append text "$band_sweep\n"
         append text "let z = mag(v(outp)-v(outn))\n"
         append text "wrdata filter_code$code.dat z\n"

@@ -125,7 +125,7 @@ test alter-1 {code 11 sets trim sources 0, 1 and 3 to VDD} -setup {
     set saved [array get ::env SIGNOFF_VDD]
     set ::env(SIGNOFF_VDD) 1.62
 } -body {
-    pertif::model::alter_code 11
+    pertif::alter_code 11
 } -cleanup {
     unset ::env(SIGNOFF_VDD)
     array set ::env $saved

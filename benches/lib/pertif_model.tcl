@@ -51,15 +51,6 @@ proc pertif::model::photodiode {text} {
     return [list [dict get $found cph] [dict get $found rph] [join $kept \n]]
 }
 
-# Control lines that set the trim sources of pertif::stimulus to a code.
-proc pertif::model::alter_code {code} {
-    set text ""
-    foreach bit [pertif::code_bits $code] index {0 1 2 3} {
-        append text "alter vt$index dc = [expr {$bit ? [pertif::setting VDD] : 0}]\n"
-    }
-    return $text
-}
-
 # ----------------------------------------------------------------------------
 # Core parameters from the admittance matrix at P and Q
 # ----------------------------------------------------------------------------
