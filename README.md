@@ -45,8 +45,8 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 ## 3 Results
 
 The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 C). All
-figures come from one run of `signoff run signoff/pertif.toml` on revision ca0e3bc with 8 cores,
-the command that CI runs (its folders are build/signoff/pertif). In that run pertif_core is
+figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a
+clean clone of revision abb762e with 8 cores (its folders are build/signoff/pertif). In that run pertif_core is
 simulated from its extracted layout with coupling capacitances, and the followers (pertif_fvf),
 pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the sequencer
 runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run as
@@ -221,8 +221,8 @@ gives 54.8 fF between P and Q, 44 fF of it inside M1's finger row (design note 1
 
 `signoff run signoff/pertif_core.toml` checks DRC, LVS and extraction of the core and its row
 core_peak, the peak of v(P) - v(Q) over the photodiode current at code 8 (96 to 104 dBOhm), and
-catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. Run on revision
-ca0e3bc it ended SIGNOFF PASS with core_peak at 100.71, 101.06 and 100.51 dBOhm at tt, ss_cold and
+catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. In the same CI
+run it ended SIGNOFF PASS with core_peak at 100.71, 101.06 and 100.51 dBOhm at tt, ss_cold and
 ff_hot.
 
 ## 8 Use
@@ -246,9 +246,11 @@ Run the tests:
     make test
 
 CI (.ci/run) builds everything, runs the tests and then `signoff run` on signoff/pertif.toml and
-signoff/pertif_core.toml. The sign-off run of section 3 (revision ca0e3bc, whole-circuit
-runs at a 10 ns step) took 30.2 minutes for signoff/pertif.toml on 8 cores, 1384 s of them the
-specification rows and 425 s the four planted faults.
+signoff/pertif_core.toml. On a clean clone of revision abb762e with an empty HOME it took 1507 s
+(25.1 minutes) on 8 cores: 1086 s of specification rows and 370 s of the four planted faults in
+signoff/pertif.toml, and about a minute for signoff/pertif_core.toml. A run of revision ca0e3bc,
+whose whole-circuit benches stepped at 10 ns, gave the same figures to the digits shown and took
+1384 s of specification rows.
 
 The tools are ngspice, xschem, Magic, KLayout, Yosys, Icarus Verilog, OpenROAD with its stock flow
 (ORFS, under $FLOW_HOME), Tcl and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Other targets:
