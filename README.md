@@ -45,12 +45,12 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 ## 3 Results
 
 The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 C). All
-figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a
-clean clone of revision abb762e with 8 cores (its folders are build/signoff/pertif). In that run pertif_core is
-simulated from its extracted layout with coupling capacitances, and the followers (pertif_fvf),
-pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the sequencer
-runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run as
-transistors where their current is measured (idd, pd, vdds). The model row compares the
+figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a clean
+clone of revision abb762e with 8 cores (its folders are build/signoff/pertif). In that run
+pertif_core is simulated from its extracted layout with coupling capacitances, and the followers
+(pertif_fvf), pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the
+sequencer runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run
+as transistors where their current is measured (idd, pd, vdds). The model row compares the
 real-number model (rtl/pertif_model.sv) with the transistors, and the sequencer rows come from
 Icarus runs of the RTL and from the stock OpenROAD flow. Rows at 0 and 100 nA of ambient current
 give the range over both.
