@@ -11,7 +11,7 @@ C {devices/iopin.sym} -380 -540 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} -380 -520 0 0 {name=p3 lab=IREF}
 C {devices/iopin.sym} -380 -500 0 0 {name=p4 lab=PD}
 C {devices/iopin.sym} -380 -480 0 0 {name=p5 lab=PDB}
-C {devices/iopin.sym} -380 -460 0 0 {name=p6 lab=PRE}
+C {devices/iopin.sym} -380 -460 0 0 {name=p6 lab=FAST}
 C {devices/iopin.sym} -380 -440 0 0 {name=p7 lab=VBPT}
 C {devices/iopin.sym} -380 -420 0 0 {name=p8 lab=VBCT}
 C {devices/iopin.sym} -380 -400 0 0 {name=p9 lab=VBP}
@@ -111,8 +111,8 @@ C {devices/lab_pin.sym} 20 350 0 1 {name=l18 sig_type=std_logic lab=vbpd}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l19 sig_type=std_logic lab=VBCT}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {the DAC's cascode unit, so the diode units see the DAC's drain voltage} 90 300 0 0 0.2 0.2 {}
-T {wake boost, while PRE} 500 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MNBT[5:0]
+T {wake boost, while FAST} 500 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MNBT[11:0]
 W=0.42
 L=16
 nf=1
@@ -128,10 +128,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l21 sig_type=std_logic lab=vbpd}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l22 sig_type=std_logic lab=nbs}
-C {devices/lab_pin.sym} 480 -200 0 0 {name=l23 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l23 sig_type=std_logic lab=VBNB}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {six more units pull 600 nA: vbpd and VBPT slew in about 15 us} 590 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MNBB[5:0]
+T {twelve more units pull 1.2 uA, so the gate line comes down within the first 10 us of FAST} 590 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MNBB[11:0]
 W=0.42
 L=16
 nf=1
@@ -147,7 +147,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -110 0 1 {name=l25 sig_type=std_logic lab=nbs}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l26 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 480 -80 0 0 {name=l27 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 480 -80 0 0 {name=l27 sig_type=std_logic lab=VBNB}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l28 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 500 40 0 0 {name=MSN
 W=0.42
@@ -164,8 +164,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 10 0 1 {name=l29 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 520 70 0 1 {name=l30 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 480 40 0 0 {name=l31 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 520 70 0 1 {name=l30 sig_type=std_logic lab=VBNB}
+C {devices/lab_pin.sym} 480 40 0 0 {name=l31 sig_type=std_logic lab=FAST}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l32 sig_type=std_logic lab=VSSA}
 T {joins their gates to IREF; gates are switched, not drains, so IREF keeps its charge at release} 590 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 160 0 0 {name=MZB
@@ -182,12 +182,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 130 0 1 {name=l33 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 520 130 0 1 {name=l33 sig_type=std_logic lab=VBNB}
 C {devices/lab_pin.sym} 520 190 0 1 {name=l34 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 480 160 0 0 {name=l35 sig_type=std_logic lab=PREB}
+C {devices/lab_pin.sym} 480 160 0 0 {name=l35 sig_type=std_logic lab=FASTB}
 C {devices/lab_pin.sym} 520 160 0 1 {name=l36 sig_type=std_logic lab=VSSA}
 T {holds their gates at VSSA} 590 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 280 0 0 {name=MPB[5:0]
+C {sky130_fd_pr/pfet_01v8.sym} 500 280 0 0 {name=MPB[11:0]
 W=0.42
 L=16
 nf=1
@@ -203,9 +203,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 250 0 1 {name=l37 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 520 310 0 1 {name=l38 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 480 280 0 0 {name=l39 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 480 280 0 0 {name=l39 sig_type=std_logic lab=VBPB}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l40 sig_type=std_logic lab=VDDA}
-T {six more diode units, so the current density and vbpd stay as without PRE} 590 260 0 0 0.2 0.2 {}
+T {twelve more diode units, so the current density and vbpd stay as without FAST} 590 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MSP
 W=0.42
 L=0.15
@@ -221,8 +221,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 370 0 1 {name=l41 sig_type=std_logic lab=vbpd}
-C {devices/lab_pin.sym} 520 430 0 1 {name=l42 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l43 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 520 430 0 1 {name=l42 sig_type=std_logic lab=VBPB}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l43 sig_type=std_logic lab=FAST}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l44 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 500 520 0 0 {name=MZPB
 W=0.42
@@ -239,8 +239,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 490 0 1 {name=l45 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 520 550 0 1 {name=l46 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 480 520 0 0 {name=l47 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 520 550 0 1 {name=l46 sig_type=std_logic lab=VBPB}
+C {devices/lab_pin.sym} 480 520 0 0 {name=l47 sig_type=std_logic lab=FAST}
 C {devices/lab_pin.sym} 520 520 0 1 {name=l48 sig_type=std_logic lab=VDDA}
 T {holds their gates at VDDA} 590 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 640 0 0 {name=MIP
@@ -258,10 +258,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 610 0 1 {name=l49 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 520 670 0 1 {name=l50 sig_type=std_logic lab=PREB}
-C {devices/lab_pin.sym} 480 640 0 0 {name=l51 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 520 670 0 1 {name=l50 sig_type=std_logic lab=FASTB}
+C {devices/lab_pin.sym} 480 640 0 0 {name=l51 sig_type=std_logic lab=FAST}
 C {devices/lab_pin.sym} 520 640 0 1 {name=l52 sig_type=std_logic lab=VDDA}
-T {PRE inverter} 590 620 0 0 0.2 0.2 {}
+T {FAST inverter} 590 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 760 0 0 {name=MIN
 W=0.42
 L=0.5
@@ -276,9 +276,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 730 0 1 {name=l53 sig_type=std_logic lab=PREB}
+C {devices/lab_pin.sym} 520 730 0 1 {name=l53 sig_type=std_logic lab=FASTB}
 C {devices/lab_pin.sym} 520 790 0 1 {name=l54 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 480 760 0 0 {name=l55 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 480 760 0 0 {name=l55 sig_type=std_logic lab=FAST}
 C {devices/lab_pin.sym} 520 760 0 1 {name=l56 sig_type=std_logic lab=VSSA}
 T {gate-line low-pass} 1000 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MR[19:0]
@@ -316,9 +316,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -110 0 1 {name=l61 sig_type=std_logic lab=vbpd}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=l62 sig_type=std_logic lab=VBPT}
-C {devices/lab_pin.sym} 980 -80 0 0 {name=l63 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 980 -80 0 0 {name=l63 sig_type=std_logic lab=FAST}
 C {devices/lab_pin.sym} 1020 -80 0 1 {name=l64 sig_type=std_logic lab=VSSA}
-T {shorts the resistor while PRE; small, for little charge at release} 1090 -100 0 0 0.2 0.2 {}
+T {shorts the resistor while FAST, with MSWP; small, for little charge at release} 1090 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 60 0 0 {name=CF model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l65 sig_type=std_logic lab=VBPT}
 C {devices/lab_pin.sym} 1000 90 0 1 {name=l66 sig_type=std_logic lab=VDDA}
@@ -573,3 +573,82 @@ C {devices/lab_pin.sym} 2520 1030 0 1 {name=l116 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2480 1000 0 0 {name=l117 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 2520 1000 0 1 {name=l118 sig_type=std_logic lab=VDDA}
 T {VBPC off} 2590 980 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -380 -360 0 0 {name=p11 lab=VBPB}
+C {devices/iopin.sym} -380 -340 0 0 {name=p12 lab=VBNB}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MSWP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l201 sig_type=std_logic lab=VBPT}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l202 sig_type=std_logic lab=vbpd}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l203 sig_type=std_logic lab=FASTB}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l204 sig_type=std_logic lab=VDDA}
+T {PMOS half of the short: the NMOS alone turns off near VDDA while the line comes down} 1090 180 0 0 0.2 0.2 {}
+T {IREF kick, while FAST} 3000 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MKP
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -230 0 1 {name=l205 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3020 -170 0 1 {name=l206 sig_type=std_logic lab=kick1}
+C {devices/lab_pin.sym} 2980 -200 0 0 {name=l207 sig_type=std_logic lab=FASTB}
+C {devices/lab_pin.sym} 3020 -200 0 1 {name=l208 sig_type=std_logic lab=VDDA}
+T {source of a few uA; only while FAST} 3090 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -80 0 0 {name=MKD
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -110 0 1 {name=l209 sig_type=std_logic lab=kick1}
+C {devices/lab_pin.sym} 3020 -50 0 1 {name=l210 sig_type=std_logic lab=kick2}
+C {devices/lab_pin.sym} 2980 -80 0 0 {name=l211 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 3020 -80 0 1 {name=l212 sig_type=std_logic lab=VSSA}
+T {off in power-down, where FAST is held high} 3090 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 40 0 0 {name=MKN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 10 0 1 {name=l213 sig_type=std_logic lab=kick2}
+C {devices/lab_pin.sym} 3020 70 0 1 {name=l214 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2980 40 0 0 {name=l215 sig_type=std_logic lab=vbpd}
+C {devices/lab_pin.sym} 3020 40 0 1 {name=l216 sig_type=std_logic lab=VSSA}
+T {off once vbpd is a VT below IREF, so the kick ends as the gate line comes down} 3090 20 0 0 0.2 0.2 {}
