@@ -20,6 +20,13 @@ set release     10.4e-6
 if {[info exists ::env(PERTIF_COUNT)]} {
     set count $::env(PERTIF_COUNT)
 }
+if {[info exists ::env(PERTIF_RELEASE)]} {
+    set release $::env(PERTIF_RELEASE)
+}
+if {![string is double -strict $release] || $release < 5e-6 || $release > 20e-6} {
+    puts stderr "error: PD release '$release' is not 5 to 20 us"
+    exit 1
+}
 if {![string is integer -strict $count] || $count < 0 || $count > 63} {
     puts stderr "error: wake count '$count' is not 0 to 63"
     exit 1
@@ -45,24 +52,31 @@ pertif::main {
     append text "+ count0 count1 count2 count3 count4 count5 clk pd ready outp outn pertif\n"
     append text "csp outp 0 2p\ncsn outn 0 2p\n"
     append text ".control\nset num_threads=1\n"
-    append text "save outp outn ready xdut.pre\n"
+    append text "save outp outn ready xdut.pre vdda#branch vddd#branch\n"
     append text "tran 20n $stop 0 ${max_step}n\n"
     append text "linearize\n"
     append text "let diff = v(outp)-v(outn)\n"
-    append text "wrdata system.dat diff v(ready) v(xdut.pre)\n"
+    append text "let ia = -i(vdda)\nlet id = -i(vddd)\n"
+    append text "wrdata system.dat diff v(ready) v(xdut.pre) ia id\n"
     append text ".endc\n.end\n"
     pertif::run system $text
 
-    lassign [pertif::read_wave [file join [pertif::setting DIR] system.dat] 3] times diff ready
+    lassign [pertif::read_wave [file join [pertif::setting DIR] system.dat] 5] times diff ready - ia id
     set t_ready [pertif::ready_edge $times $ready [expr {$vdd / 2}] $release \
                      [expr {($count + 1) * $period}] $burst]
     set baseline [pertif::mean $times $diff [expr {$burst - 10e-6}] $burst]
     set settle [pertif::deviation $times $diff $baseline $t_ready $burst]
     set tone [lindex [pertif::harmonics $times $diff $pertif::f_signal 3 1] 0]
 
+    set charge_a [pertif::integral $times $ia $release $t_ready]
+    set charge_d [pertif::integral $times $id $release $t_ready]
+
     puts "trim_code = $code"
     puts "wake_count = $count"
     puts "ready_us = [expr {($t_ready - $release) * 1e6}]"
     puts "settle_mv = [expr {$settle * 1e3}]"
+    puts "charge_vdda_nc = [expr {$charge_a * 1e9}]"
+    puts "charge_vddd_nc = [expr {$charge_d * 1e9}]"
+    puts "charge_nc = [expr {($charge_a + $charge_d) * 1e9}]"
     puts "tone_dbohm = [expr {20 * log10($tone / $pertif::amplitude)}]"
 }

@@ -176,6 +176,26 @@ test mean-1 {mean over a window} -body {
     pertif::mean {0 1 2 3 4} {9 1 2 3 9} 1 3
 } -result 2.0
 
+test integral-1 {a ramp of 0.5 per second, window 1.5 to 3.5 s across a sample} -body {
+    format %.6f [pertif::integral {0 2 4} {0 1 2} 1.5 3.5]
+} -result 2.500000
+
+test integral-2 {a current step counts only inside the window} -body {
+    format %.6f [pertif::integral {0 1 1.000001 3} {0 0 -5e-6 -5e-6} 0.5 2]
+} -result -0.000005
+
+test integral-3 {an empty window fails} -body {
+    pertif::integral {0 1 2} {1 1 1} 1.5 1.5
+} -returnCodes error -match glob -result {no window*}
+
+test integral-4 {a wave that ends before the window fails} -body {
+    pertif::integral {0 1 2} {1 1 1} 0.5 3
+} -returnCodes error -match glob -result {wave does not cover*}
+
+test integral-5 {a garbled sample fails} -body {
+    pertif::integral {0 1 2} {1 x 1} 0.5 1.5
+} -returnCodes error -match glob -result {a sample is not a number*}
+
 test deviation-1 {largest excursion below the reference} -body {
     pertif::deviation {0 1 2 3} {0.0 -3.0 2.0 0.0} 0.0 0 3
 } -result 3.0

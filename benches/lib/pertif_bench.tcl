@@ -575,6 +575,43 @@ proc pertif::mean {times values from to} {
     return [expr {$sum / $n}]
 }
 
+# Trapezoidal integral of a sampled wave from..to, with the ends
+# interpolated, such as a supply current into a charge.
+proc pertif::integral {times values from to} {
+    if {![string is double -strict $from] || ![string is double -strict $to] || $from >= $to} {
+        error "no window from '$from' to '$to'"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times and [llength $values] values"
+    }
+    if {[llength $times] < 2 || [lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "wave does not cover $from to $to"
+    }
+    set sum 0.0
+    set previous_t ""
+    foreach t $times v $values {
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "a sample is not a number: '$t $v'"
+        }
+        if {$previous_t ne ""} {
+            if {$t < $previous_t} {
+                error "wave goes back in time at $t"
+            }
+            set a [expr {max($previous_t, $from)}]
+            set b [expr {min($t, $to)}]
+            if {$b > $a && $t > $previous_t} {
+                set slope [expr {double($v - $previous_v) / ($t - $previous_t)}]
+                set va [expr {$previous_v + $slope * ($a - $previous_t)}]
+                set vb [expr {$previous_v + $slope * ($b - $previous_t)}]
+                set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $sum
+}
+
 # Largest |value - reference| from..to.
 proc pertif::deviation {times values reference from to} {
     set worst ""
