@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// pertif_seq.sv   Wake-up sequencer for precharge and ready
+// pertif_seq.sv   Wake-up sequencer for boost, precharge and ready
 // ----------------------------------------------------------------------------
 
 module pertif_seq (
@@ -8,6 +8,7 @@ module pertif_seq (
     input  logic       pd,
     input  logic [5:0] count,
     output logic       pre,
+    output logic       fast,
     output logic       ready
 );
 
@@ -44,6 +45,17 @@ module pertif_seq (
         end else begin
             ready <= 1'b1;
         end
+    end
+
+    // Boost: FAST falls three edges before PRE, or at the first counting edge
+    // where COUNT is below 3.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fast <= 1'b1;
+        else if (pd_sync)
+            fast <= 1'b1;
+        else if ({1'b0, cycles} + 7'd3 >= {1'b0, count})
+            fast <= 1'b0;
     end
 
 endmodule

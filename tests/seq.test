@@ -146,6 +146,15 @@ test fault-2 {the count fault applies and fails COUNT = 48 and 63} -body {
     list [regexp -all {COUNT (48|63):} $output] [pertif::result_count $output failures]
 } -result {2 2}
 
+test fault-3 {FAST one edge late fails from COUNT = 3 up, and only there} -body {
+    set text [pertif::read_text rtl/pertif_seq.sv]
+    set count [regsub {cycles\} \+ 7'd3 >=} $text "cycles\} + 7'd2 >=" text]
+    write_text $dir/fast_late.sv $text
+    set output [pertif::icarus $dir fast_late pertif_seq_tb \
+                    [list $dir/fast_late.sv tests/cases/seq_tb_count.sv]]
+    list $count [regexp -all -inline {COUNT \d+} $output] [pertif::result_count $output failures]
+} -result {1 {{COUNT 3} {COUNT 5} {COUNT 48} {COUNT 63}} 4}
+
 test reset-1 {the reset test finds no unknown output on the RTL} -body {
     set output [pertif::icarus $dir reset pertif_seq_reset \
                     {benches/seq/pertif_seq_reset.sv rtl/pertif_seq.sv}]
@@ -169,6 +178,15 @@ test reset-3 {a synchronous reset is counted with the clock stopped} -body {
     set output [pertif::icarus $dir sync_reset pertif_seq_reset \
                     [list benches/seq/pertif_seq_reset.sv $dir/sync_reset.sv]]
     list $count [regexp {clock stopped} $output] [expr {[pertif::result_count $output unknown_outputs] > 0}]
-} -result {2 1 1}
+} -result {3 1 1}
+
+test reset-4 {FAST left out of the reset is counted} -body {
+    set text [pertif::read_text rtl/pertif_seq.sv]
+    set count [regsub {(if \(!rst_n\))\s+fast <= 1'b1;\s+else if \(pd_sync\)} $text {\1 begin end else if (pd_sync)} text]
+    write_text $dir/no_fast_reset.sv $text
+    set output [pertif::icarus $dir no_fast_reset pertif_seq_reset \
+                    [list benches/seq/pertif_seq_reset.sv $dir/no_fast_reset.sv]]
+    list $count [regexp {fast x} $output] [expr {[pertif::result_count $output unknown_outputs] > 0}]
+} -result {1 1 1}
 
 cleanupTests

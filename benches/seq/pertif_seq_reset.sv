@@ -14,10 +14,11 @@ module pertif_seq_reset;
     logic       pd = 1'bx;
     logic [5:0] count = 'x;
     wire        pre;
+    wire        fast;
     wire        ready;
 
     pertif_seq dut (.clk(clk), .rst_n(rst_n), .pd(pd), .count(count),
-                    .pre(pre), .ready(ready));
+                    .pre(pre), .fast(fast), .ready(ready));
 
     bit    clock_on = 1'b1;
     bit    watching = 1'b0;
@@ -40,20 +41,21 @@ module pertif_seq_reset;
     task automatic flag(input string what);
         unknown++;
         if (phase != shown) begin
-            $display("%0t, %s: pre %b, ready %b, %s", $time, phase, pre, ready, what);
+            $display("%0t, %s: pre %b, fast %b, ready %b, %s", $time, phase, pre, fast, ready,
+                     what);
             shown = phase;
         end
     endtask
 
-    // In reset the outputs must be exactly PRE high and READY low.  After
-    // release any known level is accepted, so only X and Z count there.
+    // In reset the outputs must be exactly PRE and FAST high and READY low.
+    // After release any known level is accepted, so only X and Z count there.
     initial begin
         #(SAMPLE / 2);
         forever begin
             if (watching) begin
-                if (in_reset && (pre !== 1'b1 || ready !== 1'b0))
+                if (in_reset && (pre !== 1'b1 || fast !== 1'b1 || ready !== 1'b0))
                     flag("not the reset values");
-                else if (!in_reset && ($isunknown(pre) || $isunknown(ready)))
+                else if (!in_reset && ($isunknown(pre) || $isunknown(fast) || $isunknown(ready)))
                     flag("unknown");
             end
             #(SAMPLE);
@@ -83,7 +85,7 @@ module pertif_seq_reset;
         pd = 1'b0;
         repeat (count + 5) @(posedge clk);
         #(0.3 * PERIOD);
-        if (pre !== 1'b0 || ready !== 1'b1)
+        if (pre !== 1'b0 || fast !== 1'b0 || ready !== 1'b1)
             flag("no wake by edge COUNT + 4");
     endtask
 
