@@ -142,11 +142,12 @@ proc pertif::seq_logic {} {
     append text ".model seq_in    adc_bridge(in_low={vddd/2} in_high={vddd/2})\n"
     append text ".model seq_out   dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)\n"
     append text ".model seq_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
-    append text ".subckt pertif_seq VPWR VGND [join $inputs] PRE READY\n"
+    append text ".subckt pertif_seq VPWR VGND [join $inputs] PRE FAST READY\n"
     append text "aseqin  \[[join $inputs]\] \[[join $events]\] seq_in\n"
-    append text "aseq    \[[join $events]\] \[dpre dready\] seq_logic\n"
-    append text "aseqout \[dpre dready\] \[pre_drive ready_drive\] seq_out\n"
+    append text "aseq    \[[join $events]\] \[dpre dfast dready\] seq_logic\n"
+    append text "aseqout \[dpre dfast dready\] \[pre_drive fast_drive ready_drive\] seq_out\n"
     append text "rpre    pre_drive PRE 1k\n"
+    append text "rfast   fast_drive FAST 1k\n"
     append text "rready  ready_drive READY 1k\n"
     append text ".ends pertif_seq\n"
     return $text
@@ -378,12 +379,13 @@ proc pertif::read_sweep {path} {
     return $records
 }
 
-# Core and buffers with PRE low and PD low, outputs loaded by 2 pF.
+# Core and buffers with PD, PRE and FAST low, outputs loaded by 2 pF.
 proc pertif::filter_dut {} {
     set text ""
     append text "vpd  pds 0 0\nrpd  pds pd 1k\n"
     append text "vpre pres 0 0\nrpre pres pre 1k\n"
-    append text "xcore vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc pertif_core\n"
+    append text "vfast fasts 0 0\nrfast fasts fast 1k\n"
+    append text "xcore vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre fast vbp vbpc pertif_core\n"
     append text "xbufp vdda 0 vbp vbpc pd in outp xp xp pertif_fvf\n"
     append text "xbufn vdda 0 vbp vbpc pd q outn xn xn pertif_fvf\n"
 
