@@ -9,6 +9,7 @@ module pertif_model (
     input  logic [5:0] count,
     input  logic       clk,
     input  logic       pd,
+    output logic       fast,
     output logic       ready,
     output real        outp,
     output real        outn
@@ -171,6 +172,7 @@ module pertif_model (
     // rises again is dropped, so that a short pulse costs a whole wake.
     logic   rst_n = 1'b0;
     logic   pre_seq;
+    logic   fast_seq;
     logic   ready_seq;
     logic   pre;
     integer wake = 0;
@@ -181,6 +183,7 @@ module pertif_model (
         .pd    (pd),
         .count (count),
         .pre   (pre_seq),
+        .fast  (fast_seq),
         .ready (ready_seq)
     );
 
@@ -201,6 +204,7 @@ module pertif_model (
     end
 
     assign pre   = pd !== 1'b0 || pre_seq !== 1'b0;
+    assign fast  = pd !== 1'b0 || fast_seq !== 1'b0;
     assign ready = pd === 1'b0 && ready_seq === 1'b1;
 
     // ------------------------------------------------------------------------

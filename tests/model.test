@@ -238,6 +238,36 @@ test reader-5 {the model stops on an unknown parameter} -body {
 } -match glob -result {1 {*unknown parameter 'gm2'*}}
 
 # ----------------------------------------------------------------------------
+# Wake edges of FAST, PRE and READY, in Icarus
+# ----------------------------------------------------------------------------
+set wake_vvp [file join $scratch wake.vvp]
+set have_wake [expr {![catch {exec iverilog -g2012 -o $wake_vvp [file join $root rtl pertif_seq.sv] \
+    [file join $root rtl pertif_model.sv] [file join $here cases model_wake_tb.sv]}]}]
+
+proc wake_lines {count} {
+    global wake_vvp logic_params
+    set output [exec vvp -n $wake_vvp +pertif_params=$logic_params +count=$count]
+    return [lsearch -all -inline -regexp [split $output \n] {^(asleep|edges|PD raised):}]
+}
+
+test wake-1 {Icarus compiles the model and its wake testbench} -body {
+    set have_wake
+} -result 1
+
+test wake-2 {COUNT 24: FAST falls three edges before PRE, and PD forces it high} -body {
+    wake_lines 24
+} -result {{asleep: fast 1, pre 1, ready 0} {edges: fast 24, pre 27, ready 28} {PD raised: fast 1, pre 1, ready 0}}
+
+test wake-3 {COUNT 1 and 2: FAST falls at the first counting edge} -body {
+    list [lindex [wake_lines 1] 1] [lindex [wake_lines 2] 1]
+} -result {{edges: fast 3, pre 4, ready 5} {edges: fast 3, pre 5, ready 6}}
+
+test wake-4 {a run without its count stops} -body {
+    catch {exec vvp -n $wake_vvp +pertif_params=$logic_params 2>@1} output
+    regexp {no \+count=N} $output
+} -result 1
+
+# ----------------------------------------------------------------------------
 # Response and band figures
 # ----------------------------------------------------------------------------
 test band-1 {band-pass of 100 kHz, Q 2, 100 kOhm} -body {

@@ -17,6 +17,7 @@ module pertif_model_tb;
     logic [5:0] count = 6'd0;
     logic       clk   = 1'b0;
     logic       pd    = 1'b1;
+    logic       fast;
     logic       ready;
     real        outp;
     real        outn;
@@ -27,6 +28,7 @@ module pertif_model_tb;
         .count (count),
         .clk   (clk),
         .pd    (pd),
+        .fast  (fast),
         .ready (ready),
         .outp  (outp),
         .outn  (outn)

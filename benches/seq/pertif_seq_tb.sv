@@ -14,6 +14,7 @@ module pertif_seq_tb;
     logic [5:0] count = 6'd48;
     logic       clk   = 1'b0;
     logic       pd    = 1'b1;
+    logic       fast;
     logic       ready;
     real        outp;
     real        outn;
@@ -22,8 +23,9 @@ module pertif_seq_tb;
     bit         clock_on = 1'b1;
     realtime    ready_rose;
     realtime    pre_fell;
+    realtime    fast_fell;
     realtime    pd_fell;
-    int         counts [5] = '{0, 1, 16, 48, 63};
+    int         counts [8] = '{0, 1, 2, 3, 16, 24, 48, 63};
 
     pertif_model dut (
         .in    (in),
@@ -31,6 +33,7 @@ module pertif_seq_tb;
         .count (count),
         .clk   (clk),
         .pd    (pd),
+        .fast  (fast),
         .ready (ready),
         .outp  (outp),
         .outn  (outn)
@@ -46,6 +49,7 @@ module pertif_seq_tb;
 
     always @(posedge ready)    ready_rose = $realtime;
     always @(negedge dut.pre)  pre_fell   = $realtime;
+    always @(negedge fast)     fast_fell  = $realtime;
     always @(negedge pd)       pd_fell    = $realtime;
 
     // ------------------------------------------------------------------------
@@ -60,6 +64,7 @@ module pertif_seq_tb;
 
     task automatic check_asleep(input string where);
         check(dut.pre === 1'b1, {where, ": PRE high"});
+        check(fast === 1'b1, {where, ": FAST high"});
         check(ready === 1'b0, {where, ": READY low"});
         check(outp == 0.0 && outn == 0.0, {where, ": outputs clamped to VSSA"});
     endtask
@@ -78,13 +83,15 @@ module pertif_seq_tb;
         check(released, "reset released after PD fell");
     endtask
 
-    // From the reset release, the first rising clock edge is edge 1.  PRE
-    // must fall at edge COUNT + 3 and READY rise at edge COUNT + 4, exactly
-    // on those edges, and neither may move earlier.
+    // From the reset release, the first rising clock edge is edge 1.  FAST
+    // must fall at edge COUNT (edge 3 for a COUNT below 3), PRE at edge
+    // COUNT + 3 and READY rise at edge COUNT + 4, exactly on those edges, and
+    // none may move earlier.
     task automatic expect_wake(input string where);
         bit      released;
         int      edges;
         int      last;
+        int      fast_edge;
         realtime edge_time;
 
         wait_reset_release(released);
@@ -92,9 +99,11 @@ module pertif_seq_tb;
             return;
         check($realtime - pd_fell >= dut.reset_delay * 1.0e9 - 0.001 || pd === 1'b1,
               {where, ": reset held for reset_delay after PD fell"});
-        check(dut.pre === 1'b1 && ready === 1'b0, {where, ": PRE high, READY low at reset release"});
+        check(dut.pre === 1'b1 && fast === 1'b1 && ready === 1'b0,
+              {where, ": PRE and FAST high, READY low at reset release"});
 
         last = int'(count) + 4;
+        fast_edge = count < 3 ? 3 : int'(count);
         for (edges = 1; edges <= last + 1; edges++) begin
             @(posedge clk);
             edge_time = $realtime;
@@ -111,6 +120,15 @@ module pertif_seq_tb;
             if (edges == last)
                 check(ready_rose == edge_time,
                       $sformatf("%s: COUNT %0d, READY rises at edge %0d", where, count, edges));
+            if (edges < fast_edge)
+                check(fast === 1'b1,
+                      $sformatf("%s: COUNT %0d, edge %0d: FAST high", where, count, edges));
+            else
+                check(fast === 1'b0,
+                      $sformatf("%s: COUNT %0d, edge %0d: FAST low", where, count, edges));
+            if (edges == fast_edge)
+                check(fast_fell == edge_time,
+                      $sformatf("%s: COUNT %0d, FAST falls at edge %0d", where, count, edges));
         end
         check(outp > 0.0 && outn > 0.0, {where, ": outputs released once awake"});
     endtask
@@ -160,17 +178,33 @@ module pertif_seq_tb;
         repeat (60) begin
             @(posedge clk);
             #10;
-            check(ready === 1'b0 && dut.pre === 1'b1, "READY low and PRE high while PD is high mid-count");
+            check(ready === 1'b0 && dut.pre === 1'b1 && fast === 1'b1,
+                  "READY low, PRE and FAST high while PD is high mid-count");
         end
         release_pd();
         expect_wake("wake after the mid-count PD");
+
+        // PD pulse after FAST fell and before PRE falls, then a full wake
+        count = 6'd24;
+        sleep(5 * PERIOD);
+        release_pd();
+        wait_reset_release(released);
+        repeat (25) @(posedge clk);
+        #300;
+        check(fast === 1'b0 && dut.pre === 1'b1, "FAST low and PRE high at edge 25 of a count of 24");
+        pd = 1'b1;
+        #1;
+        check_asleep("PD pulse while PRE alone holds");
+        #399 pd = 1'b0;
+        expect_wake("wake after a PD pulse while PRE alone holds");
 
         // PD pulse shorter than a clock period while awake
         #(10 * PERIOD);
         @(posedge clk);
         #200 pd = 1'b1;
         #1;
-        check(ready === 1'b0 && dut.pre === 1'b1, "READY low and PRE high at once on a short PD pulse");
+        check(ready === 1'b0 && dut.pre === 1'b1 && fast === 1'b1,
+              "READY low, PRE and FAST high at once on a short PD pulse");
         check(outp == 0.0 && outn == 0.0, "outputs clamped on a short PD pulse");
         #399 pd = 1'b0;
         expect_wake("wake after a short PD pulse");
@@ -192,7 +226,8 @@ module pertif_seq_tb;
         #(2 * PERIOD) pd = 1'b0;
         #(30 * PERIOD);
         check(dut.rst_n === 1'b1, "reset free with the clock stopped");
-        check(ready === 1'b0 && dut.pre === 1'b1, "READY low and PRE high until the clock runs");
+        check(ready === 1'b0 && dut.pre === 1'b1 && fast === 1'b1,
+              "READY low, PRE and FAST high until the clock runs");
         fork
             expect_wake("wake with the clock restarted after PD fell");
             begin
