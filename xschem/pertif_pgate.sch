@@ -8,7 +8,7 @@ E {}
 T {pertif_pgate.sch   Sequencer power gate, clock buffer, reset delay and output isolation} -420 -820 0 0 0.4 0.4 {}
 T {Sequencer supply header} -20 -720 0 0 0.3 0.3 {}
 T {Reset release after VDDS is up} -20 -420 0 0 0.3 0.3 {}
-T {PRE and READY forced from VDDA} -20 -100 0 0 0.3 0.3 {}
+T {PRE, FAST and READY forced from VDDA} -20 -100 0 0 0.3 0.3 {}
 T {Powered nets enter the VDDS domain on gates only, to avoid feeding the off rail through a diffusion.} -420 760 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -740 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -710 0 0 {name=p2 lab=VSSA}
@@ -18,11 +18,13 @@ C {devices/ipin.sym} -400 -620 0 0 {name=p5 lab=PD}
 C {devices/iopin.sym} -400 -590 0 0 {name=p6 lab=VDDS}
 C {devices/opin.sym} -400 -560 0 0 {name=p7 lab=RSTN}
 C {devices/ipin.sym} -400 -530 0 0 {name=p8 lab=PRE_SEQ}
-C {devices/ipin.sym} -400 -500 0 0 {name=p9 lab=READY_SEQ}
-C {devices/opin.sym} -400 -470 0 0 {name=p10 lab=PRE}
-C {devices/opin.sym} -400 -440 0 0 {name=p11 lab=READY}
-C {devices/ipin.sym} -400 -410 0 0 {name=p12 lab=CLK}
-C {devices/opin.sym} -400 -380 0 0 {name=p13 lab=CLKS}
+C {devices/ipin.sym} -400 -500 0 0 {name=p9 lab=FAST_SEQ}
+C {devices/ipin.sym} -400 -470 0 0 {name=p10 lab=READY_SEQ}
+C {devices/opin.sym} -400 -440 0 0 {name=p11 lab=PRE}
+C {devices/opin.sym} -400 -410 0 0 {name=p12 lab=FAST}
+C {devices/opin.sym} -400 -380 0 0 {name=p13 lab=READY}
+C {devices/ipin.sym} -400 -350 0 0 {name=p14 lab=CLK}
+C {devices/opin.sym} -400 -320 0 0 {name=p15 lab=CLKS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MH
 L=0.35
 W=8
@@ -59,8 +61,9 @@ C {devices/lab_pin.sym} 240 -570 0 1 {name=l307 lab=VSSD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -600 0 0 {name=CS5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -630 0 1 {name=l308 lab=VDDS}
 C {devices/lab_pin.sym} 280 -570 0 1 {name=l309 lab=VSSD}
-T {5 x 0.9 pF keep VDDS within 50 mV
-through the clock edges (vdds bench)} 100 -530 0 0 0.2 0.2 {}
+T {5 x 1.8 pF (kit: 2 fF/um2) keep VDDS
+within 50 mV through the clock
+edges (vdds bench)} 100 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -660 0 0 {name=MB1P
 L=0.5
 W=0.42
@@ -182,7 +185,7 @@ C {devices/lab_pin.sym} 20 -360 0 1 {name=l115 lab=VDDS}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l116 lab=DELAY}
 T {two L=20 in series (the model
 stops at L=20) charge CD to the
-Schmitt threshold in about 1 us} -420 -330 0 0 0.2 0.2 {}
+Schmitt threshold in about 1 us} -420 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=MRD
 L=0.5
 W=0.42
@@ -355,7 +358,7 @@ C {devices/lab_pin.sym} 600 -240 0 0 {name=l47 lab=DELAYB}
 C {devices/lab_pin.sym} 640 -270 0 1 {name=l48 lab=RSTN}
 C {devices/lab_pin.sym} 640 -240 0 1 {name=l49 lab=VSSD}
 C {devices/lab_pin.sym} 640 -210 0 1 {name=l50 lab=VSSD}
-T {drives ten reset pins} 580 -200 0 0 0.2 0.2 {}
+T {drives eleven reset pins} 580 -200 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 -300 0 0 {name=C2
 m=1
 value=5f
@@ -402,7 +405,8 @@ C {devices/lab_pin.sym} 20 120 0 1 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l60 lab=VSSA}
 T {MA1P at L=20 with CPB holds PDB low
 about 100 ns after PD falls, so PRE
-stays high until the sequencer is up.
+and FAST stay high until the sequencer
+is up.
 Other VDDA gates at L=0.5 or more
 for pA leakage at ff 70 C} -170 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 60 0 0 {name=CPB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
@@ -724,7 +728,7 @@ C {devices/lab_pin.sym} 1220 -510 0 1 {name=l206 lab=CLKB}
 C {devices/lab_pin.sym} 1220 -480 0 1 {name=l207 lab=VSSD}
 C {devices/lab_pin.sym} 1220 -450 0 1 {name=l208 lab=VSSD}
 T {CLK arrives through 1 kOhm with
-5 ns edges; the ten clock pins get
+5 ns edges; the eleven clock pins get
 short edges on the switched supply.
 L=1 limits the crowbar current of
 each slow edge; the output edge
@@ -766,7 +770,7 @@ C {devices/lab_pin.sym} 1520 -510 0 1 {name=l214 lab=CLKS}
 C {devices/lab_pin.sym} 1520 -480 0 1 {name=l215 lab=VSSD}
 C {devices/lab_pin.sym} 1520 -450 0 1 {name=l216 lab=VSSD}
 T {W=1.68 and 0.84 at minimum L
-drive ten clock pins and the
+drive eleven clock pins and the
 wire, about 40 fF, with short
 edges} 1460 -420 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 -540 0 0 {name=C5
@@ -777,3 +781,123 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 -570 0 1 {name=l217 lab=CLKS}
 C {devices/lab_pin.sym} 1700 -510 0 1 {name=l218 lab=VSSD}
 T {wire load estimate} 1720 -550 0 0 0.2 0.2 {}
+T {FAST from FAST_SEQ} 1180 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -20 0 0 {name=MA9P
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 -20 0 0 {name=l400 lab=PDL}
+C {devices/lab_pin.sym} 1200 -50 0 1 {name=l401 lab=VDDA}
+C {devices/lab_pin.sym} 1200 -20 0 1 {name=l402 lab=VDDA}
+C {devices/lab_pin.sym} 1200 10 0 1 {name=l403 lab=FASTMID}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 80 0 0 {name=MA10P
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 80 0 0 {name=l404 lab=FAST_SEQ}
+C {devices/lab_pin.sym} 1200 50 0 1 {name=l405 lab=FASTMID}
+C {devices/lab_pin.sym} 1200 80 0 1 {name=l406 lab=VDDA}
+C {devices/lab_pin.sym} 1200 110 0 1 {name=l407 lab=FASTB}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 200 0 0 {name=MA9N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 200 0 0 {name=l408 lab=FAST_SEQ}
+C {devices/lab_pin.sym} 1200 170 0 1 {name=l409 lab=FASTB}
+C {devices/lab_pin.sym} 1200 200 0 1 {name=l410 lab=VSSA}
+C {devices/lab_pin.sym} 1200 230 0 1 {name=l411 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 200 0 0 {name=MA10N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 200 0 0 {name=l412 lab=PDL}
+C {devices/lab_pin.sym} 1360 170 0 1 {name=l413 lab=FASTB}
+C {devices/lab_pin.sym} 1360 200 0 1 {name=l414 lab=VSSA}
+C {devices/lab_pin.sym} 1360 230 0 1 {name=l415 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MA11P
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l416 lab=FASTB}
+C {devices/lab_pin.sym} 1580 -30 0 1 {name=l417 lab=VDDA}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=l418 lab=VDDA}
+C {devices/lab_pin.sym} 1580 30 0 1 {name=l419 lab=FAST}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 120 0 0 {name=MA11N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 120 0 0 {name=l420 lab=FASTB}
+C {devices/lab_pin.sym} 1580 90 0 1 {name=l421 lab=FAST}
+C {devices/lab_pin.sym} 1580 120 0 1 {name=l422 lab=VSSA}
+C {devices/lab_pin.sym} 1580 150 0 1 {name=l423 lab=VSSA}
+C {devices/capa.sym} 1740 60 0 0 {name=C6
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1740 30 0 1 {name=l424 lab=FAST}
+C {devices/lab_pin.sym} 1740 90 0 1 {name=l425 lab=VSSA}
+T {same gate as PRE: PDL next to
+VDDA, so a floating FAST_SEQ
+draws nothing while PD} 1240 -70 0 0 0.2 0.2 {}
+T {wire load estimate} 1760 50 0 0 0.2 0.2 {}
