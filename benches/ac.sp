@@ -16,6 +16,8 @@ vpd    pds 0 0
 rpd    pds pd 1k
 vpre   pres 0 0
 rpre   pres pre 1k
+vfast  fasts 0 0
+rfast  fasts fast 1k
 vt0    t0s 0 {vdd*tb0}
 rt0    t0s trim0 1k
 vt1    t1s 0 {vdd*tb1}
@@ -31,7 +33,7 @@ cph    in 0 5p
 rph    in 0 100meg
 
 * device under test, each output with its sample capacitor
-xcore  vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc pertif_core
+xcore  vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre fast vbp vbpc pertif_core
 xbufp  vdda 0 vbp vbpc pd in outp xp xp pertif_fvf
 xbufn  vdda 0 vbp vbpc pd q outn xn xn pertif_fvf
 * follower X nodes: from 0 V Newton needs thousands of iterations there, so

@@ -13,6 +13,8 @@ vpd    pds 0 0
 rpd    pds pd 1k
 vpre   pres 0 0
 rpre   pres pre 1k
+vfast  fasts 0 0
+rfast  fasts fast 1k
 vt3    t3s 0 {vdd}
 rt3    t3s trim3 1k
 rt0    trim0 0 1k
@@ -24,7 +26,7 @@ iph    0 in dc 0 ac 1
 cph    in 0 5p
 rph    in 0 100meg
 
-xcore  vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc pertif_core
+xcore  vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre fast vbp vbpc pertif_core
 
 .control
 set num_threads=1

@@ -19,6 +19,8 @@ VPD    pds    0      0
 RPD    pds    pd     1k
 VPRE   pres   0      0
 RPRE   pres   pre    1k
+VFAST  fasts  0      0
+RFAST  fasts  fast   1k
 VT3    t3s    0      {vdd}
 RT3    t3s    trim3  1k
 RT0    trim0  0      1k
@@ -32,7 +34,7 @@ RPH    p      0      100meg
 ISIGP  0      p      dc 0 ac 0
 ISIGQ  0      q      dc 0 ac 0
 
-XCORE  vdda 0 p q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc pertif_core
+XCORE  vdda 0 p q iref trim0 trim1 trim2 trim3 pd pre fast vbp vbpc pertif_core
 
 * ----------------------------------------------------------------------------
 * Followers, loads and loop probes

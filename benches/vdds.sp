@@ -37,15 +37,18 @@ rclk  clks clk 1k
 vpd    pds 0 pwl(0 {vddd} 2u {vddd} 2.005u 0)
 rpd    pds pd 1k
 
-* PRE and READY loaded by an estimate of the power-down switches and the pin
-xpgate vdda 0 vddd 0 pd vdds rstn pre_seq ready_seq pre ready clk clkbuf pertif_pgate
+* PRE, FAST and READY loaded by an estimate of the gates they drive and the pin
+xpgate vdda 0 vddd 0 pd vdds rstn pre_seq fast_seq ready_seq pre fast ready clk clkbuf
++ pertif_pgate
 xseq   vdds 0 clkbuf rstn pd count0 count1 count2 count3 count4 count5
-+ pre_seq ready_seq pertif_seq
++ pre_seq fast_seq ready_seq pertif_seq
 cpre   pre 0 20f
+cfast  fast 0 20f
 cready ready 0 20f
 
 * The dip is taken from just after VDDS has charged at PD release to the end,
-* so the reset release, the count, PRE falling and READY rising are all in it.
+* so the reset release, the count, FAST and PRE falling and READY rising are all
+* in it.
 .control
 set num_threads=1
 save vddd vdds ready

@@ -12,11 +12,12 @@
 * CLKS, the clock buffered on its own switched supply inside pertif_pgate.
 .subckt pertif VDDA VSSA VDDD VSSD IN IREF TRIM0 TRIM1 TRIM2 TRIM3
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 CLK PD READY OUTP OUTN
-xcore   VDDA VSSA IN Q IREF TRIM0 TRIM1 TRIM2 TRIM3 PD PRE VBP VBPC  pertif_core
+xcore   VDDA VSSA IN Q IREF TRIM0 TRIM1 TRIM2 TRIM3 PD PRE FAST
++ VBP VBPC                                                          pertif_core
 xbufp   VDDA VSSA VBP VBPC PD IN OUTP XP XP                         pertif_fvf
 xbufn   VDDA VSSA VBP VBPC PD Q OUTN XN XN                          pertif_fvf
-xpgate  VDDA VSSA VDDD VSSD PD VDDS RSTN PRE_SEQ READY_SEQ PRE READY
-+ CLK CLKS                                                          pertif_pgate
+xpgate  VDDA VSSA VDDD VSSD PD VDDS RSTN PRE_SEQ FAST_SEQ READY_SEQ PRE FAST
++ READY CLK CLKS                                                    pertif_pgate
 xseq    VDDS VSSD CLKS RSTN PD COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5
-+ PRE_SEQ READY_SEQ                                                 pertif_seq
++ PRE_SEQ FAST_SEQ READY_SEQ                                        pertif_seq
 .ends pertif

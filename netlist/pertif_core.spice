@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Hand-written.  make joins it with the leaf cells' netlists into
 * build/core/pertif_core.spice, the schematic of the layout.
-.subckt pertif_core VDDA VSSA IN Q IREF TRIM0 TRIM1 TRIM2 TRIM3 PD PRE VBP VBPC
+* FAST is a port for the bias's boost and goes nowhere yet.
+.subckt pertif_core VDDA VSSA IN Q IREF TRIM0 TRIM1 TRIM2 TRIM3 PD PRE FAST VBP VBPC
 xbias   VDDA VSSA IREF PD PDB PRE VBPT VBCT VBP VBPC        pertif_bias
 xtrim   VDDA VSSA VBPT VBCT TRIM0 TRIM1 TRIM2 TRIM3 IN R    pertif_trim
 xbiquad IN Q VG R VSSA                                      pertif_biquad
