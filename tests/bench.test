@@ -303,7 +303,7 @@ test clock-6 {a grid that is no step fails} -body {
     pertif::clock_source 0
 } -returnCodes error -match glob -result {clock grid '0'*}
 
-foreach deck {benches/vdds.sp review/pd_midcount.sp} {
+foreach deck {benches/vdds.sp review/pd_midcount.sp review/pgate_fast.sp} {
     test clock-deck-[file tail $deck] "$deck carries the typed-out CLK source" -body {
         set channel [open [file join [file dirname $here] $deck]]
         set text [read $channel]
