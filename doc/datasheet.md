@@ -232,8 +232,9 @@ parameters and limits are described in doc/model.md.
 ## 9 Wake-up sequencer
 
 pertif_seq (rtl/pertif_seq.sv) synchronises PD in two flip-flops, holds PRE for COUNT cycles and
-raises READY one cycle later. It is synthesised to sky130_fd_sc_hd for the whole-circuit runs
-and taken through the stock OpenROAD flow by scripts/flow_seq.tcl, whose route violations and
-slacks are the sequencer rows of section 4. Its registers, timing and verification are described
-in doc/sequencer.md.
+raises READY one cycle later. FAST, the boost phase of the wake, falls three cycles before PRE,
+so that PRE alone holds P and Q for the last three cycles. The sequencer is synthesised to
+sky130_fd_sc_hd for the whole-circuit runs and taken through the stock OpenROAD flow by
+scripts/flow_seq.tcl, whose route violations and slacks are the sequencer rows of section 4. Its
+registers, timing and verification are described in doc/sequencer.md.
 

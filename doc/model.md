@@ -18,7 +18,7 @@ corner and ambient current of its file.
 
 ## 2 Ports
 
-The model's ports follow the signal pins of the assembly `pertif`.
+The model's ports follow the signal pins of the assembly `pertif`, with FAST beside them.
 
 | Port | Type | Function |
 |---|---|---|
@@ -27,10 +27,12 @@ The model's ports follow the signal pins of the assembly `pertif`.
 | count[5:0] | input logic | precharge length in clock cycles |
 | clk | input logic | 1 MHz clock |
 | pd | input logic | power-down, high asleep; an unknown level counts as asleep |
+| fast | output logic | bias boost of the wake, high asleep and until three cycles before PRE falls |
 | ready | output logic | high once the output is valid |
 | outp, outn | output real | buffered P and Q, in V |
 
-The internal signal `pre` (precharge) and the sequencer's reset `rst_n` can be probed by
+FAST is no pin of the assembly, where it runs from pertif_pgate to the core. The model gives it
+out so that a chip testbench can see when the boost phase ends. The internal signal `pre` (precharge) and the sequencer's reset `rst_n` can be probed by
 testbenches. The parameter file is named by the plusarg `+pertif_params=PATH`.
 
 ## 3 Equations
@@ -110,8 +112,8 @@ above 1.
 
 ## 5 Power-down and wake-up
 
-While PD is high, P and Q are held at VSSA, outp and outn are 0 V, ready is low and pre is high,
-whatever the sequencer's state, as pertif_pgate and pertif_pdsw do. The sequencer's reset is
+While PD is high, P and Q are held at VSSA, outp and outn are 0 V, ready is low and pre and fast
+are high, whatever the sequencer's state, as pertif_pgate and pertif_pdsw do. The sequencer's reset is
 asserted as soon as PD rises and released reset_delay after PD falls. A release still pending
 when PD rises again is dropped, so a pulse on PD costs a whole wake. The wake then runs in the
 sequencer RTL, clocked by clk.
@@ -122,12 +124,14 @@ release (edge 1 is the first rising edge after it).
 | Event | Time |
 |---|---|
 | reset released | reset_delay after PD falls |
+| FAST falls | edge COUNT, and edge 3 where COUNT is below 3 |
 | PRE falls | edge COUNT + 3 |
 | READY rises | edge COUNT + 4 |
 
 While pre is high, P and Q are shorted: the two nodes merge into one whose charge is kept, and
 the difference stays at zero. The common mode then settles with a time constant of about
-(c1 + cb) / gm1. The model does not carry the slower charging of P from VSSA by the trim DAC
+(c1 + cb) / gm1. FAST only times the boost of the bias, which the model does not carry, so it
+changes nothing in the response. The model does not carry the slower charging of P from VSSA by the trim DAC
 (about 10 us in the transistors), which ends well inside a count of 40 or more.
 
 ## 6 Agreement with the transistors
@@ -196,13 +200,17 @@ the table below.
 
 | Case | Checks |
 |---|---|
-| wake at COUNT = 0, 1, 16, 48 and 63 | reset held for reset_delay, PRE falls exactly at edge COUNT + 3, READY rises exactly at edge COUNT + 4, outputs released once awake |
-| PD raised 20 cycles into a count of 48, then released | READY low, PRE high and outputs at 0 V at once and for 60 cycles, then a full wake |
-| PD pulse of 0.4 us while awake | READY low, PRE high and outputs at 0 V at once, then a full wake |
+| wake at COUNT = 0, 1, 2, 3, 16, 24, 48 and 63 | reset held for reset_delay, FAST falls exactly at edge COUNT (edge 3 for a COUNT below 3), PRE exactly at edge COUNT + 3, READY rises exactly at edge COUNT + 4, outputs released once awake |
+| PD raised 20 cycles into a count of 48, then released | READY low, PRE and FAST high and outputs at 0 V at once and for 60 cycles, then a full wake |
+| PD pulse of 0.4 us at edge 25 of a count of 24, after FAST fell and before PRE falls | FAST and PRE high, READY low and outputs at 0 V at once, then a full wake |
+| PD pulse of 0.4 us while awake | READY low, PRE and FAST high and outputs at 0 V at once, then a full wake |
 | clock stopped for 30 us in sleep, restarted, then PD released | still asleep with the clock stopped, then a full wake |
-| PD released with the clock stopped | reset free, READY low and PRE high until the clock runs, then a full wake counted from the first edge |
+| PD released with the clock stopped | reset free, READY low, PRE and FAST high until the clock runs, then a full wake counted from the first edge |
 
 Run as `iverilog -g2012 rtl/pertif_seq.sv rtl/pertif_model.sv benches/seq/pertif_seq_tb.sv` and
 `vvp` with `+pertif_params=tests/cases/pertif_model_logic.params`, it reports `failures = 0`. With
 the count compared one bit short (`cycles[4:0] == count[4:0]`) in a scratch copy of the RTL, it
-reports 204 failures, from the wakes at COUNT = 48 and 63 and the cases that follow them.
+reports 123 failures, from the wakes at COUNT = 48 and 63 and the cases that follow them. FAST
+falling one edge late or early (`+ 7'd4` or `+ 7'd2` in place of `+ 7'd3` in a scratch copy)
+gives 18 and 20 failures. tests/model.test checks the model's own FAST, PRE and READY edges at
+COUNT = 1, 2 and 24 and FAST forced high by PD with the stand-in tests/cases/model_wake_tb.sv.

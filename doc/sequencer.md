@@ -2,20 +2,25 @@
 
 ## 1 Design
 
-pertif_seq (rtl/pertif_seq.sv) times the precharge of the filter after power-down. It runs on
+pertif_seq (rtl/pertif_seq.sv) times the wake of the filter after power-down. It runs on
 VDDS, the supply that pertif_pgate switches off in power-down, and pertif_pgate also holds its
 asynchronous reset until VDDS is up. PD passes a two-flip-flop synchroniser. While the
-synchronised PD is high, PRE is held high, READY low and the six-bit count at zero. Once it is
-low, the count advances on each rising clock edge until it equals COUNT. PRE then falls, and READY
-rises one cycle later. When PD rises again, the outputs and the count return to their reset
-values once the synchroniser passes it. The sequencer is synthesised to sky130_fd_sc_hd by
+synchronised PD is high, FAST and PRE are held high, READY low and the six-bit count at zero.
+Once it is low, the count advances on each rising clock edge until it equals COUNT. PRE then
+falls, and READY rises one cycle later. FAST falls three cycles before PRE, so that the bias
+boost ends while PRE still holds P and Q together, and PRE alone holds them for the last three
+cycles of the count. When PD rises again, the outputs and the count return to their reset values
+once the synchroniser passes it. The sequencer is synthesised to sky130_fd_sc_hd by
 scripts/synth_seq.tcl for the whole-circuit runs, and taken through the stock OpenROAD flow by
 scripts/flow_seq.tcl.
 
 ## 2 Ports
 
-The module has the ports below. In netlist/pertif.spice the clock is CLKS, the buffered clock of
-pertif_pgate, and PRE and READY reach the core through the isolation of pertif_pgate.
+The module has the ports below, in this order. In netlist/pertif.spice the clock is CLKS, the
+buffered clock of pertif_pgate, and PRE, FAST and READY reach the core through the isolation of
+pertif_pgate, which forces PRE and FAST high and READY low from VDDA while PD is high. The
+synthesised subcircuit pertif_seq (build/seq/pertif_seq.spice, and the logic stand-in of the
+whole-circuit benches) has the ports VPWR VGND CLK RST_N PD COUNT0 to COUNT5 PRE FAST READY.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -24,11 +29,13 @@ pertif_pgate, and PRE and READY reach the core through the isolation of pertif_p
 | pd | input | power-down, high asleep, asynchronous to clk |
 | count[5:0] | input | precharge length in clock cycles, static while the count runs |
 | pre | output | precharge, high from reset until the count is done |
+| fast | output | bias boost, high from reset until three cycles before PRE falls |
 | ready | output | high one cycle after PRE falls |
 
 ## 3 Registers
 
-The sequencer holds ten flip-flops. Each one is reset asynchronously to the value in the table.
+The sequencer holds eleven flip-flops. Each one is reset asynchronously to the value in the
+table.
 
 | Register | Bits | Reset value | Function |
 |---|---|---|---|
@@ -36,6 +43,7 @@ The sequencer holds ten flip-flops. Each one is reset asynchronously to the valu
 | pd_sync | 1 | 1 | second synchroniser stage |
 | cycles | 6 | 0 | precharge count |
 | pre | 1 | 1 | PRE output |
+| fast | 1 | 1 | FAST output |
 | ready | 1 | 0 | READY output |
 
 ## 4 Wake timing
@@ -46,24 +54,29 @@ follows. The table gives the edge on which each event takes place.
 | Event | Rising edge |
 |---|---|
 | synchronised PD low | 2 |
+| FAST falls | COUNT, and 3 where COUNT is below 3 |
 | PRE falls | COUNT + 3 |
 | READY rises | COUNT + 4 |
 
-COUNT = 0 releases PRE on the first edge after the synchroniser. The whole-circuit benches use
-COUNT = 48, so READY rises 51 cycles after the first edge. The stand-in testbench
-tests/cases/seq_tb_count.sv checks these edges on the RTL at COUNT = 0, 5, 48 and 63 in
+Edge 3 is the first counting edge, the first on which the count runs with the synchronised PD
+low. COUNT = 0 releases PRE on that edge. A COUNT below 3 leaves too few cycles for FAST to fall
+three edges ahead of PRE, so FAST falls on the first counting edge and PRE alone holds for COUNT
+cycles: none at COUNT = 0, one at 1 and two at 2. The whole-circuit benches use COUNT = 48, so
+FAST falls 48 cycles and READY rises 51 cycles after the first edge. The stand-in testbench
+tests/cases/seq_tb_count.sv checks these edges on the RTL at COUNT = 0, 1, 2, 3, 5, 48 and 63 in
 `make test`.
 
 ## 5 Verification in Icarus
 
-The seq bench (benches/seq.tcl) runs two Icarus tests and prints their counts. Any missing file,
-compile error, non-zero exit of vvp, time-out, or missing or repeated result line fails the bench
-with no figure.
+The seq bench (benches/seq.tcl) runs three Icarus tests and prints their counts: the reset test
+on the RTL and on the synthesised gates, and the self-checking testbench around the model. Any
+missing file, compile error, non-zero exit of vvp, time-out, or missing or repeated result line
+fails the bench with no figure.
 
 The reset test (benches/seq/pertif_seq_reset.sv) checks the outputs every 10 ns from 20 ns after
 the reset asserts until the end of the run. While the reset is asserted, any sample other than
-PRE high and READY low is counted. After release, every X or Z on PRE or READY is counted. The
-phases of the test are listed below.
+PRE and FAST high and READY low is counted. After release, every X or Z on PRE, FAST or READY is
+counted. The phases of the test are listed below.
 
 | Phase | Clock | PD and COUNT |
 |---|---|---|
@@ -74,16 +87,18 @@ phases of the test are listed below.
 | wake with COUNT = 5, then reset | stopped low | unknown, then toggling |
 
 The test runs on the RTL and on the synthesised netlist build/seq/pertif_seq.v with the PDK's
-functional cell models (FUNCTIONAL, unit delay). Both read unknown_outputs = 0 in
-`signoff sim signoff/pertif.toml seq --corner tt`, run with tests/cases/seq_tb_count.sv in place
-of the testbench around the model. That testbench (benches/seq/pertif_seq_tb.sv, with
-rtl/pertif_model.sv) is merged separately, so in this tree the seq bench stops at the missing
-file and rows sequencer_bench and sequencer_reset stand in signoff/pending.
+functional cell models (FUNCTIONAL, unit delay). The testbench around the model
+(benches/seq/pertif_seq_tb.sv, with rtl/pertif_model.sv) checks FAST, PRE and READY at every
+clock edge of each wake at COUNT = 0, 1, 2, 3, 16, 24, 48 and 63, after PD raised in the middle
+of a count, after a PD pulse between FAST falling and PRE falling, after a short PD pulse while
+awake and around a stopped clock (doc/model.md, section 8). `signoff sim signoff/pertif.toml seq
+--out build/signoff/seq` read unknown_outputs = 0 on the RTL and on the gates and failures = 0.
 
 The planted fault tests/faults/seq_count_short.patch compares the count one bit short, so that
-COUNT = 48 releases PRE after 16 cycles. It is aimed at row sequencer_bench. With
-tests/cases/seq_tb_count.sv as the testbench, the faults check caught it with failures = 2, at
-COUNT = 48 and 63. The catch by the testbench around the model is not shown yet.
+COUNT = 48 releases PRE after 16 cycles. It is aimed at row sequencer_bench. Applied to a scratch
+copy of the project and built with `make seq`, it made the seq bench read failures = 123, from
+the wakes at COUNT = 48 and 63 and the cases that follow them, while the reset test stayed at 0.
+The stand-in tests/cases/seq_tb_count.sv fails it at COUNT = 48 and 63 in `make test`.
 
 ## 6 Stock flow
 
