@@ -91,17 +91,22 @@ convergence: build
 	tclsh benches/convergence.tcl $(CONVERGENCE_CORNER) 0 $(JOBS) > build/convergence/$(CONVERGENCE_CORNER).txt; \
 	  status=$$?; cat build/convergence/$(CONVERGENCE_CORNER).txt; exit $$status
 
-# Whole-circuit wake at each count, ambient 0: settle and tone figures.  A
-# count too short for the bias misses rows, and the sweep goes on.
-COUNTS ?= 8 16 24 32 40 48
+# Whole-circuit wake at each count, ss_cold, ambient 0, with PD released
+# 1.5 us before a rising clock edge: the reset then comes free about 0.1 us
+# ahead of an edge, so the count runs its shortest time.  A count too short
+# for the bias misses rows, and the sweep goes on.  Each count has its own
+# folder, so two sweeps over different counts can run side by side.
+COUNTS        ?= 16 17 18 19 20 21 22 23 24 25 26
+SWEEP_CORNER  ?= ss_cold
+SWEEP_RELEASE ?= 11.0e-6
 
 count-sweep: build
 	mkdir -p build/count_sweep
-	rm -f build/count_sweep/*.txt
 	for count in $(COUNTS); do \
 	  echo "count-sweep: COUNT = $$count"; \
-	  PERTIF_COUNT=$$count signoff sim signoff/pertif.toml system --corner tt,ss_cold,ff_hot \
-	    --at iamb=0 -j $(JOBS) --out build/signoff/count_sweep.$$count \
+	  rm -f build/count_sweep/$$count.txt; \
+	  PERTIF_COUNT=$$count PERTIF_RELEASE=$(SWEEP_RELEASE) signoff sim signoff/pertif.toml system \
+	    --corner $(SWEEP_CORNER) --at iamb=0 -j 1 --out build/signoff/count_sweep.$$count \
 	    > build/count_sweep/$$count.txt; \
 	  grep -E '^(system|row)' build/count_sweep/$$count.txt; \
 	done
