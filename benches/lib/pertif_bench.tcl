@@ -620,6 +620,167 @@ proc pertif::settle_time {times values final band start} {
     return [expr {[lindex $kept $last_out] - $start}]
 }
 
+# Largest |value - baseline| from..to, the baseline being the mean of the
+# last window seconds before to: the settle figure of the system bench.
+proc pertif::release_error {times values from to window} {
+    foreach name {from to window} {
+        if {![string is double -strict [set $name]]} {
+            error "$name is not a number: '[set $name]'"
+        }
+    }
+    if {$window <= 0 || $to - $window < $from} {
+        error "baseline window $window does not lie within $from to $to"
+    }
+    set baseline [pertif::mean $times $values [expr {$to - $window}] $to]
+    return [pertif::deviation $times $values $baseline $from $to]
+}
+
+# Largest |value - value at the instant at| over at..to, the value at that
+# instant being the last sample at or before it.
+proc pertif::kick {times values at to} {
+    set before ""
+    foreach t $times v $values {
+        if {$t <= $at} {
+            set before $v
+        }
+    }
+    if {$before eq ""} {
+        error "no sample at or before $at"
+    }
+    return [pertif::deviation $times $values $before $at $to]
+}
+
+# ----------------------------------------------------------------------------
+# Netlist rewrites for diagnostic runs
+# ----------------------------------------------------------------------------
+# Device lines of subcircuit cell: {name drain gate source} for each, the
+# nets as written.
+proc pertif::cell_devices {text cell} {
+    set inside 0
+    set found 0
+    set devices {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $fields 1] $cell]
+            if {$inside} {
+                incr found
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+        } elseif {[regexp -nocase {^[xm]} $first] && [llength $fields] >= 6} {
+            lappend devices [lrange $fields 0 3]
+        }
+    }
+    if {$found != 1} {
+        error "subcircuit $cell defined $found times"
+    }
+    return $devices
+}
+
+# Move the gate of every device of cell whose gate is net gate and whose
+# drain and source are one of pairs (either way round, any case) to a new
+# port of cell.  Returns {text names}; a rewrite that moves nothing fails.
+proc pertif::regate {text cell gate pairs port} {
+    set names {}
+    set header -1
+    set found 0
+    set inside 0
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $fields 1] $cell]
+            if {$inside} {
+                incr found
+                if {[lsearch -nocase -exact [lrange $fields 2 end] $port] >= 0} {
+                    error "$cell already has a port $port"
+                }
+                set header $index
+            }
+        } elseif {$inside && [string index $first 0] eq "+" && $header == $index - 1} {
+            set header $index
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^[xm]} $first] && [llength $fields] >= 6
+                  && [string equal -nocase [lindex $fields 2] $gate]} {
+            set terminals [lsort [string tolower [list [lindex $fields 1] [lindex $fields 3]]]]
+            foreach pair $pairs {
+                if {[llength $pair] != 2} {
+                    error "not a pair of nets: '$pair'"
+                }
+                if {$terminals eq [lsort [string tolower $pair]]} {
+                    lset lines $index [join [lreplace $fields 2 2 $port] " "]
+                    lappend names [lindex $fields 0]
+                    break
+                }
+            }
+        }
+        incr index
+    }
+    if {$found != 1} {
+        error "subcircuit $cell defined $found times"
+    }
+    if {[llength $names] == 0} {
+        error "no device of $cell with its gate on $gate between [join $pairs {, }]"
+    }
+    lset lines $header "[lindex $lines $header] $port"
+    return [list [join $lines \n] $names]
+}
+
+# Move the end on net from of every capacitor of cell between the two nets
+# of pair to net to.  Returns {text names}; a rewrite that moves nothing
+# fails.
+proc pertif::recouple {text cell pair from to} {
+    if {[llength $pair] != 2} {
+        error "not a pair of nets: '$pair'"
+    }
+    set side [lsearch -nocase -exact $pair $from]
+    if {$side < 0} {
+        error "$from is not one of $pair"
+    }
+    set names {}
+    set found 0
+    set inside 0
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $fields 1] $cell]
+            if {$inside} {
+                incr found
+            }
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "c" && [llength $fields] >= 4} {
+            set ends [string tolower [lrange $fields 1 2]]
+            if {[lsort $ends] eq [lsort [string tolower $pair]]} {
+                set position [expr {1 + [lsearch -exact $ends [string tolower $from]]}]
+                lset lines $index [join [lreplace $fields $position $position $to] " "]
+                lappend names [lindex $fields 0]
+            }
+        }
+        incr index
+    }
+    if {$found != 1} {
+        error "subcircuit $cell defined $found times"
+    }
+    if {[llength $names] == 0} {
+        error "no capacitor of $cell between [join $pair { and }]"
+    }
+    return [list [join $lines \n] $names]
+}
+
 # A figure that must reach a floor, such as the current of a bias that started.
 proc pertif::require_at_least {name value floor} {
     if {![string is double -strict $value] || $value != $value} {
