@@ -208,6 +208,94 @@ test deviation-3 {an empty window fails} -body {
     pertif::deviation {0 1} {0 0} 0 5 6
 } -returnCodes error -match glob -result {no samples*}
 
+test release-1 {largest excursion from the mean of the last window} -body {
+    pertif::release_error {0 1 2 3 4 5} {0.0 3.0 -2.0 0.0 1.0 1.0} 1 5 1
+} -result 3.0
+
+test release-2 {an excursion above the baseline counts as well} -body {
+    pertif::release_error {0 1 2 3 4 5} {0.0 -1.0 5.0 0.0 1.0 1.0} 1 5 1
+} -result 4.0
+
+test release-3 {a baseline window longer than the span fails} -body {
+    pertif::release_error {0 1 2 3} {0 0 0 0} 2 3 2
+} -returnCodes error -match glob -result {baseline window*}
+
+test release-4 {a garbled window fails} -body {
+    pertif::release_error {0 1 2 3} {0 0 0 0} 0 3 x
+} -returnCodes error -result {window is not a number: 'x'}
+
+test kick-1 {largest move from the value at the instant, downwards} -body {
+    pertif::kick {0 1 2 3 4} {9.0 5.0 2.0 6.0 5.0} 1 4
+} -result 3.0
+
+test kick-2 {largest move from the value at the instant, upwards} -body {
+    pertif::kick {0 1 2 3 4} {1.0 5.0 7.0 4.0 5.0} 1 4
+} -result 2.0
+
+test kick-3 {an instant before the wave fails} -body {
+    pertif::kick {1 2 3} {0 0 0} 0.5 3
+} -returnCodes error -result {no sample at or before 0.5}
+
+# ----------------------------------------------------------------------------
+# Netlist rewrites
+# ----------------------------------------------------------------------------
+proc core_text {} {
+    global here
+    set channel [open [file join $here cases residual_core.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test devices-1 {devices of the named cell only, with drain, gate and source} -body {
+    lmap device [pertif::cell_devices [core_text] pertif_core] {lindex $device 2}
+} -result {PRE PRE pre PRE IN}
+
+test devices-2 {a missing cell fails} -body {
+    pertif::cell_devices [core_text] pertif_top
+} -returnCodes error -result {subcircuit pertif_top defined 0 times}
+
+test regate-1 {gates moved by drain and source either way round, header on its continuation} -body {
+    lassign [pertif::regate [core_text] pertif_core PRE {{IN Q} {IREF xbias_nb}} gate_x] text names
+    list $names [lmap device [pertif::cell_devices $text pertif_core] {lindex $device 2}] \
+        [lindex [split $text \n] 5]
+} -result {{X3 X9} {gate_x PRE gate_x PRE IN} {+ VBP VBPC gate_x}}
+
+test regate-2 {devices of other cells and other gates stay} -body {
+    lassign [pertif::regate [core_text] pertif_core PRE {{vbpt xbias_vbpd}} gate_x] text names
+    list $names [string match {*X0 VBPT PRE vbpd*} $text] [string match {*X15 Q IN VSSA*} $text]
+} -result {X7 1 1}
+
+test regate-3 {a pair that matches nothing fails} -body {
+    pertif::regate [core_text] pertif_core PRE {{IN IREF}} gate_x
+} -returnCodes error -match glob -result {no device of pertif_core with its gate on PRE*}
+
+test regate-4 {a port that exists already fails} -body {
+    pertif::regate [core_text] pertif_core PRE {{IN Q}} IREF
+} -returnCodes error -result {pertif_core already has a port IREF}
+
+test regate-5 {a garbled pair fails} -body {
+    pertif::regate [core_text] pertif_core PRE {{IN Q VSSA}} gate_x
+} -returnCodes error -result {not a pair of nets: 'IN Q VSSA'}
+
+test recouple-1 {the named end of a coupling moves, the other stays} -body {
+    lassign [pertif::recouple [core_text] pertif_core {xbias_pb vbpt} vbpt VDDA] text names
+    list $names [regexp -line {^Cw2 VDDA xbias_pb 1.16e-14$} $text]
+} -result {Cw2 1}
+
+test recouple-2 {the other end when asked} -body {
+    lassign [pertif::recouple [core_text] pertif_core {IREF xbias_nb} xbias_nb VSSA] text names
+    list $names [regexp -line {^Cw3 IREF VSSA 9.1e-15$} $text]
+} -result {Cw3 1}
+
+test recouple-3 {nets with no capacitor between them fail} -body {
+    pertif::recouple [core_text] pertif_core {IN vbpt} vbpt VDDA
+} -returnCodes error -result {no capacitor of pertif_core between IN and vbpt}
+
+test recouple-4 {an end outside the pair fails} -body {
+    pertif::recouple [core_text] pertif_core {IN PRE} Q VSSA
+} -returnCodes error -result {Q is not one of IN PRE}
+
 # ----------------------------------------------------------------------------
 # Files and environment
 # ----------------------------------------------------------------------------
