@@ -296,6 +296,73 @@ test recouple-4 {an end outside the pair fails} -body {
     pertif::recouple [core_text] pertif_core {IN PRE} Q VSSA
 } -returnCodes error -result {Q is not one of IN PRE}
 
+proc hier_text {} {
+    global here
+    set channel [open [file join $here cases residual_hier.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc flat_hier {} {
+    lindex [pertif::flatten [hier_text] hier_core] 0
+}
+
+test flatten-1 {instances expanded with the extraction's names, ports mapped} -body {
+    lassign [pertif::flatten [hier_text] hier_core] text count
+    list $count [pertif::cell_devices $text hier_core]
+} -result {2 {{Xxbias_MSW xbias_vbpd FAST vbpt} {Xxbias_MSWP xbias_vbpd xbias_FASTB vbpt}\
+ {Xxbias_MIP xbias_FASTB FAST VDDA} {Xxbias_MIN xbias_FASTB FAST VSSA}\
+ {{Xxbias_MR[1]} xbias_vbpd VDDA xbias_r1} {{Xxbias_MR[0]} xbias_r1 VDDA vbpt}\
+ {Xxbias_CF vbpt VDDA sky130_fd_pr__cap_mim_m3_1} {Xxpdsw_MPRE IN PRE Q}}}
+
+test flatten-2 {parameters kept as written, continuations joined, plain elements kept} -body {
+    set text [flat_hier]
+    list [regexp -line {^Xxbias_MSW .* nf=1 +ad='int\(\(nf\+1\)/2\) \* W/nf \* 0.29'$} $text] \
+        [regexp -line {^Xxbias_CF vbpt VDDA sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=4 m=4$} $text] \
+        [regexp -line {^Ctop vbpt 0 1f$} $text] \
+        [regexp -line {^\.subckt hier_core VDDA VSSA IN Q IREF +PRE FAST$} $text]
+} -result {1 1 1 1}
+
+test flatten-3 {the leaf cells stay defined} -body {
+    lmap device [pertif::cell_devices [flat_hier] leaf_sw] {lindex $device 0}
+} -result XMPRE
+
+test flatten-4 {a flat cell comes back with count 0} -body {
+    lassign [pertif::flatten [core_text] pertif_core] text count
+    list $count [string equal [pertif::cell_devices $text pertif_core] \
+                     [pertif::cell_devices [core_text] pertif_core]]
+} -result {0 1}
+
+test flatten-5 {instances nest, prefixes add up} -body {
+    set text ".subckt inner A B\nXM A G B B nfet W=1\n.ends\n"
+    append text ".subckt outer A B\nxin A mid inner\nxin2 mid B inner\n.ends\n"
+    append text ".subckt top P Q\nxo P Q outer\n.ends\n"
+    lassign [pertif::flatten $text top] flat count
+    list $count [pertif::cell_devices $flat top]
+} -result {3 {{Xxo_xin_M P xo_xin_G xo_mid} {Xxo_xin2_M xo_mid xo_xin2_G Q}}}
+
+test flatten-6 {a missing cell fails} -body {
+    pertif::flatten [hier_text] nocell
+} -returnCodes error -result {subcircuit nocell not found}
+
+test flatten-7 {an instance with a net too few fails} -body {
+    pertif::flatten [string map {{xpdsw VSSA PRE IN Q} {xpdsw VSSA PRE IN}} [hier_text]] hier_core
+} -returnCodes error -result {instance xpdsw of hier_core has 3 nets, leaf_sw has 4 ports}
+
+test flatten-8 {parameters on an instance of the project fail} -body {
+    pertif::flatten [string map {{IN Q leaf_sw} {IN Q leaf_sw w=2}} [hier_text]] hier_core
+} -returnCodes error -result {instance xpdsw of hier_core passes parameters to leaf_sw}
+
+test flatten-9 {an element that cannot be renamed fails} -body {
+    pertif::flatten [string map {{XMPRE P} {VX P 0 1
+XMPRE P}} [hier_text]] hier_core
+} -returnCodes error -result {element 'VX' of leaf_sw cannot be flattened}
+
+test flatten-10 {a cell defined twice fails} -body {
+    pertif::flatten "[hier_text]\n.subckt leaf_sw A\n.ends\n" hier_core
+} -returnCodes error -result {subcircuit leaf_sw defined twice}
+
 # ----------------------------------------------------------------------------
 # Files and environment
 # ----------------------------------------------------------------------------

@@ -820,6 +820,152 @@ proc pertif::recouple {text cell pair from to} {
     return [list [join $lines \n] $names]
 }
 
+# Expand every instance in subcircuit cell of a subcircuit defined in text,
+# down to the kit's devices, and return {text count}.  The net n of
+# instance xname becomes xname_n and its device Xd becomes Xxname_d, the
+# names that the extraction of the drawn core gives, so that one rewrite
+# serves both.  Continuation lines are joined throughout.  A text with no
+# such instance comes back as it was, with count 0.
+proc pertif::flatten {text cell} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # subcircuits by lower-case name: {ports body}
+    set cells [dict create]
+    set name ""
+    set first_line -1
+    set last_line -1
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set word [string tolower [lindex $fields 0]]
+        if {$word eq ".subckt"} {
+            set name [string tolower [lindex $fields 1]]
+            if {[dict exists $cells $name]} {
+                error "subcircuit [lindex $fields 1] defined twice"
+            }
+            dict set cells $name [list [lrange $fields 2 end] {}]
+            if {$name eq [string tolower $cell]} {
+                set first_line $index
+            }
+        } elseif {$word eq ".ends"} {
+            if {$name eq [string tolower $cell]} {
+                set last_line $index
+            }
+            set name ""
+        } elseif {$name ne "" && $word ne "" && [string index $word 0] ne "*"} {
+            set entry [dict get $cells $name]
+            lset entry 1 [linsert [lindex $entry 1] end $line]
+            dict set cells $name $entry
+        }
+        incr index
+    }
+    if {$first_line < 0 || $last_line < 0} {
+        error "subcircuit $cell not found"
+    }
+
+    set count 0
+    set flat [pertif::expand_body $cells [string tolower $cell] "" {} count 0]
+    if {$count == 0} {
+        return [list [join $lines \n] 0]
+    }
+    set header [lindex $lines $first_line]
+    set block [concat [list $header] $flat [list ".ends $cell"]]
+    set lines [lreplace $lines $first_line $last_line {*}$block]
+    return [list [join $lines \n] $count]
+}
+
+# Lines of subcircuit name with prefix on its device and internal net names
+# and its ports mapped by ports (lower-case port to net); count is the
+# caller's tally of instances expanded.
+proc pertif::expand_body {cells name prefix ports count_name depth} {
+    upvar 1 $count_name count
+    if {$depth > 20} {
+        error "subcircuit $name nests more than 20 deep"
+    }
+    set out {}
+    foreach line [lindex [dict get $cells $name] 1] {
+        set spans [regexp -all -inline -indices {\S+} $line]
+        set fields {}
+        foreach span $spans {
+            lappend fields [string range $line {*}$span]
+        }
+        set device [lindex $fields 0]
+        switch -- [string tolower [string index $device 0]] {
+            c - r {
+                set last 2
+                set model_at ""
+            }
+            m {
+                set last 4
+                set model_at ""
+            }
+            x {
+                set limit [llength $fields]
+                for {set k 1} {$k < [llength $fields]} {incr k} {
+                    if {[string first = [lindex $fields $k]] >= 0} {
+                        set limit $k
+                        break
+                    }
+                }
+                set model_at [expr {$limit - 1}]
+                set last [expr {$limit - 2}]
+            }
+            default {
+                error "element '$device' of $name cannot be flattened"
+            }
+        }
+        if {$last < 1 || [llength $fields] <= $last} {
+            error "element '$device' of $name has too few fields"
+        }
+        set nets {}
+        foreach net [lrange $fields 1 $last] {
+            set key [string tolower $net]
+            if {[dict exists $ports $key]} {
+                lappend nets [dict get $ports $key]
+            } elseif {$key eq "0"} {
+                lappend nets 0
+            } else {
+                lappend nets $prefix$net
+            }
+        }
+        set model ""
+        if {$model_at ne ""} {
+            set model [string tolower [lindex $fields $model_at]]
+        }
+        if {[dict exists $cells $model]} {
+            if {$model_at != [llength $fields] - 1} {
+                error "instance $device of $name passes parameters to $model"
+            }
+            set inner [lindex [dict get $cells $model] 0]
+            if {[llength $inner] != [llength $nets]} {
+                error "instance $device of $name has [llength $nets] nets, $model has [llength $inner] ports"
+            }
+            set map [dict create]
+            foreach port $inner net $nets {
+                dict set map [string tolower $port] $net
+            }
+            incr count
+            lappend out {*}[pertif::expand_body $cells $model $prefix${device}_ $map count \
+                                [expr {$depth + 1}]]
+            continue
+        }
+        set rest ""
+        if {[llength $fields] > $last + 1} {
+            set rest " [string range $line [lindex $spans $last+1 0] end]"
+        }
+        set renamed [string index $device 0]$prefix[string range $device 1 end]
+        lappend out "$renamed [join $nets { }]$rest"
+    }
+    return $out
+}
+
 # A figure that must reach a floor, such as the current of a bias that started.
 proc pertif::require_at_least {name value floor} {
     if {![string is double -strict $value] || $value != $value} {
