@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches lib pertif_bench.tcl]
+source [file join [file dirname $here] benches lib pertif_residual.tcl]
 
 # sampled sum of sines: {harmonic amplitude ...}
 proc wave {f components {periods 6} {points 200}} {
@@ -362,6 +363,99 @@ XMPRE P}} [hier_text]] hier_core
 test flatten-10 {a cell defined twice fails} -body {
     pertif::flatten "[hier_text]\n.subckt leaf_sw A\n.ends\n" hier_core
 } -returnCodes error -result {subcircuit leaf_sw defined twice}
+
+# ----------------------------------------------------------------------------
+# Switch groups and variants of the residual bench
+# ----------------------------------------------------------------------------
+set hier_groups {
+    lowpass  {{FAST same {{vbpt xbias_vbpd}}} {xbias_fastb inverse {{vbpt xbias_vbpd}}}}
+    inverter {{FAST same {{xbias_fastb VDDA} {xbias_fastb VSSA}}}}
+    pq       {{PRE same {{IN Q}}}}
+}
+
+test claim-1 {devices of each group by gate and pair, any case} -body {
+    pertif::claim_groups [flat_hier] hier_core $hier_groups
+} -result {lowpass {Xxbias_MSW Xxbias_MSWP} inverter {Xxbias_MIP Xxbias_MIN} pq Xxpdsw_MPRE}
+
+test claim-2 {a gated device in no group fails} -body {
+    pertif::claim_groups [flat_hier] hier_core [dict remove $hier_groups inverter]
+} -returnCodes error -result {devices gated by fast pre xbias_fastb in no group: Xxbias_MIP Xxbias_MIN}
+
+test claim-3 {a pair that takes no device fails} -body {
+    pertif::claim_groups [flat_hier] hier_core \
+        [dict replace $hier_groups pq {{PRE same {{IN Q}}} {PRE same {{IN VSSA}}}}]
+} -returnCodes error -match glob -result {no device of hier_core with its gate on PRE between IN VSSA}
+
+test claim-4 {a device in two groups fails} -body {
+    pertif::claim_groups [flat_hier] hier_core [dict replace $hier_groups again {{PRE same {{Q IN}}}}]
+} -returnCodes error -match glob -result {devices taken by two pairs:*}
+
+test claim-5 {a garbled entry fails} -body {
+    pertif::claim_groups [flat_hier] hier_core [dict replace $hier_groups pq {{PRE up {{IN Q}}}}]
+} -returnCodes error -result {group pq: entry 'PRE up {{IN Q}}' is not {gate same|inverse pairs}}
+
+test move-1 {each sense of a group on a port of its own} -body {
+    lassign [pertif::move_groups [flat_hier] hier_core $hier_groups lowpass] text ports
+    list $ports [lmap device [pertif::cell_devices $text hier_core] {lindex $device 2}] \
+        [regexp -line {^\.subckt hier_core .* FAST gate_lowpass gate_lowpass_b$} $text]
+} -result {{{gate_lowpass lowpass same} {gate_lowpass_b lowpass inverse}}\
+ {gate_lowpass gate_lowpass_b FAST FAST VDDA VDDA VDDA PRE} 1}
+
+test move-2 {ports in the order of the groups asked, either way} -body {
+    set a [lindex [pertif::move_groups [flat_hier] hier_core $hier_groups {pq inverter}] 1]
+    set b [lindex [pertif::move_groups [flat_hier] hier_core $hier_groups {inverter pq}] 1]
+    list $a $b
+} -result {{{gate_pq pq same} {gate_inverter inverter same}} {{gate_inverter inverter same} {gate_pq pq same}}}
+
+test move-3 {nothing to move leaves the text} -body {
+    lassign [pertif::move_groups [flat_hier] hier_core $hier_groups {}] text ports
+    list [string equal $text [flat_hier]] $ports
+} -result {1 {}}
+
+test move-4 {an unknown group fails} -body {
+    pertif::move_groups [flat_hier] hier_core $hier_groups boost
+} -returnCodes error -result {no switch group boost}
+
+test source-1 {a same-sense gate falls at its time} -body {
+    pertif::gate_source gate_x gate_x 2e-5 same
+} -result "vgate_x gate_xs 0 pwl(0 {vdd} 2e-5 {vdd} 2.0005e-05 0)\nrgate_x gate_xs gate_x 1k\n"
+
+test source-2 {an inverse gate rises at its time} -body {
+    pertif::gate_source gate_x gate_x 2e-5 inverse
+} -result "vgate_x gate_xs 0 pwl(0 0 2e-5 0 2.0005e-05 {vdd})\nrgate_x gate_xs gate_x 1k\n"
+
+test source-3 {never holds each sense in its on state} -body {
+    list [pertif::gate_source a a never same] [pertif::gate_source b b never inverse]
+} -result [list "va as 0 {vdd}\nra as a 1k\n" "vb bs 0 0\nrb bs b 1k\n"]
+
+test source-4 {a garbled time fails} -body {
+    pertif::gate_source a a 2us same
+} -returnCodes error -result {gate a: edge time '2us' is not a positive number of seconds}
+
+test source-5 {an unknown sense fails} -body {
+    pertif::gate_source a a 1e-6 low
+} -returnCodes error -result {sense 'low' is neither same nor inverse}
+
+test field-1 {a variant's own value, else the default} -body {
+    set defaults {start settled fast -3 pq net}
+    list [pertif::variant_field {fast -20} fast $defaults] [pertif::variant_field {fast -20} pq $defaults]
+} -result {-20 net}
+
+test field-2 {an unknown key in a variant fails} -body {
+    pertif::variant_field {fats -20} fast {fast -3}
+} -returnCodes error -result {variant field 'fats' is not known}
+
+test field-3 {a variant that is not a dict fails} -body {
+    pertif::variant_field {fast} fast {fast -3}
+} -returnCodes error -result {variant 'fast' is not a list of keys and values}
+
+test event-1 {times, net and never pass} -body {
+    list [pertif::event_time -3 fast] [pertif::event_time net pq] [pertif::event_time never pre]
+} -result {-3 net never}
+
+test event-2 {a garbled time fails} -body {
+    pertif::event_time soon fast
+} -returnCodes error -result {fast 'soon' is neither a time in us, net nor never}
 
 # ----------------------------------------------------------------------------
 # Files and environment
