@@ -9,7 +9,7 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CORNER     ?= tt
 CONVERGENCE_CORNER ?= ss_cold
 
-.PHONY: all build netlists seq flow typical test signoff review crossings convergence count-sweep layout \
+.PHONY: all build netlists seq flow typical test signoff review crossings convergence count-sweep residual layout \
         layout-check layout-png trim-sweep datasheet datasheet-table gnuplot clean
 
 all: build
@@ -105,6 +105,28 @@ count-sweep: build
 	    > build/count_sweep/$$count.txt; \
 	  grep -E '^(system|row)' build/count_sweep/$$count.txt; \
 	done
+
+# Output error after PRE falls with one cause removed at a time, ss_cold,
+# 0 nA.  RESIDUAL_CORE=extracted runs the drawn core and adds the variants
+# that move extracted capacitors.
+RESIDUAL_CORNER ?= ss_cold
+RESIDUAL_CORE   ?= schematic
+RESIDUAL_FLAG   := $(if $(filter schematic,$(RESIDUAL_CORE)),--schematic)
+RESIDUAL_RUN    := build/signoff/residual.$(RESIDUAL_CORE)
+
+residual: build
+	@test "$(RESIDUAL_CORE)" = schematic -o "$(RESIDUAL_CORE)" = extracted \
+	  || { echo "residual: RESIDUAL_CORE is schematic or extracted, not '$(RESIDUAL_CORE)'"; exit 1; }
+	mkdir -p build/residual
+	rm -f build/residual/$(RESIDUAL_CORE).*
+	signoff sim review/residual.toml residual --corner $(RESIDUAL_CORNER) $(RESIDUAL_FLAG) -j 1 \
+	  --out $(RESIDUAL_RUN) > build/residual/$(RESIDUAL_CORE).txt 2>&1 \
+	  || { cat build/residual/$(RESIDUAL_CORE).txt; exit 1; }
+	test -f $(RESIDUAL_RUN)/spec/residual/$(RESIDUAL_CORNER)/residual.md \
+	  || { cat build/residual/$(RESIDUAL_CORE).txt; exit 1; }
+	cp $(RESIDUAL_RUN)/spec/residual/$(RESIDUAL_CORNER)/command.log build/residual/$(RESIDUAL_CORE).log
+	cp $(RESIDUAL_RUN)/spec/residual/$(RESIDUAL_CORNER)/residual.md build/residual/$(RESIDUAL_CORE).md
+	cat build/residual/$(RESIDUAL_CORE).md
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -2,6 +2,7 @@
 # residual.tcl   Output error after PRE falls, one cause at a time
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib pertif_bench.tcl]
+source [file join [file dirname [info script]] lib pertif_residual.tcl]
 
 # ----------------------------------------------------------------------------
 # Timeline, seconds
@@ -13,122 +14,105 @@ set ready_delay 1e-6
 set span        48e-6
 set window      10e-6
 
-# A settled run starts from the operating point with PD low and PRE high,
-# the state that an endless count leaves, and drops PRE after 25 us, which
-# leaves room for groups released up to 20 us earlier.  A wake run releases
-# PD at 2 us and drops PRE after the hold.
+# A settled run starts from the operating point with PD low and FAST and
+# PRE high, the state that an endless count leaves, and drops PRE after
+# 25 us, which leaves room for groups released up to 20 us earlier.  A wake
+# run releases PD at 2 us and drops PRE after the hold.  FAST falls three
+# cycles before PRE, as the sequencer drops it.
 set settled_pre 25e-6
 set wake_pd     2e-6
+set fast_lead   -3
 
 # ----------------------------------------------------------------------------
-# Switch groups of the extracted core
+# Switch groups of the core
 # ----------------------------------------------------------------------------
-# Every device of pertif_core with its gate on PRE, by the nets on its drain
-# and source.  Magic names devices by number, so they are found by their
-# nets.  The groups must take every PRE-gated device, and each exactly its
-# count, or the layout has changed and the bench stops.
-# boost_n holds MSN and the inverter MIP, MIN that drives MZB; boost_p
-# holds MSP and MZPB.
+# Every device of pertif_core with its gate on PRE, FAST or FASTB, by the
+# nets on its drain and source, on the flat core: the extraction names
+# devices by number, and the schematic is flattened to the extraction's net
+# names.  gateline holds the switches that bias VBPB and VBNB, which drive
+# the gate line's boost and also the feed and sink units of the VG boost;
+# vg is the switch at the foot of the VG diode strings.  The inverter that
+# makes FASTB stays on FAST in every variant.
 set groups {
-    pq      {count 1 pairs {{IN Q}}}
-    lowpass {count 1 pairs {{vbpt xbias_vbpd}}}
-    boost_n {count 3 pairs {{xbias_nb IREF} {xbias_preb VDDA} {xbias_preb VSSA}}}
-    boost_p {count 2 pairs {{xbias_pb xbias_vbpd} {xbias_pb VDDA}}}
+    pq       {{PRE same {{IN Q}}}}
+    lowpass  {{FAST same {{vbpt xbias_vbpd}}} {xbias_fastb inverse {{vbpt xbias_vbpd}}}}
+    kick     {{xbias_fastb inverse {{xbias_kick1 VDDA}}}}
+    gateline {{FAST same {{IREF vbnb} {xbias_vbpd vbpb} {vbpb VDDA}}}
+              {xbias_fastb inverse {{vbnb VSSA}}}}
+    vg       {{FAST same {{xgbias_wsb R}}}}
+    inverter {{FAST same {{xbias_fastb VDDA} {xbias_fastb VSSA}}}}
 }
 
 # ----------------------------------------------------------------------------
 # Variants
 # ----------------------------------------------------------------------------
-# start: settled, or the hold from PD release to PRE falling in us.  pre:
-# when the PRE net itself falls (0, or never).  Each group's gates stay on
-# PRE (pre), or move to a source of their own that falls at the given time
-# in us against PRE, or never; boost sets both boost groups.  followers: on
-# the core's VBP and VBPC (core), or on copies of them held at their
-# operating point (held).  uncouple: extracted capacitors {net net end to}
-# whose end is moved to a quiet net.
+# start: settled, or the hold from PD release to PRE falling in us.  pre and
+# fast: when the PRE and FAST nets fall, in us against PRE, or never.  A
+# group stays on its net (net), or moves to a source of its own that falls
+# at the given time in us against PRE, or never.  followers: on the core's
+# VBP and VBPC (core), or on copies held at their operating point (held).
+# uncouple: extracted capacitors {net net end to} whose end moves to a
+# quiet net; such variants run on the extracted core only.  The wake holds
+# of 28.1, 36.1, 44.1 and 52.1 us drop PRE where COUNT = 24, 32, 40 and 48
+# drop it in the system bench.
 set variants {
-    floor          {pre never}
-    settled        {}
-    pq_alone       {pre never pq 0}
-    pq_only        {lowpass never boost never}
-    no_lowpass     {lowpass never}
-    lowpass_early  {lowpass -20}
-    no_boost       {boost never}
-    boost_early    {boost -20}
-    no_pb_coupling {uncouple {{xbias_pb vbpt vbpt VDDA}}}
-    no_nb_coupling {uncouple {{xbias_nb IREF IREF VSSA}}}
-    no_boost_coupling {uncouple {{xbias_pb vbpt vbpt VDDA} {xbias_nb IREF IREF VSSA}}}
-    no_pre_coupling {uncouple {{PRE vbpt vbpt VDDA} {PRE IREF IREF VSSA}
-                               {PRE xbias_vbpd xbias_vbpd VDDA}}}
-    followers_held {followers held}
-    bias_early     {lowpass -3 boost -3}
-    pq_late_3      {pq 3}
-    pq_late_20     {pq 20}
-    decoupled_pq_late_3 {pq 3 uncouple {{xbias_pb vbpt vbpt VDDA} {xbias_nb IREF IREF VSSA}}}
-    wake_36        {start 36.1}
-    wake_44        {start 44.1}
-    wake_52        {start 52.1}
-    wake_150       {start 150}
-    settled_10ns   {step 10}
+    floor            {pre never fast never}
+    settled          {}
+    pq_alone         {pre never fast never pq 0}
+    pq_only          {lowpass never kick never gateline never vg never}
+    fast_early       {fast -20}
+    fast_with_pre    {fast 0}
+    no_lowpass       {lowpass never}
+    lowpass_early    {lowpass -20}
+    no_kick          {kick never}
+    kick_early       {kick -20}
+    no_gateline      {gateline never}
+    gateline_early   {gateline -20}
+    no_vg            {vg never}
+    vg_early         {vg -20}
+    no_boost         {kick never gateline never vg never}
+    boost_early      {kick -20 gateline -20 vg -20}
+    followers_held   {followers held}
+    pq_late_20       {pq 20}
+    no_vbpb_coupling {uncouple {{vbpb vbpt vbpt VDDA}}}
+    no_vbnb_coupling {uncouple {{vbnb IREF IREF VSSA}}}
+    no_fast_coupling {uncouple {{FAST vbpt vbpt VDDA} {FAST IREF IREF VSSA}
+                                {FAST xbias_vbpd xbias_vbpd VDDA}}}
+    no_pre_coupling  {uncouple {{PRE vbpt vbpt VDDA} {PRE IREF IREF VSSA}
+                                {PRE xbias_vbpd xbias_vbpd VDDA}}}
+    wake_28          {start 28.1}
+    wake_36          {start 36.1}
+    wake_44          {start 44.1}
+    wake_52          {start 52.1}
+    wake_150         {start 150}
+    settled_10ns     {step 10}
 }
 
-proc variant_field {spec field} {
-    set defaults {start settled pre 0 pq pre lowpass pre boost_n pre boost_p pre
-                  followers core step 20 uncouple {}}
-    if {[dict exists $spec boost]} {
-        dict set spec boost_n [dict get $spec boost]
-        dict set spec boost_p [dict get $spec boost]
-        dict unset spec boost
-    }
-    foreach key [dict keys $spec] {
-        if {![dict exists $defaults $key]} {
-            error "variant field '$key' is not known"
-        }
-    }
-    return [dict get [dict merge $defaults $spec] $field]
+set defaults [dict create start settled pre 0 fast $fast_lead followers core step 20 uncouple {}]
+foreach group [dict keys $groups] {
+    dict set defaults $group net
+}
+
+proc field {spec name} {
+    global defaults
+    return [pertif::variant_field $spec $name $defaults]
 }
 
 # ----------------------------------------------------------------------------
 # Netlist of a variant
 # ----------------------------------------------------------------------------
-# Moves each group that leaves PRE onto a port gate_GROUP of pertif_core and
-# returns {text ports}.  A variant that moves nothing takes the netlist as
-# it is, which may be the schematic's.
-proc variant_netlist {netlist spec} {
+# Flat core text with the moved groups on ports of their own and the
+# uncoupled capacitors moved; returns {text ports}.
+proc variant_netlist {flat spec} {
     global groups
-    set moves [llength [variant_field $spec uncouple]]
-    foreach {group rule} $groups {
-        if {[variant_field $spec $group] ne "pre"} {
-            incr moves
+    set moved {}
+    foreach group [dict keys $groups] {
+        if {[pertif::event_time [field $spec $group] $group] ne "net"} {
+            lappend moved $group
         }
     }
-    if {$moves == 0} {
-        return [list $netlist {}]
-    }
-    set gated {}
-    foreach device [pertif::cell_devices $netlist pertif_core] {
-        if {[string equal -nocase [lindex $device 2] PRE]} {
-            lappend gated [lindex $device 0]
-        }
-    }
-    set text $netlist
-    set ports {}
-    set claimed {}
-    foreach {group rule} $groups {
-        lassign [pertif::regate $text pertif_core PRE [dict get $rule pairs] gate_$group] moved names
-        if {[llength $names] != [dict get $rule count]} {
-            error "group $group took [llength $names] devices ($names), not [dict get $rule count]"
-        }
-        lappend claimed {*}$names
-        if {[variant_field $spec $group] ne "pre"} {
-            set text $moved
-            lappend ports gate_$group
-        }
-    }
-    if {[lsort $claimed] ne [lsort $gated]} {
-        error "PRE gates [lsort $gated], groups take [lsort $claimed]"
-    }
-    foreach rule [variant_field $spec uncouple] {
+    lassign [pertif::move_groups $flat pertif_core $groups $moved] text ports
+    foreach rule [field $spec uncouple] {
         lassign $rule net_a net_b from to
         lassign [pertif::recouple $text pertif_core [list $net_a $net_b] $from $to] text names
         if {[llength $names] != 1} {
@@ -138,24 +122,14 @@ proc variant_netlist {netlist spec} {
     return [list $text $ports]
 }
 
-# A gate source that falls at time (s), or never; 5 ns edge, 1 kOhm.
-proc gate_source {name node fall} {
-    set text "v$name ${node}s 0 "
-    if {$fall eq "never"} {
-        append text "{vdd}\n"
-    } else {
-        append text "pwl(0 {vdd} $fall {vdd} [expr {$fall + 5e-9}] 0)\n"
-    }
-    append text "r$name ${node}s $node 1k\n"
-    return $text
-}
-
 # ----------------------------------------------------------------------------
 # Deck of a variant
 # ----------------------------------------------------------------------------
-proc variant_deck {name spec code netlist_path ports vbpd} {
+# Returns {deck release first}: the instant P and Q part and the first gate
+# event, in seconds.
+proc variant_deck {name spec code netlist_path ports} {
     global settled_pre wake_pd ready_delay span
-    set start [variant_field $spec start]
+    set start [field $spec start]
     if {$start eq "settled"} {
         set t_pre $settled_pre
         set pd_source "0"
@@ -166,42 +140,61 @@ proc variant_deck {name spec code netlist_path ports vbpd} {
         set t_pre [expr {$wake_pd + $start * 1e-6}]
         set pd_source "pwl(0 {vdd} $wake_pd {vdd} [expr {$wake_pd + 5e-9}] 0)"
     }
+
+    # gate sources: the PRE and FAST nets, then each moved group's port
+    set sources {}
+    foreach net {pre fast} {
+        lappend sources [list $net $net [field $spec $net] same]
+    }
+    foreach port $ports {
+        lassign $port node group sense
+        lappend sources [list $node $node [field $spec $group] $sense]
+    }
+    set first $t_pre
+    set text ""
+    set times [dict create]
+    foreach source $sources {
+        lassign $source label node offset sense
+        set offset [pertif::event_time $offset "variant $name: $label"]
+        if {$offset eq "net"} {
+            error "variant $name: $label has no net to follow"
+        }
+        set fall never
+        if {$offset ne "never"} {
+            set fall [expr {$t_pre + $offset * 1e-6}]
+            if {$fall < 1e-6} {
+                error "variant $name: $label falls before 1 us"
+            }
+            set first [expr {min($first, $fall)}]
+        }
+        dict set times $label $fall
+        append text [pertif::gate_source $node $node $fall $sense]
+    }
+
     # the error counts from the moment P and Q part
-    set release $t_pre
-    set pq [variant_field $spec pq]
-    if {[string is double -strict $pq]} {
-        set release [expr {$t_pre + $pq * 1e-6}]
+    set release [dict get $times pre]
+    if {[dict exists $times gate_pq]} {
+        set release [dict get $times gate_pq]
+    }
+    if {$release eq "never"} {
+        set release $t_pre
     }
     set stop [expr {$release + $ready_delay + $span + 0.5e-6}]
 
-    set text "PERTIF release residual, $name, code $code\n"
-    append text ".include [pertif::setting HEADER]\n"
-    append text ".include $netlist_path\n"
-    append text ".param iamb=[pertif::ambient]\n"
-    append text [pertif::stimulus $code]
-    append text "iph 0 in dc {iamb}\n"
-    append text "vpd pds 0 $pd_source\nrpd pds pd 1k\n"
-
-    set first $t_pre
-    foreach port [linsert $ports 0 gate_pre] {
-        set offset [variant_field $spec [string range $port 5 end]]
-        if {$offset ne "never"} {
-            if {![string is double -strict $offset]} {
-                error "variant $name: $port time '$offset' is not a number of us"
-            }
-            set offset [expr {$t_pre + $offset * 1e-6}]
-            if {$offset < 1e-6} {
-                error "variant $name: $port falls before 1 us"
-            }
-            set first [expr {min($first, $offset)}]
-        }
-        append text [gate_source $port [expr {$port eq "gate_pre" ? "pre" : $port}] $offset]
-    }
-    append text "xcore vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre vbp vbpc $ports pertif_core\n"
+    set deck "PERTIF release residual, $name, code $code\n"
+    append deck ".include [pertif::setting HEADER]\n"
+    append deck ".include $netlist_path\n"
+    append deck ".param iamb=[pertif::ambient]\n"
+    append deck [pertif::stimulus $code]
+    append deck "iph 0 in dc {iamb}\n"
+    append deck "vpd pds 0 $pd_source\nrpd pds pd 1k\n"
+    append deck $text
+    set port_nodes [lmap port $ports {lindex $port 0}]
+    append deck "xcore vdda 0 in q iref trim0 trim1 trim2 trim3 pd pre fast vbp vbpc $port_nodes pertif_core\n"
 
     # held follower bias: copies of VBP and VBPC through 1 MOhm into 1 F,
     # equal to the lines at the operating point and still over the run
-    switch -- [variant_field $spec followers] {
+    switch -- [field $spec followers] {
         core {
             set bias "vbp vbpc"
         }
@@ -209,29 +202,29 @@ proc variant_deck {name spec code netlist_path ports vbpd} {
             if {$start ne "settled"} {
                 error "variant $name: held follower bias needs a settled start"
             }
-            append text "ehbp hbps 0 vbp 0 1\nrhbp hbps hbp 1meg\nchbp hbp 0 1\n"
-            append text "ehbc hbcs 0 vbpc 0 1\nrhbc hbcs hbc 1meg\nchbc hbc 0 1\n"
+            append deck "ehbp hbps 0 vbp 0 1\nrhbp hbps hbp 1meg\nchbp hbp 0 1\n"
+            append deck "ehbc hbcs 0 vbpc 0 1\nrhbc hbcs hbc 1meg\nchbc hbc 0 1\n"
             set bias "hbp hbc"
         }
         default {
-            error "variant $name: followers '[variant_field $spec followers]' is not core or held"
+            error "variant $name: followers '[field $spec followers]' is not core or held"
         }
     }
-    append text "xbufp vdda 0 $bias pd in outp xp xp pertif_fvf\n"
-    append text "xbufn vdda 0 $bias pd q outn xn xn pertif_fvf\n"
-    append text ".nodeset v(xp)=0.5 v(xn)=0.5\n"
-    append text "csp outp 0 2p\ncsn outn 0 2p\n"
+    append deck "xbufp vdda 0 $bias pd in outp xp xp pertif_fvf\n"
+    append deck "xbufn vdda 0 $bias pd q outn xn xn pertif_fvf\n"
+    append deck ".nodeset v(xp)=0.5 v(xn)=0.5\n"
+    append deck "csp outp 0 2p\ncsn outn 0 2p\n"
 
-    set step [variant_field $spec step]
-    append text ".control\nset num_threads=1\n"
-    append text "save outp outn in q iref xcore.vbpt $vbpd xcore.vg xcore.r\n"
-    append text "tran 20n $stop 0 ${step}n\n"
-    append text "linearize\n"
-    append text "let out = v(outp)-v(outn)\n"
-    append text "let pq = v(in)-v(q)\n"
-    append text "wrdata $name.dat out pq v(in) v(iref) v(xcore.vbpt) v($vbpd) v(xcore.vg) v(xcore.r)\n"
-    append text ".endc\n.end\n"
-    return [list $text $release $first]
+    set step [field $spec step]
+    append deck ".control\nset num_threads=1\n"
+    append deck "save outp outn in q iref xcore.vbpt xcore.xbias_vbpd xcore.vg xcore.r\n"
+    append deck "tran 20n $stop 0 ${step}n\n"
+    append deck "linearize\n"
+    append deck "let out = v(outp)-v(outn)\n"
+    append deck "let pq = v(in)-v(q)\n"
+    append deck "wrdata $name.dat out pq v(in) v(iref) v(xcore.vbpt) v(xcore.xbias_vbpd) v(xcore.vg) v(xcore.r)\n"
+    append deck ".endc\n.end\n"
+    return [list $deck $release $first]
 }
 
 # ----------------------------------------------------------------------------
@@ -304,14 +297,20 @@ pertif::main {
     set netlist [read $channel]
     close $channel
 
-    # the diode node of the gate line: a labelled net of the extraction, or
-    # a net inside pertif_bias in the schematic
-    set vbpd xcore.xbias.vbpd
-    if {[regexp -nocase {\sxbias_vbpd\s} $netlist]} {
-        set vbpd xcore.xbias_vbpd
+    # the schematic core comes flat, with the extraction's net names
+    lassign [pertif::flatten $netlist pertif_core] flat expanded
+    set kind "extracted core"
+    if {$expanded > 0} {
+        set kind "schematic core"
     }
+    pertif::claim_groups $flat pertif_core $groups
 
-    set names [dict keys $variants]
+    set names {}
+    foreach {name spec} $variants {
+        if {$kind eq "extracted core" || [field $spec uncouple] eq ""} {
+            lappend names $name
+        }
+    }
     if {[info exists ::env(PERTIF_RESIDUAL)] && [string trim $::env(PERTIF_RESIDUAL)] ne ""} {
         set names $::env(PERTIF_RESIDUAL)
     }
@@ -328,12 +327,15 @@ pertif::main {
             error "no variant $name"
         }
         set spec [dict get $variants $name]
-        lassign [variant_netlist $netlist $spec] text ports
+        if {$kind ne "extracted core" && [field $spec uncouple] ne ""} {
+            error "variant $name moves extracted capacitors and needs the extracted core"
+        }
+        lassign [variant_netlist $flat $spec] text ports
         set path [file join $dir $name.cells.spice]
         set channel [open $path w]
         puts -nonewline $channel $text
         close $channel
-        lassign [variant_deck $name $spec $code $path $ports $vbpd] deck release($name) first($name)
+        lassign [variant_deck $name $spec $code $path $ports] deck release($name) first($name)
         lappend decks $name $deck
     }
     run_decks $decks 2
@@ -347,7 +349,7 @@ pertif::main {
         set to   [expr {$from + $span}]
 
         # a settled start must hold still until its first gate falls
-        if {[variant_field [dict get $variants $name] start] eq "settled"} {
+        if {[field [dict get $variants $name] start] eq "settled"} {
             set drift [pertif::kick $times $out 0.5e-6 [expr {$first($name) - 0.1e-6}]]
             if {$drift > 10e-6} {
                 error "$name: output moves by [expr {$drift * 1e3}] mV before the first gate falls"
@@ -367,6 +369,7 @@ pertif::main {
 
     # table of the run
     set channel [open [file join $dir residual.md] w]
+    puts $channel "[pertif::setting CORNER], code $code, [pertif::ambient] A of ambient current, $kind.\n"
     puts $channel "| Variant | Output error, mV | P - Q error, mV | P | IREF | VBPT | vbpd | VG | R |"
     puts $channel "|---|---|---|---|---|---|---|---|---|"
     foreach {name figures} $rows {
