@@ -685,3 +685,75 @@ five runs at a time) failed no figure:
 53 also explains the ring of note 42: the output error at READY falls from 3.21 to 1.10 mV at
 ss_cold as COUNT rises from 32 to 48, so it is the common-mode error that PRE leaves while the
 DAC's gate line is still settling, not a coupling in the layout.
+
+## 55 The release left about 1 mV at the output however long the count
+
+With COUNT = 48 the bias has settled (note 53), yet the output error at READY stayed at 1.10 mV
+at ss_cold, so most of it came from the release itself. The residual bench (benches/residual.tcl,
+`make residual`) starts from the operating point with PRE high, or wakes from PD, drops PRE and
+reads the largest output error from READY to the burst as the system bench does. Each variant
+removes one cause: a group of switches moves onto a gate source of its own that falls 20 us
+early or never, one extracted capacitor has an end moved to a supply, or the followers run on a
+held copy of their bias.
+
+On revision 0ad1c67, where PRE gated every switch, the bench of 8ab45af ran on the extracted core
+(`signoff sim review/residual.toml residual --corner ss_cold`, 0 nA, code 12 from its own
+search). Its wake runs gave 1.10, 1.48 and 3.17 mV at the PRE timing of COUNT = 48, 40 and 32,
+against 1.10, 1.49 and 3.21 mV in the count sweep, so the bench sees the same residual. The
+variants below separate it. The last column is the largest move of VBPT, the DAC's gate line,
+from the first switch event to the burst.
+
+| Variant | Change | Output error, mV | VBPT, mV |
+|---|---|---|---|
+| settled | none, bias settled | 1.053 | 1.431 |
+| wake_52 | none, COUNT = 48 | 1.099 | 1.431 |
+| pq_alone | only the P to Q switch opens | 0.134 | 0.000 |
+| pq_late_20 | P to Q opens 20 us after the rest | 0.140 | 1.431 |
+| lowpass_early | low-pass short released 20 us early | 1.079 | 1.452 |
+| no_lowpass | low-pass short never released | 1.251 | 3.461 |
+| boost_early | boost switches released 20 us early | 0.248 | 3.593 |
+| no_boost | boost switches never released | 0.266 | 0.217 |
+| bias_early | low-pass and boost released 3 us early | 0.465 | 1.562 |
+| no_pb_coupling | 11.6 fF from the P boost gate to VBPT moved to VDDA | 0.196 | 0.308 |
+| no_nb_coupling | 9.1 fF from the N boost gate to IREF moved to VSSA | 0.728 | 1.458 |
+| no_pre_coupling | wiring from PRE to VBPT, IREF and vbpd moved | 1.120 | 1.552 |
+| followers_held | followers' bias held | 0.859 | 1.431 |
+
+The boost switches dominated. When they open at PRE, the P boost gate steps and reaches VBPT
+through 11.6 fF of wiring; with that one capacitor moved the error falls from 1.05 to 0.20 mV.
+The N boost gate's 9.1 fF into IREF adds about 0.3 mV. The P to Q switch's own charge is
+0.13 mV, the followers' start about 0.2 mV, the bias still moving at COUNT = 48 about 0.05 mV,
+and the low-pass short's switch nothing. The same bench on the schematic of 0ad1c67, which has
+no wiring, gives 0.22 mV settled and 0.21 mV at COUNT = 48 (`--schematic`, code 11).
+
+Since 5ec41ad the boost and the low-pass short end on FAST, three cycles before PRE, and only the
+P to Q switch stays on PRE. The bench now groups the switches by gate net (PRE, FAST and FASTB)
+and finds them by their drain and source nets, on the extracted core or on the schematic core
+flattened to the extraction's names. `make residual` (ss_cold, schematic core, 0 nA, code 11)
+gave these figures.
+
+| Variant | Change | Output error, mV |
+|---|---|---|
+| settled | none, bias settled | 0.221 |
+| wake_28 | none, COUNT = 24 | 0.234 |
+| wake_52 | none, COUNT = 48 | 0.221 |
+| pq_alone | only the P to Q switch opens | 0.135 |
+| fast_early | FAST falls 20 us before PRE | 0.112 |
+| fast_with_pre | FAST falls with PRE | 0.756 |
+| lowpass_early | low-pass gate released 20 us early | 0.220 |
+| kick_early | IREF kick released 20 us early | 0.221 |
+| boost_early | kick, gate-line and VG boosts released 20 us early | 0.125 |
+| no_boost | kick, gate-line and VG boosts never released | 0.135 |
+| gateline_early | gate-line boost bias alone released 20 us early | 4.466 |
+| vg_early | foot of the VG strings alone released 20 us early | 4.397 |
+| followers_held | followers' bias held | 0.217 |
+
+On the schematic the residual is 0.22 mV: 0.11 to 0.13 mV is the P to Q switch's charge and the
+rest is the bias still moving 3 us after FAST. The low-pass gate, the IREF kick and the followers
+add nothing, and COUNT = 24 is enough. The gate-line and VG boosts share VBPB and VBNB, and
+either released alone leaves 3.2 to 5.2 mV, so they are only read together. Falling with PRE,
+FAST would leave 0.76 mV. The wiring that dominated the old design is not in these figures. On
+the old extracted core a boost released 3 us early still left 0.47 mV (bias_early), so the
+extracted run decides. It waits for the drawn FAST devices, and `make residual
+RESIDUAL_CORE=extracted` then adds the variants that move the capacitors from VBPB to VBPT and
+from VBNB to IREF.
