@@ -688,8 +688,8 @@ DAC's gate line is still settling, not a coupling in the layout.
 
 ## 55 The release left about 1 mV at the output however long the count
 
-With COUNT = 48 the bias has settled (note 53), yet the output error at READY stayed at 1.10 mV
-at ss_cold, so most of it came from the release itself. The residual bench (benches/residual.tcl,
+The output error at READY fell to 1.10 mV at ss_cold with COUNT = 48 (note 53) and hardly lower
+with the bias settled (1.05 mV, below), so it came from the release itself. The residual bench (benches/residual.tcl,
 `make residual`) starts from the operating point with PRE high, or wakes from PD, drops PRE and
 reads the largest output error from READY to the burst as the system bench does. Each variant
 removes one cause: a group of switches moves onto a gate source of its own that falls 20 us
@@ -748,7 +748,7 @@ gave these figures.
 | vg_early | foot of the VG strings alone released 20 us early | 4.397 |
 | followers_held | followers' bias held | 0.217 |
 
-On the schematic the residual is 0.22 mV: 0.11 to 0.13 mV is the P to Q switch's charge and the
+On the schematic the residual is 0.22 mV: 0.11 to 0.14 mV is the P to Q switch's charge and the
 rest is the bias still moving 3 us after FAST. The low-pass gate, the IREF kick and the followers
 add nothing, and COUNT = 24 is enough. The gate-line and VG boosts share VBPB and VBNB, and
 either released alone leaves 3.2 to 5.2 mV, so they are only read together. Falling with PRE,
