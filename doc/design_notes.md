@@ -689,12 +689,12 @@ DAC's gate line is still settling, not a coupling in the layout.
 ## 55 The release left about 1 mV at the output however long the count
 
 The output error at READY fell to 1.10 mV at ss_cold with COUNT = 48 (note 53) and hardly lower
-with the bias settled (1.05 mV, below), so it came from the release itself. The residual bench (benches/residual.tcl,
-`make residual`) starts from the operating point with PRE high, or wakes from PD, drops PRE and
-reads the largest output error from READY to the burst as the system bench does. Each variant
-removes one cause: a group of switches moves onto a gate source of its own that falls 20 us
-early or never, one extracted capacitor has an end moved to a supply, or the followers run on a
-held copy of their bias.
+with the bias settled (1.05 mV, below), so it came from the release itself. The residual bench
+(benches/residual.tcl, `make residual`) starts from the operating point with PRE high, or wakes
+from PD, drops PRE and reads the largest output error from READY to the burst as the system bench
+does. Each variant removes one cause: a group of switches moves onto a gate source of its own that
+falls 20 us early or never, one extracted capacitor has an end moved to a supply, or the followers
+run on a held copy of their bias.
 
 On revision 0ad1c67, where PRE gated every switch, the bench of 8ab45af ran on the extracted core
 (`signoff sim review/residual.toml residual --corner ss_cold`, 0 nA, code 12 from its own
