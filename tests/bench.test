@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches lib pertif_bench.tcl]
+source [file join [file dirname $here] benches lib pertif_residual.tcl]
 
 # sampled sum of sines: {harmonic amplitude ...}
 proc wave {f components {periods 6} {points 200}} {
@@ -207,6 +208,254 @@ test deviation-2 {largest excursion above the reference} -body {
 test deviation-3 {an empty window fails} -body {
     pertif::deviation {0 1} {0 0} 0 5 6
 } -returnCodes error -match glob -result {no samples*}
+
+test release-1 {largest excursion from the mean of the last window} -body {
+    pertif::release_error {0 1 2 3 4 5} {0.0 3.0 -2.0 0.0 1.0 1.0} 1 5 1
+} -result 3.0
+
+test release-2 {an excursion above the baseline counts as well} -body {
+    pertif::release_error {0 1 2 3 4 5} {0.0 -1.0 5.0 0.0 1.0 1.0} 1 5 1
+} -result 4.0
+
+test release-3 {a baseline window longer than the span fails} -body {
+    pertif::release_error {0 1 2 3} {0 0 0 0} 2 3 2
+} -returnCodes error -match glob -result {baseline window*}
+
+test release-4 {a garbled window fails} -body {
+    pertif::release_error {0 1 2 3} {0 0 0 0} 0 3 x
+} -returnCodes error -result {window is not a number: 'x'}
+
+test kick-1 {largest move from the value at the instant, downwards} -body {
+    pertif::kick {0 1 2 3 4} {9.0 5.0 2.0 6.0 5.0} 1 4
+} -result 3.0
+
+test kick-2 {largest move from the value at the instant, upwards} -body {
+    pertif::kick {0 1 2 3 4} {1.0 5.0 7.0 4.0 5.0} 1 4
+} -result 2.0
+
+test kick-3 {an instant before the wave fails} -body {
+    pertif::kick {1 2 3} {0 0 0} 0.5 3
+} -returnCodes error -result {no sample at or before 0.5}
+
+# ----------------------------------------------------------------------------
+# Netlist rewrites
+# ----------------------------------------------------------------------------
+proc core_text {} {
+    global here
+    set channel [open [file join $here cases residual_core.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test devices-1 {devices of the named cell only, with drain, gate and source} -body {
+    lmap device [pertif::cell_devices [core_text] pertif_core] {lindex $device 2}
+} -result {PRE PRE pre PRE IN}
+
+test devices-2 {a missing cell fails} -body {
+    pertif::cell_devices [core_text] pertif_top
+} -returnCodes error -result {subcircuit pertif_top defined 0 times}
+
+test regate-1 {gates moved by drain and source either way round, header on its continuation} -body {
+    lassign [pertif::regate [core_text] pertif_core PRE {{IN Q} {IREF xbias_nb}} gate_x] text names
+    list $names [lmap device [pertif::cell_devices $text pertif_core] {lindex $device 2}] \
+        [lindex [split $text \n] 5]
+} -result {{X3 X9} {gate_x PRE gate_x PRE IN} {+ VBP VBPC gate_x}}
+
+test regate-2 {devices of other cells and other gates stay} -body {
+    lassign [pertif::regate [core_text] pertif_core PRE {{vbpt xbias_vbpd}} gate_x] text names
+    list $names [string match {*X0 VBPT PRE vbpd*} $text] [string match {*X15 Q IN VSSA*} $text]
+} -result {X7 1 1}
+
+test regate-3 {a pair that matches nothing fails} -body {
+    pertif::regate [core_text] pertif_core PRE {{IN IREF}} gate_x
+} -returnCodes error -match glob -result {no device of pertif_core with its gate on PRE*}
+
+test regate-4 {a port that exists already fails} -body {
+    pertif::regate [core_text] pertif_core PRE {{IN Q}} IREF
+} -returnCodes error -result {pertif_core already has a port IREF}
+
+test regate-5 {a garbled pair fails} -body {
+    pertif::regate [core_text] pertif_core PRE {{IN Q VSSA}} gate_x
+} -returnCodes error -result {not a pair of nets: 'IN Q VSSA'}
+
+test recouple-1 {the named end of a coupling moves, the other stays} -body {
+    lassign [pertif::recouple [core_text] pertif_core {xbias_pb vbpt} vbpt VDDA] text names
+    list $names [regexp -line {^Cw2 VDDA xbias_pb 1.16e-14$} $text]
+} -result {Cw2 1}
+
+test recouple-2 {the other end when asked} -body {
+    lassign [pertif::recouple [core_text] pertif_core {IREF xbias_nb} xbias_nb VSSA] text names
+    list $names [regexp -line {^Cw3 IREF VSSA 9.1e-15$} $text]
+} -result {Cw3 1}
+
+test recouple-3 {nets with no capacitor between them fail} -body {
+    pertif::recouple [core_text] pertif_core {IN vbpt} vbpt VDDA
+} -returnCodes error -result {no capacitor of pertif_core between IN and vbpt}
+
+test recouple-4 {an end outside the pair fails} -body {
+    pertif::recouple [core_text] pertif_core {IN PRE} Q VSSA
+} -returnCodes error -result {Q is not one of IN PRE}
+
+proc hier_text {} {
+    global here
+    set channel [open [file join $here cases residual_hier.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc flat_hier {} {
+    lindex [pertif::flatten [hier_text] hier_core] 0
+}
+
+test flatten-1 {instances expanded with the extraction's names, ports mapped} -body {
+    lassign [pertif::flatten [hier_text] hier_core] text count
+    list $count [pertif::cell_devices $text hier_core]
+} -result {2 {{Xxbias_MSW xbias_vbpd FAST vbpt} {Xxbias_MSWP xbias_vbpd xbias_FASTB vbpt}\
+ {Xxbias_MIP xbias_FASTB FAST VDDA} {Xxbias_MIN xbias_FASTB FAST VSSA}\
+ {{Xxbias_MR[1]} xbias_vbpd VDDA xbias_r1} {{Xxbias_MR[0]} xbias_r1 VDDA vbpt}\
+ {Xxbias_CF vbpt VDDA sky130_fd_pr__cap_mim_m3_1} {Xxpdsw_MPRE IN PRE Q}}}
+
+test flatten-2 {parameters kept as written, continuations joined, plain elements kept} -body {
+    set text [flat_hier]
+    list [regexp -line {^Xxbias_MSW .* nf=1 +ad='int\(\(nf\+1\)/2\) \* W/nf \* 0.29'$} $text] \
+        [regexp -line {^Xxbias_CF vbpt VDDA sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=4 m=4$} $text] \
+        [regexp -line {^Ctop vbpt 0 1f$} $text] \
+        [regexp -line {^\.subckt hier_core VDDA VSSA IN Q IREF +PRE FAST$} $text]
+} -result {1 1 1 1}
+
+test flatten-3 {the leaf cells stay defined} -body {
+    lmap device [pertif::cell_devices [flat_hier] leaf_sw] {lindex $device 0}
+} -result XMPRE
+
+test flatten-4 {a flat cell comes back with count 0} -body {
+    lassign [pertif::flatten [core_text] pertif_core] text count
+    list $count [string equal [pertif::cell_devices $text pertif_core] \
+                     [pertif::cell_devices [core_text] pertif_core]]
+} -result {0 1}
+
+test flatten-5 {instances nest, prefixes add up} -body {
+    set text ".subckt inner A B\nXM A G B B nfet W=1\n.ends\n"
+    append text ".subckt outer A B\nxin A mid inner\nxin2 mid B inner\n.ends\n"
+    append text ".subckt top P Q\nxo P Q outer\n.ends\n"
+    lassign [pertif::flatten $text top] flat count
+    list $count [pertif::cell_devices $flat top]
+} -result {3 {{Xxo_xin_M P xo_xin_G xo_mid} {Xxo_xin2_M xo_mid xo_xin2_G Q}}}
+
+test flatten-6 {a missing cell fails} -body {
+    pertif::flatten [hier_text] nocell
+} -returnCodes error -result {subcircuit nocell not found}
+
+test flatten-7 {an instance with a net too few fails} -body {
+    pertif::flatten [string map {{xpdsw VSSA PRE IN Q} {xpdsw VSSA PRE IN}} [hier_text]] hier_core
+} -returnCodes error -result {instance xpdsw of hier_core has 3 nets, leaf_sw has 4 ports}
+
+test flatten-8 {parameters on an instance of the project fail} -body {
+    pertif::flatten [string map {{IN Q leaf_sw} {IN Q leaf_sw w=2}} [hier_text]] hier_core
+} -returnCodes error -result {instance xpdsw of hier_core passes parameters to leaf_sw}
+
+test flatten-9 {an element that cannot be renamed fails} -body {
+    pertif::flatten [string map {{XMPRE P} {VX P 0 1
+XMPRE P}} [hier_text]] hier_core
+} -returnCodes error -result {element 'VX' of leaf_sw cannot be flattened}
+
+test flatten-10 {a cell defined twice fails} -body {
+    pertif::flatten "[hier_text]\n.subckt leaf_sw A\n.ends\n" hier_core
+} -returnCodes error -result {subcircuit leaf_sw defined twice}
+
+# ----------------------------------------------------------------------------
+# Switch groups and variants of the residual bench
+# ----------------------------------------------------------------------------
+set hier_groups {
+    lowpass  {{FAST same {{vbpt xbias_vbpd}}} {xbias_fastb inverse {{vbpt xbias_vbpd}}}}
+    inverter {{FAST same {{xbias_fastb VDDA} {xbias_fastb VSSA}}}}
+    pq       {{PRE same {{IN Q}}}}
+}
+
+test claim-1 {devices of each group by gate and pair, any case} -body {
+    pertif::claim_groups [flat_hier] hier_core $hier_groups
+} -result {lowpass {Xxbias_MSW Xxbias_MSWP} inverter {Xxbias_MIP Xxbias_MIN} pq Xxpdsw_MPRE}
+
+test claim-2 {a gated device in no group fails} -body {
+    pertif::claim_groups [flat_hier] hier_core [dict remove $hier_groups inverter]
+} -returnCodes error -result {devices gated by fast pre xbias_fastb in no group: Xxbias_MIP Xxbias_MIN}
+
+test claim-3 {a pair that takes no device fails} -body {
+    pertif::claim_groups [flat_hier] hier_core \
+        [dict replace $hier_groups pq {{PRE same {{IN Q}}} {PRE same {{IN VSSA}}}}]
+} -returnCodes error -match glob -result {no device of hier_core with its gate on PRE between IN VSSA}
+
+test claim-4 {a device in two groups fails} -body {
+    pertif::claim_groups [flat_hier] hier_core [dict replace $hier_groups again {{PRE same {{Q IN}}}}]
+} -returnCodes error -match glob -result {devices taken by two pairs:*}
+
+test claim-5 {a garbled entry fails} -body {
+    pertif::claim_groups [flat_hier] hier_core [dict replace $hier_groups pq {{PRE up {{IN Q}}}}]
+} -returnCodes error -result {group pq: entry 'PRE up {{IN Q}}' is not {gate same|inverse pairs}}
+
+test move-1 {each sense of a group on a port of its own} -body {
+    lassign [pertif::move_groups [flat_hier] hier_core $hier_groups lowpass] text ports
+    list $ports [lmap device [pertif::cell_devices $text hier_core] {lindex $device 2}] \
+        [regexp -line {^\.subckt hier_core .* FAST gate_lowpass gate_lowpass_b$} $text]
+} -result {{{gate_lowpass lowpass same} {gate_lowpass_b lowpass inverse}}\
+ {gate_lowpass gate_lowpass_b FAST FAST VDDA VDDA VDDA PRE} 1}
+
+test move-2 {ports in the order of the groups asked, either way} -body {
+    set a [lindex [pertif::move_groups [flat_hier] hier_core $hier_groups {pq inverter}] 1]
+    set b [lindex [pertif::move_groups [flat_hier] hier_core $hier_groups {inverter pq}] 1]
+    list $a $b
+} -result {{{gate_pq pq same} {gate_inverter inverter same}} {{gate_inverter inverter same} {gate_pq pq same}}}
+
+test move-3 {nothing to move leaves the text} -body {
+    lassign [pertif::move_groups [flat_hier] hier_core $hier_groups {}] text ports
+    list [string equal $text [flat_hier]] $ports
+} -result {1 {}}
+
+test move-4 {an unknown group fails} -body {
+    pertif::move_groups [flat_hier] hier_core $hier_groups boost
+} -returnCodes error -result {no switch group boost}
+
+test source-1 {a same-sense gate falls at its time} -body {
+    pertif::gate_source gate_x gate_x 2e-5 same
+} -result "vgate_x gate_xs 0 pwl(0 {vdd} 2e-5 {vdd} 2.0005e-05 0)\nrgate_x gate_xs gate_x 1k\n"
+
+test source-2 {an inverse gate rises at its time} -body {
+    pertif::gate_source gate_x gate_x 2e-5 inverse
+} -result "vgate_x gate_xs 0 pwl(0 0 2e-5 0 2.0005e-05 {vdd})\nrgate_x gate_xs gate_x 1k\n"
+
+test source-3 {never holds each sense in its on state} -body {
+    list [pertif::gate_source a a never same] [pertif::gate_source b b never inverse]
+} -result [list "va as 0 {vdd}\nra as a 1k\n" "vb bs 0 0\nrb bs b 1k\n"]
+
+test source-4 {a garbled time fails} -body {
+    pertif::gate_source a a 2us same
+} -returnCodes error -result {gate a: edge time '2us' is not a positive number of seconds}
+
+test source-5 {an unknown sense fails} -body {
+    pertif::gate_source a a 1e-6 low
+} -returnCodes error -result {sense 'low' is neither same nor inverse}
+
+test field-1 {a variant's own value, else the default} -body {
+    set defaults {start settled fast -3 pq net}
+    list [pertif::variant_field {fast -20} fast $defaults] [pertif::variant_field {fast -20} pq $defaults]
+} -result {-20 net}
+
+test field-2 {an unknown key in a variant fails} -body {
+    pertif::variant_field {fats -20} fast {fast -3}
+} -returnCodes error -result {variant field 'fats' is not known}
+
+test field-3 {a variant that is not a dict fails} -body {
+    pertif::variant_field {fast} fast {fast -3}
+} -returnCodes error -result {variant 'fast' is not a list of keys and values}
+
+test event-1 {times, net and never pass} -body {
+    list [pertif::event_time -3 fast] [pertif::event_time net pq] [pertif::event_time never pre]
+} -result {-3 net never}
+
+test event-2 {a garbled time fails} -body {
+    pertif::event_time soon fast
+} -returnCodes error -result {fast 'soon' is neither a time in us, net nor never}
 
 # ----------------------------------------------------------------------------
 # Files and environment

@@ -659,6 +659,313 @@ proc pertif::settle_time {times values final band start} {
     return [expr {[lindex $kept $last_out] - $start}]
 }
 
+# Largest |value - baseline| from..to, the baseline being the mean of the
+# last window seconds before to: the settle figure of the system bench.
+proc pertif::release_error {times values from to window} {
+    foreach name {from to window} {
+        if {![string is double -strict [set $name]]} {
+            error "$name is not a number: '[set $name]'"
+        }
+    }
+    if {$window <= 0 || $to - $window < $from} {
+        error "baseline window $window does not lie within $from to $to"
+    }
+    set baseline [pertif::mean $times $values [expr {$to - $window}] $to]
+    return [pertif::deviation $times $values $baseline $from $to]
+}
+
+# Largest |value - value at the instant at| over at..to, the value at that
+# instant being the last sample at or before it.
+proc pertif::kick {times values at to} {
+    set before ""
+    foreach t $times v $values {
+        if {$t <= $at} {
+            set before $v
+        }
+    }
+    if {$before eq ""} {
+        error "no sample at or before $at"
+    }
+    return [pertif::deviation $times $values $before $at $to]
+}
+
+# ----------------------------------------------------------------------------
+# Netlist rewrites for diagnostic runs
+# ----------------------------------------------------------------------------
+# Device lines of subcircuit cell: {name drain gate source} for each, the
+# nets as written.
+proc pertif::cell_devices {text cell} {
+    set inside 0
+    set found 0
+    set devices {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $fields 1] $cell]
+            if {$inside} {
+                incr found
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+        } elseif {[regexp -nocase {^[xm]} $first] && [llength $fields] >= 6} {
+            lappend devices [lrange $fields 0 3]
+        }
+    }
+    if {$found != 1} {
+        error "subcircuit $cell defined $found times"
+    }
+    return $devices
+}
+
+# Move the gate of every device of cell whose gate is net gate and whose
+# drain and source are one of pairs (either way round, any case) to a new
+# port of cell.  Returns {text names}; a rewrite that moves nothing fails.
+proc pertif::regate {text cell gate pairs port} {
+    set names {}
+    set header -1
+    set found 0
+    set inside 0
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $fields 1] $cell]
+            if {$inside} {
+                incr found
+                if {[lsearch -nocase -exact [lrange $fields 2 end] $port] >= 0} {
+                    error "$cell already has a port $port"
+                }
+                set header $index
+            }
+        } elseif {$inside && [string index $first 0] eq "+" && $header == $index - 1} {
+            set header $index
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^[xm]} $first] && [llength $fields] >= 6
+                  && [string equal -nocase [lindex $fields 2] $gate]} {
+            set terminals [lsort [string tolower [list [lindex $fields 1] [lindex $fields 3]]]]
+            foreach pair $pairs {
+                if {[llength $pair] != 2} {
+                    error "not a pair of nets: '$pair'"
+                }
+                if {$terminals eq [lsort [string tolower $pair]]} {
+                    lset lines $index [join [lreplace $fields 2 2 $port] " "]
+                    lappend names [lindex $fields 0]
+                    break
+                }
+            }
+        }
+        incr index
+    }
+    if {$found != 1} {
+        error "subcircuit $cell defined $found times"
+    }
+    if {[llength $names] == 0} {
+        error "no device of $cell with its gate on $gate between [join $pairs {, }]"
+    }
+    lset lines $header "[lindex $lines $header] $port"
+    return [list [join $lines \n] $names]
+}
+
+# Move the end on net from of every capacitor of cell between the two nets
+# of pair to net to.  Returns {text names}; a rewrite that moves nothing
+# fails.
+proc pertif::recouple {text cell pair from to} {
+    if {[llength $pair] != 2} {
+        error "not a pair of nets: '$pair'"
+    }
+    set side [lsearch -nocase -exact $pair $from]
+    if {$side < 0} {
+        error "$from is not one of $pair"
+    }
+    set names {}
+    set found 0
+    set inside 0
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $fields 1] $cell]
+            if {$inside} {
+                incr found
+            }
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "c" && [llength $fields] >= 4} {
+            set ends [string tolower [lrange $fields 1 2]]
+            if {[lsort $ends] eq [lsort [string tolower $pair]]} {
+                set position [expr {1 + [lsearch -exact $ends [string tolower $from]]}]
+                lset lines $index [join [lreplace $fields $position $position $to] " "]
+                lappend names [lindex $fields 0]
+            }
+        }
+        incr index
+    }
+    if {$found != 1} {
+        error "subcircuit $cell defined $found times"
+    }
+    if {[llength $names] == 0} {
+        error "no capacitor of $cell between [join $pair { and }]"
+    }
+    return [list [join $lines \n] $names]
+}
+
+# Expand every instance in subcircuit cell of a subcircuit defined in text,
+# down to the kit's devices, and return {text count}.  The net n of
+# instance xname becomes xname_n and its device Xd becomes Xxname_d, the
+# names that the extraction of the drawn core gives, so that one rewrite
+# serves both.  Continuation lines are joined throughout.  A text with no
+# such instance comes back as it was, with count 0.
+proc pertif::flatten {text cell} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # subcircuits by lower-case name: {ports body}
+    set cells [dict create]
+    set name ""
+    set first_line -1
+    set last_line -1
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set word [string tolower [lindex $fields 0]]
+        if {$word eq ".subckt"} {
+            set name [string tolower [lindex $fields 1]]
+            if {[dict exists $cells $name]} {
+                error "subcircuit [lindex $fields 1] defined twice"
+            }
+            dict set cells $name [list [lrange $fields 2 end] {}]
+            if {$name eq [string tolower $cell]} {
+                set first_line $index
+            }
+        } elseif {$word eq ".ends"} {
+            if {$name eq [string tolower $cell]} {
+                set last_line $index
+            }
+            set name ""
+        } elseif {$name ne "" && $word ne "" && [string index $word 0] ne "*"} {
+            set entry [dict get $cells $name]
+            lset entry 1 [linsert [lindex $entry 1] end $line]
+            dict set cells $name $entry
+        }
+        incr index
+    }
+    if {$first_line < 0 || $last_line < 0} {
+        error "subcircuit $cell not found"
+    }
+
+    set count 0
+    set flat [pertif::expand_body $cells [string tolower $cell] "" {} count 0]
+    if {$count == 0} {
+        return [list [join $lines \n] 0]
+    }
+    set header [lindex $lines $first_line]
+    set block [concat [list $header] $flat [list ".ends $cell"]]
+    set lines [lreplace $lines $first_line $last_line {*}$block]
+    return [list [join $lines \n] $count]
+}
+
+# Lines of subcircuit name with prefix on its device and internal net names
+# and its ports mapped by ports (lower-case port to net); count is the
+# caller's tally of instances expanded.
+proc pertif::expand_body {cells name prefix ports count_name depth} {
+    upvar 1 $count_name count
+    if {$depth > 20} {
+        error "subcircuit $name nests more than 20 deep"
+    }
+    set out {}
+    foreach line [lindex [dict get $cells $name] 1] {
+        set spans [regexp -all -inline -indices {\S+} $line]
+        set fields {}
+        foreach span $spans {
+            lappend fields [string range $line {*}$span]
+        }
+        set device [lindex $fields 0]
+        switch -- [string tolower [string index $device 0]] {
+            c - r {
+                set last 2
+                set model_at ""
+            }
+            m {
+                set last 4
+                set model_at ""
+            }
+            x {
+                set limit [llength $fields]
+                for {set k 1} {$k < [llength $fields]} {incr k} {
+                    if {[string first = [lindex $fields $k]] >= 0} {
+                        set limit $k
+                        break
+                    }
+                }
+                set model_at [expr {$limit - 1}]
+                set last [expr {$limit - 2}]
+            }
+            default {
+                error "element '$device' of $name cannot be flattened"
+            }
+        }
+        if {$last < 1 || [llength $fields] <= $last} {
+            error "element '$device' of $name has too few fields"
+        }
+        set nets {}
+        foreach net [lrange $fields 1 $last] {
+            set key [string tolower $net]
+            if {[dict exists $ports $key]} {
+                lappend nets [dict get $ports $key]
+            } elseif {$key eq "0"} {
+                lappend nets 0
+            } else {
+                lappend nets $prefix$net
+            }
+        }
+        set model ""
+        if {$model_at ne ""} {
+            set model [string tolower [lindex $fields $model_at]]
+        }
+        if {[dict exists $cells $model]} {
+            if {$model_at != [llength $fields] - 1} {
+                error "instance $device of $name passes parameters to $model"
+            }
+            set inner [lindex [dict get $cells $model] 0]
+            if {[llength $inner] != [llength $nets]} {
+                error "instance $device of $name has [llength $nets] nets, $model has [llength $inner] ports"
+            }
+            set map [dict create]
+            foreach port $inner net $nets {
+                dict set map [string tolower $port] $net
+            }
+            incr count
+            lappend out {*}[pertif::expand_body $cells $model $prefix${device}_ $map count \
+                                [expr {$depth + 1}]]
+            continue
+        }
+        set rest ""
+        if {[llength $fields] > $last + 1} {
+            set rest " [string range $line [lindex $spans $last+1 0] end]"
+        }
+        set renamed [string index $device 0]$prefix[string range $device 1 end]
+        lappend out "$renamed [join $nets { }]$rest"
+    }
+    return $out
+}
+
 # A figure that must reach a floor, such as the current of a bias that started.
 proc pertif::require_at_least {name value floor} {
     if {![string is double -strict $value] || $value != $value} {
