@@ -110,12 +110,15 @@ proc draw_m1_row {x0 yc} {
 # ----------------------------------------------------------------------------
 # Each row is one string of four 0.5/15 devices sharing their contacts, from
 # P (or VG) on the left to Q (or R) on the right.  Neighbouring rows share
-# their gate contacts, so every gate in the block is one VG poly net.
+# their gate contacts, so every gate in the block is one VG poly net.  The
+# boost strings sit below the triode rows, from VG to their own foot (wsb)
+# on a bus under the Q bus, so that wsb leaves the block on the right.
 set string_width   0.5
 set string_length  15.0
 set string_pitch   [expr {$string_length + 0.29}]
 set string_devices 4
 set string_rows    {M2A M3A M2B M3B M2C MDA MDB M3C M2D M3D M2E M3E}
+set boost_rows     {MVA MVB MVC MVD}
 set string_row_pitch 1.05
 set dummy_offset   1.75
 set tap_margin     1.6
@@ -143,20 +146,21 @@ proc draw_string {owner x_left yc} {
 # x_left is the centre of the strings' left contacts, y0 the centre of the
 # lowest active row.  Returns a dict of the block's wiring points.
 proc draw_triode_block {x_left y0} {
-    global string_rows string_row_pitch dummy_offset tap_margin well_margin
+    global string_rows boost_rows string_row_pitch dummy_offset tap_margin well_margin
     global string_pitch string_devices
     set x_right [expr {$x_left + $string_devices * $string_pitch}]
     set rows [llength $string_rows]
+    set first [expr {-[llength $boost_rows]}]
     set y_top [string_row_y $y0 [expr {$rows - 1}]]
-    set dummy_low  [expr {$y0 - $dummy_offset}]
+    set dummy_low  [expr {[string_row_y $y0 $first] - $dummy_offset}]
     set dummy_high [expr {$y_top + $dummy_offset}]
     set ring [list [expr {$x_left - 2.6}] [expr {$dummy_low - $tap_margin}] \
                    [expr {$x_right + 2.6}] [expr {$dummy_high + $tap_margin}]]
     set ring_right [lindex $ring 2]
 
     # strings
-    set row 0
-    foreach owner $string_rows {
+    set row $first
+    foreach owner [concat $boost_rows $string_rows] {
         draw_string $owner $x_left [string_row_y $y0 $row]
         incr row
     }
@@ -166,16 +170,23 @@ proc draw_triode_block {x_left y0} {
     # gate bars, one per shared contact row
     set gate_left  [expr {$x_left + 0.165}]
     set gate_right [expr {$x_right - 0.165}]
-    for {set row -1} {$row < $rows} {incr row} {
+    for {set row [expr {$first - 1}]} {$row < $rows} {incr row} {
         set yg [expr {[string_row_y $y0 $row] + 0.525}]
         paint_rect m1 $gate_left [expr {$yg - 0.115}] $gate_right [expr {$yg + 0.115}]
     }
 
     # string ends
-    set row 0
-    foreach owner $string_rows {
+    set row $first
+    foreach owner [concat $boost_rows $string_rows] {
         set yc [string_row_y $y0 $row]
-        if {[string match MD* $owner]} {
+        if {$owner in $boost_rows} {
+            # boost diode: drain onto the gate bar above, foot onto the wsb bus
+            paint_rect m1 [expr {$x_left - 0.115}] $yc [expr {$x_left + 0.3}] [expr {$yc + 0.64}]
+            paint_rect m1 [expr {$x_right - 0.115}] [expr {$yc - 0.25}] \
+                [expr {$x_right + 1.25}] [expr {$yc + 0.25}]
+            draw_via via1 [expr {$x_right + 0.87}] [expr {$yc - 0.13}] \
+                [expr {$x_right + 1.13}] [expr {$yc + 0.13}]
+        } elseif {[string match MD* $owner]} {
             # diode: drain onto the gate bar above, source to the tap ring (R)
             paint_rect m1 [expr {$x_left - 0.115}] $yc [expr {$x_left + 0.3}] [expr {$yc + 0.64}]
             paint_rect m1 [expr {$x_right - 0.115}] [expr {$yc - 0.25}] \
@@ -204,6 +215,9 @@ proc draw_triode_block {x_left y0} {
     set bus_high [expr {$y_top + 0.4}]
     paint_rect m2 [expr {$x_left - 1.4}] $bus_low [expr {$x_left - 0.6}] $bus_high
     paint_rect m2 [expr {$x_right + 0.6}] $bus_low [expr {$x_right + 1.4}] $bus_high
+    set wsb_low  [expr {[string_row_y $y0 $first] - 0.4}]
+    set wsb_high [expr {[string_row_y $y0 -1] + 0.4}]
+    paint_rect m2 [expr {$x_right + 0.6}] $wsb_low [expr {$x_right + 1.4}] $wsb_high
 
     # VG out of the block on metal3, from the gate bar between the top two rows
     set yv [expr {[string_row_y $y0 [expr {$rows - 2}]] + 0.525}]
@@ -217,7 +231,7 @@ proc draw_triode_block {x_left y0} {
     deep_nwell {*}$well
 
     return [dict create x_left $x_left x_right $x_right y_bottom $y0 y_top $y_top \
-        dummy_high $dummy_high vg_y $yv ring $ring well $well]
+        dummy_high $dummy_high vg_y $yv ring $ring well $well wsb [list $wsb_low $wsb_high]]
 }
 
 # ----------------------------------------------------------------------------
@@ -398,15 +412,71 @@ set vssa_trunk    {299.0 303.0}
 set rail_vssa     {-6.0 -4.0}
 set rail_vdda     {-3.0 -1.0}
 set r_line        {25.6 26.4}
-set feed_x        93.0
-set sink_xy       {113.0 22.5}
-set sink_step     18.5
 set filter_bottom -8.0
+
+# Gate-bias feeds (PMOS, drain on VG) and sinks (two NMOS in series from R),
+# each unit in its own guard ring, with its gate down to the core channel
+set feeds         {MP 93.0 VBP  MVF_1 152.0 VBPB  MVF_0 172.0 VBPB}
+set sinks         {MS 113.0 VBN  MVSA 192.0 VBNB  MVSB 229.0 VBNB}
+set feed_y        18.025
+set sink_y        22.5
+set sink_step     18.5
+set switch_x      86.0
+
+# Gate down to the lower edge of the cell, where the core channel runs
+proc gate_down {device} {
+    lassign [dict get $device gate] gx gy
+    terminal_up $gx $gy
+    paint_rect m2 [expr {$gx - 0.25}] $::filter_bottom [expr {$gx + 0.25}] $gy
+    return $gx
+}
+
+# Source and guard ring joined, then down to a supply rail
+proc ring_down {device rail} {
+    lassign [tie_to_ring $device right] x y
+    lassign $rail low high
+    terminal_up $x $y
+    paint_rect m2 [expr {$x - 0.25}] [expr {$low + 0.2}] [expr {$x + 0.25}] $y
+    draw_via via2 [expr {$x - 0.15}] [expr {$low + 0.4}] [expr {$x + 0.15}] [expr {$high - 0.4}]
+}
+
+# Feed unit: drain up to metal3 for VG, source and ring to VDDA.  Returns
+# the drain x and the gate x.
+proc draw_feed {name x} {
+    set feed [draw_small_device sky130_fd_pr__pfet_01v8 $name $x $::feed_y \
+        $::bias_unit_width $::bias_unit_length]
+    lassign [dict get $feed left] dx dy
+    terminal_up $dx $dy m3
+    ring_down $feed $::rail_vdda
+    return [list $dx [gate_down $feed]]
+}
+
+# Sink stack R, middle node, VSSA: the upper unit's drain rises to the R
+# line and the lower unit's source and ring go to VSSA.  Returns the R x
+# and both gate x.
+proc draw_sink {name x} {
+    set upper [draw_small_device sky130_fd_pr__nfet_01v8 ${name}_1 $x $::sink_y \
+        $::bias_unit_width $::bias_unit_length]
+    set lower [draw_small_device sky130_fd_pr__nfet_01v8 ${name}_0 [expr {$x + $::sink_step}] $::sink_y \
+        $::bias_unit_width $::bias_unit_length]
+    lassign [dict get $upper left] sx sy
+    terminal_up $sx $sy
+    paint_rect m2 [expr {$sx - 0.25}] $sy [expr {$sx + 0.25}] [lindex $::r_line 1]
+    lassign [dict get $upper right] ax ay
+    lassign [dict get $lower left] bx by
+    terminal_up $ax $ay
+    terminal_up $bx $by
+    paint_rect m2 $ax [expr {$ay - 0.2}] $bx [expr {$ay + 0.2}]
+    set ring_gap [list [lindex [dict get $upper ring] 1] [lindex [dict get $lower ring] 0]]
+    paint_rect m1 [expr {[lindex $ring_gap 0] - 0.2}] [expr {$::sink_y + 0.45}] \
+        [expr {[lindex $ring_gap 1] + 0.2}] [expr {$::sink_y + 0.75}]
+    ring_down $lower $::rail_vssa
+    return [list $sx [gate_down $upper] [gate_down $lower]]
+}
 
 proc draw_filter {} {
     global m1_row_x m1_row_y strings_x strings_y cap_x p_spine q_spine vssa_trunk
-    global rail_vssa rail_vdda r_line feed_x sink_xy sink_step filter_bottom
-    global bias_unit_width bias_unit_length
+    global rail_vssa rail_vdda r_line filter_bottom feeds sinks switch_x
     global drain_bar gate_bar source_bus
     set yM $m1_row_y
 
@@ -454,45 +524,55 @@ proc draw_filter {} {
     paint_rect m2 [expr {$x_right + 0.6}] [expr {$strings_y - 0.4}] [expr {$x_right + 1.4}] $q_high
     draw_via via1 [expr {$x_right + 0.7}] [expr {$q_low + 0.1}] [expr {$x_right + 1.3}] [expr {$q_high - 0.1}]
 
-    # R: replica gate bar down to the strings' upper dummy and the sink
+    # feeds onto VG, sinks from R
+    set gates {}
+    set yv [dict get $triode vg_y]
+    set vg_end [expr {$x_right + 2.3}]
+    foreach {name x net} $feeds {
+        lassign [draw_feed $name $x] dx gx
+        set vg_end [expr {max($vg_end, $dx + 0.3)}]
+        lappend gates $net $gx
+    }
+    set r_end 0.0
+    foreach {name x net} $sinks {
+        lassign [draw_sink $name $x] sx upper lower
+        set r_end [expr {max($r_end, $sx + 0.25)}]
+        lappend gates $net $upper $net $lower
+    }
+
+    # VG: strings to the feed drains on metal3
+    paint_rect m3 [expr {$x_right + 1.6}] [expr {$yv - 0.35}] $vg_end [expr {$yv + 0.35}]
+
+    # R: replica gate bar down to the strings' upper dummy, and on to the sinks
     lassign $r_line r1 r2
     set replica [dict get $row replica]
     set rx [expr {[lindex $replica 2] + 3.0}]
     paint_rect m1 $rx $r1 [expr {$rx + 1.0}] [expr {$yM + [lindex $gate_bar 0]}]
     draw_via via1 [expr {$rx + 0.2}] [expr {$r1 + 0.1}] [expr {$rx + 0.8}] [expr {$r2 - 0.1}]
-    paint_rect m2 [expr {$x_right + 1.6}] $r1 [expr {$rx + 1.0}] $r2
+    paint_rect m2 [expr {$x_right + 1.6}] $r1 [expr {max($rx + 1.0, $r_end)}] $r2
     set yd [dict get $triode dummy_high]
     paint_rect m2 [expr {$x_right + 1.6}] [expr {$yd - 0.3}] [expr {$x_right + 2.3}] $r2
     draw_via via1 [expr {$x_right + 1.75}] [expr {$yd - 0.2}] [expr {$x_right + 2.15}] [expr {$yd + 0.2}]
 
-    # VG: strings to the feed drain on metal3
-    set yv [dict get $triode vg_y]
-    set feed [draw_small_device sky130_fd_pr__pfet_01v8 MP $feed_x $yv \
-        $bias_unit_width $bias_unit_length]
-    lassign [dict get $feed left] dx dy
-    terminal_up $dx $dy m3
-    paint_rect m3 [expr {$x_right + 1.6}] [expr {$yv - 0.35}] [expr {$dx + 0.3}] [expr {$yv + 0.35}]
-
-    # sink: two units in series, R to ms1 to VSSA, gates out to the bottom
-    lassign $sink_xy sink_x sink_y
-    set sink_top [draw_small_device sky130_fd_pr__nfet_01v8 MS_1 $sink_x $sink_y \
-        $bias_unit_width $bias_unit_length]
-    set sink [draw_small_device sky130_fd_pr__nfet_01v8 MS_0 [expr {$sink_x + $sink_step}] $sink_y \
-        $bias_unit_width $bias_unit_length]
-    lassign [dict get $sink_top left] sx sy
+    # foot switch of the boost strings: wsb from their bus, R up to the R
+    # line, ring tied to VSSA below the source
+    lassign $rail_vssa s1 s2
+    lassign [dict get $triode wsb] wsb_low wsb_high
+    set wy [on_grid [expr {($wsb_low + $wsb_high) / 2.0}]]
+    set switch [draw_small_device sky130_fd_pr__nfet_01v8 MVW $switch_x $wy 1.0 0.15]
+    lassign [dict get $switch left] dx dy
+    terminal_up $dx $dy
+    paint_rect m2 [expr {$x_right + 1.0}] [expr {$wy - 0.15}] $dx [expr {$wy + 0.15}]
+    lassign [dict get $switch right] sx sy
     terminal_up $sx $sy
-    paint_rect m2 [expr {$sx - 0.25}] $sy [expr {$sx + 0.25}] $r2
-    lassign [dict get $sink_top right] ax ay
-    lassign [dict get $sink left] bx by
-    terminal_up $ax $ay
-    terminal_up $bx $by
-    paint_rect m2 $ax [expr {$ay - 0.2}] $bx [expr {$ay + 0.2}]
-    set ring_gap [list [lindex [dict get $sink_top ring] 1] [lindex [dict get $sink ring] 0]]
-    paint_rect m1 [expr {[lindex $ring_gap 0] - 0.2}] [expr {$sink_y + 0.45}] \
-        [expr {[lindex $ring_gap 1] + 0.2}] [expr {$sink_y + 0.75}]
-    lassign [dict get $sink_top gate] gx gy
-    terminal_up $gx $gy
-    paint_rect m2 [expr {$gx - 0.25}] $filter_bottom [expr {$gx + 0.25}] $gy
+    paint_rect m2 [expr {$sx - 0.13}] $sy [expr {$sx + 0.13}] $r2
+    set ring_x [lindex [dict get $switch ring] 1]
+    set ty [expr {$wy - 0.75}]
+    paint_rect m1 [expr {$ring_x - 0.18}] [expr {$ty - 0.2}] [expr {$ring_x + 0.18}] [expr {$ty + 0.2}]
+    terminal_up $ring_x $ty
+    paint_rect m2 [expr {$ring_x - 0.13}] [expr {$s1 + 0.2}] [expr {$ring_x + 0.13}] $ty
+    draw_via via2 [expr {$ring_x - 0.15}] [expr {$s1 + 0.4}] [expr {$ring_x + 0.15}] [expr {$s2 - 0.4}]
+    lappend gates FAST [gate_down $switch]
 
     # supplies: rails on metal3 along the bottom, VSSA trunk on the right
     lassign $rail_vssa s1 s2
@@ -509,34 +589,26 @@ proc draw_filter {} {
     # deep n-well ring on the left down to VDDA
     set well [dict get $triode well]
     set wx [expr {[lindex $well 0] - 0.03}]
-    paint_rect m1 [expr {$wx - 0.2}] [expr {$d1 + 0.2}] [expr {$wx + 0.2}] [expr {[lindex $well 1] + 0.7}]
+    paint_rect m1 [expr {$wx - 0.2}] [expr {$d1 + 0.2}] [expr {$wx + 0.2}] \
+        [expr {max([lindex $well 1] + 0.7, $d2 - 0.2)}]
     draw_via via1 [expr {$wx - 0.13}] [expr {$d1 + 0.4}] [expr {$wx + 0.13}] [expr {$d2 - 0.4}]
     paint_rect m2 [expr {$wx - 0.3}] [expr {$d1 + 0.2}] [expr {$wx + 0.3}] [expr {$d2 - 0.2}]
     draw_via via2 [expr {$wx - 0.15}] [expr {$d1 + 0.4}] [expr {$wx + 0.15}] [expr {$d2 - 0.4}]
 
-    # feed and sink rings to the rails, gates to the bottom edge
-    foreach {device rail} [list $feed $rail_vdda $sink $rail_vssa] {
-        lassign [tie_to_ring $device right] gx gy
-        lassign $rail r_low r_high
-        terminal_up $gx $gy
-        paint_rect m2 [expr {$gx - 0.25}] [expr {$r_low + 0.2}] [expr {$gx + 0.25}] $gy
-        draw_via via2 [expr {$gx - 0.15}] [expr {$r_low + 0.4}] [expr {$gx + 0.15}] [expr {$r_high - 0.4}]
-        lassign [dict get $device gate] gx gy
-        terminal_up $gx $gy
-        paint_rect m2 [expr {$gx - 0.25}] $filter_bottom [expr {$gx + 0.25}] $gy
-    }
-
-    # labels
+    # labels, a gate of each bias net at the bottom edge
     port_label IN   m4 $p1 [expr {$p_tap + 2.0}] $p2 [expr {$p_tap + 4.0}]
     port_label Q    m4 $q1 [expr {$yM}] $q2 [expr {$yM + 2.0}]
     port_label VG   m3 [expr {$x_right + 4.0}] [expr {$yv - 0.35}] [expr {$x_right + 5.0}] [expr {$yv + 0.35}]
     port_label R    m2 [expr {$x_right + 4.0}] $r1 [expr {$x_right + 5.0}] $r2
     port_label VDDA m3 $p1 $d1 [expr {$p1 + 2.0}] $d2
     port_label VSSA m3 $p1 $s1 [expr {$p1 + 2.0}] $s2
-    set feed_gate [lindex [dict get $feed gate] 0]
-    set sink_gate [lindex [dict get $sink gate] 0]
-    port_label VBP  m2 [expr {$feed_gate - 0.25}] $filter_bottom [expr {$feed_gate + 0.25}] [expr {$filter_bottom + 0.5}]
-    port_label VBN  m2 [expr {$sink_gate - 0.25}] $filter_bottom [expr {$sink_gate + 0.25}] [expr {$filter_bottom + 0.5}]
+    set labelled {}
+    foreach {net x} $gates {
+        if {$net in $labelled} continue
+        lappend labelled $net
+        port_label $net m2 [expr {$x - 0.25}] $filter_bottom [expr {$x + 0.25}] [expr {$filter_bottom + 0.5}]
+    }
+    return [dict create gates $gates]
 }
 
 # ----------------------------------------------------------------------------
@@ -764,9 +836,9 @@ proc short_row_width {type devices} {
 # ----------------------------------------------------------------------------
 # NMOS mirror: every output is a stack of a top and a bottom unit, placed
 # point-symmetric about the array's centre in the two middle columns, with
-# the input MN1 in the middle row; the boost stacks fill the outer columns
-# the same way.  Each entry: top unit, its drain, the middle node, bottom
-# unit.
+# the input MN1 in the middle row; the boost stacks fill two columns on
+# each side the same way.  Each entry: top unit, its drain, the middle
+# node, bottom unit.
 set mirror_pairs {
     MN2T_1 vbpd n2 MN2B_1
     MN3T   VBCT n3 MN3B
@@ -776,7 +848,7 @@ set mirror_pairs {
     MN4T   VBP  n4 MN4B
     MN5T   VBPC n5 MN5B
 }
-set bias_trunks {pb vbpd VBPT VBCT VBP VBPC IREF PD PRE PDB VDDA VSSA}
+set bias_trunks {VBPB vbpd VBPT VBCT VBP VBPC IREF PD FAST PDB VDDA VSSA VBNB}
 
 # Gate-line low-pass: 20 units in series, four to a row in five rows,
 # with their bodies on vbpd in an isolated p-well
@@ -790,69 +862,80 @@ proc draw_bias {} {
     set nfet sky130_fd_pr__nfet_01v8
     set x0 1.0
 
-    # NMOS mirror rows, from the bottom up
+    # NMOS mirror rows, from the bottom up; the middle row's boost slots
+    # are dummies
     set rows {}
     set pairs [lmap {top drain mid bottom} $mirror_pairs {list $top $drain $mid $bottom}]
+    set boost 0
     for {set r 0} {$r < 7} {incr r} {
         lassign [lindex $pairs $r] top drain mid -
         lassign [lindex $pairs [expr {6 - $r}]] - - other bottom
         if {$r == 3} {
-            set boost_top -
-            set boost_bottom -
+            set boost_top {- -}
+            set boost_bottom {- -}
         } else {
-            set boost_top [list MNBT_$r vbpd nbs nb]
-            set boost_bottom [list MNBB_$r nbs VSSA nb]
+            set outer [expr {$boost + 6}]
+            set boost_top [list [list MNBT_$outer vbpd nbs VBNB] [list MNBT_$boost vbpd nbs VBNB]]
+            set boost_bottom [list [list MNBB_$boost nbs VSSA VBNB] [list MNBB_$outer nbs VSSA VBNB]]
+            incr boost
         }
-        lappend rows [list $boost_top [list $top $drain $mid IREF] \
-            [list $bottom $other VSSA IREF] $boost_bottom]
+        lappend rows [concat $boost_top [list [list $top $drain $mid IREF] \
+            [list $bottom $other VSSA IREF]] $boost_bottom]
     }
 
-    # PMOS diode units: boost, input, boost, and the VBCT diode stack
+    # PMOS diode units: two boost columns on each side of the input, and
+    # the VBCT diode stack
     set diodes {}
     for {set r 0} {$r < 3} {incr r} {
         set stack [lindex {{MDP1 dp1 VDDA VBCT} {MDP0 dp1 VBCT VBCT} -} $r]
-        lappend diodes [list [list MPB_$r VDDA p2 pb] [list MP2_$r p2 VDDA vbpd] \
-            [list MPB_[expr {$r + 3}] VDDA p2 pb] $stack]
+        lappend diodes [list \
+            [list MPB_[expr {$r + 6}] VDDA p2 VBPB] [list MPB_$r VDDA p2 VBPB] \
+            [list MP2_$r p2 VDDA vbpd] \
+            [list MPB_[expr {$r + 3}] VDDA p2 VBPB] [list MPB_[expr {$r + 9}] VDDA p2 VBPB] $stack]
     }
 
     set switches_n {
-        {MZN 1    0.5  IREF VSSA PD   {d d u}}
-        {MSN 0.42 0.15 IREF nb   PRE  {d d u}}
-        {MZB 0.42 0.5  nb   VSSA PREB {d d u}}
-        {MIN 0.42 0.5  PREB VSSA PRE  {u d u}}
-        {MSP 0.42 0.15 vbpd pb   PRE  {d u u}}
-        {MSW 0.42 0.15 vbpd VBPT PRE  {d u u}}
+        {MSW  0.42 0.15 vbpd  VBPT  FAST  {d u u}}
+        {MZN  1    0.5  IREF  VSSA  PD    {d d u}}
+        {MSN  0.42 0.15 IREF  VBNB  FAST  {d d u}}
+        {MZB  0.42 0.5  VBNB  VSSA  FASTB {d d u}}
+        {MIN  0.42 0.5  FASTB VSSA  FAST  {u d u}}
+        {MSP  0.42 0.15 vbpd  VBPB  FAST  {d u u}}
+        {MKD  0.42 0.5  kick1 kick2 PDB   {u u u}}
+        {MKN  0.42 0.5  kick2 IREF  vbpd  {u d d}}
     }
     set switches_p {
-        {MIP  0.42 0.5  VDDA PREB PRE  {u d d}}
-        {MZPB 0.42 0.5  VDDA pb   PRE  {u d d}}
-        {MZT  1    0.5  VDDA VBPT PDB  {u d u}}
-        {MZD  1    0.5  VDDA vbpd PDB  {u u u}}
-        {MZC  1    0.5  VDDA VBCT PDB  {u u u}}
-        {MZP  1    0.5  VDDA VBP  PDB  {u u u}}
-        {MZPC 1    0.5  VDDA VBPC PDB  {u u u}}
-        {MPC2 1    0.25 p2   vbpd VBCT {u u u}}
-        {MPC4 0.5  1    p4   VBP  VBPC {u u u}}
-        {MP4  0.42 4    VDDA p4   VBP  {u u u}}
-        {MDQ3 0.42 4    VDDA dq1  VBPC {u u u}}
-        {MDQ2 0.42 4    dq1  dq2  VBPC {u u u}}
-        {MDQ1 0.42 4    dq2  dq3  VBPC {u u u}}
-        {MDQ0 0.42 4    dq3  VBPC VBPC {u u u}}
+        {MSWP 0.42 0.15 vbpd VBPT  FASTB {u d d}}
+        {MIP  0.42 0.5  VDDA FASTB FAST  {u d d}}
+        {MZPB 0.42 0.5  VDDA VBPB  FAST  {u d d}}
+        {MKP  0.42 1    VDDA kick1 FASTB {u d d}}
+        {MZT  1    0.5  VDDA VBPT  PDB   {u d u}}
+        {MZD  1    0.5  VDDA vbpd  PDB   {u u u}}
+        {MZC  1    0.5  VDDA VBCT  PDB   {u u u}}
+        {MZP  1    0.5  VDDA VBP   PDB   {u u u}}
+        {MZPC 1    0.5  VDDA VBPC  PDB   {u u u}}
+        {MPC2 1    0.25 p2   vbpd  VBCT  {u u u}}
+        {MPC4 0.5  1    p4   VBP   VBPC  {u u u}}
+        {MP4  0.42 4    VDDA p4    VBP   {u u u}}
+        {MDQ3 0.42 4    VDDA dq1   VBPC  {u u u}}
+        {MDQ2 0.42 4    dq1  dq2   VBPC  {u u u}}
+        {MDQ1 0.42 4    dq2  dq3   VBPC  {u u u}}
+        {MDQ0 0.42 4    dq3  VBPC  VBPC  {u u u}}
     }
 
     # from the bottom up: mirror, NMOS switches, PMOS switches and
     # followers' bias, PMOS diodes, low-pass string, filter capacitor
     set y 0.0
-    set c1 [channel {VSSA IREF nb nbs vbpd VBCT VBP VBPC} \
+    set c1 [channel {VSSA IREF VBNB nbs vbpd VBCT VBP VBPC} \
         [expr {$y + [unit_grid_height $nfet $unit_w [llength $rows]] + $row_spacing}]]
     set y [expr {[channel_top $c1] + $row_spacing}]
     set switch_n_y $y
     set y [expr {$y + [short_row_height $nfet $switches_n] + $row_spacing}]
-    set c2 [channel {PD PRE PREB pb VBPT} $y]
+    set c2 [channel {PD PDB kick2 kick1 FASTB VBPT VBPB FAST} $y]
     set y [expr {[channel_top $c2] + $row_spacing}]
     set switch_p_y $y
     set y [expr {$y + [short_row_height $pfet $switches_p] + $row_spacing}]
-    set c3 [channel {VDDA PDB vbpd VBCT VBP VBPC p2 p4 dq1 dq2 dq3 pb} $y]
+    set c3 [channel {PDB VBP VBPC p4 dq1 dq2 dq3 VDDA vbpd VBCT p2 VBPB} $y]
     set diode_y [expr {[channel_top $c3] + $row_spacing}]
     set y [expr {$diode_y + [unit_grid_height $pfet $unit_w [llength $diodes]] + $row_spacing}]
     set c4 [channel {VDDA vbpd VBPT} $y]
@@ -872,7 +955,7 @@ proc draw_bias {} {
     finish_lines
 
     dict for {net trunk} $trunks {
-        if {$net in {pb vbpd}} continue
+        if {$net eq "vbpd"} continue
         lassign $trunk x low high
         port_label $net m2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$low + 0.5}]
     }
@@ -1026,10 +1109,10 @@ proc draw_filter_cap {x0 y0} {
 # draw_<block> into its own cell, whose outline is then placed on the
 # lower-left corner of its region.
 set floorplan {
-    bias   {0.0    20.0 121.0 131.0}
-    trim   {122.0  40.0 222.0 150.0}
-    pdsw   {198.0  21.0 222.0  34.0}
-    filter {224.0   2.0 527.0 170.0}
+    bias   {0.0    20.0 159.0 132.0}
+    trim   {160.0  40.0 260.0 150.0}
+    pdsw   {236.0  21.0 260.0  34.0}
+    filter {262.0   2.0 565.0 170.0}
 }
 set core_cells {
     bias   pertif_bias
@@ -1038,10 +1121,11 @@ set core_cells {
     filter pertif_filter
 }
 set core_rails     {VSSA {4.0 6.0} VDDA {7.0 9.0}}
-set core_nets      {VBPT IREF VBCT PD PRE PDB TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC}
+set core_nets      {VBPT IREF FAST VBPB VBNB VBCT PD PRE PDB TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC}
 set core_channel_y 10.0
-set core_ports     {IREF PD PRE TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC}
+set core_ports     {IREF PD PRE FAST TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC}
 set trim_to_core   {VBP VBPT VBPC VBCT}
+set filter_to_core {VBP VBPT VBN IREF}
 set r_landing_y    14.0
 
 proc place_cell {cell name x y} {
@@ -1097,7 +1181,7 @@ proc check_floorplan {} {
 proc draw_core {} {
     global core_cells core_rails core_nets core_channel_y core_ports trim_to_core block_pins
     global p_spine q_spine m1_row_x m1_row_y gate_bar pdsw_lines pdsw_span
-    global feed_x sink_xy sink_step strings_x r_landing_y
+    global filter_to_core strings_x r_landing_y
     foreach {block cell} $core_cells {
         dict set origins $block [place_block $block $cell]
     }
@@ -1116,7 +1200,7 @@ proc draw_core {} {
     foreach block {bias trim} {
         lassign [dict get $origins $block] ox oy
         dict for {pin trunk} [dict get $block_pins $block] {
-            if {$pin in {pb vbpd P R}} continue
+            if {$pin in {vbpd P R}} continue
             lassign $trunk x low
             set net $pin
             if {$block eq "trim" && [dict exists $trim_to_core $pin]} {
@@ -1176,12 +1260,11 @@ proc draw_core {} {
     paint_rect m2 [expr {$xr - 0.15}] [expr {$yr - 0.15}] [expr {$ring_x + 0.15}] [expr {$yr + 0.15}]
     via1_at $ring_x $yr
 
-    # gate-bias feed and sink gates onto the core channel
-    foreach {net x} [list VBPT [expr {$fx + $feed_x}] \
-                          IREF [expr {$fx + [lindex $sink_xy 0]}] \
-                          IREF [expr {$fx + [lindex $sink_xy 0] + $sink_step}]] {
-        via2_at $x [dict get $lines $net]
-        land $net [dict get $lines $net] $x
+    # gate-bias feed, sink and switch gates onto the core channel
+    foreach {pin x} [dict get $block_pins filter gates] {
+        set net [expr {[dict exists $filter_to_core $pin] ? [dict get $filter_to_core $pin] : $pin}]
+        via2_at [expr {$fx + $x}] [dict get $lines $net]
+        land $net [dict get $lines $net] [expr {$fx + $x}]
     }
 
     # ports: control and bias lines at the west edge
