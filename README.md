@@ -213,17 +213,20 @@ build/layout (it is not committed), and `make layout-png` draws doc/pertif_core_
 
 ![pertif_core layout](doc/pertif_core_layout.png)
 
-The core measures 527.0 by 165.8 um. M1 is drawn in fingers with dummies; the trim legs and the
-mirrors are unit arrays in common centroid with dummies; M2, M3 and the gate-bias diode strings
-share one common-centroid row; C1 and C2 are interleaved arrays of equal MIM units with their
-bottom plates on VSSA. M2, M3 and the diode sit in isolated p-wells in deep n-well. Extraction
-gives 54.8 fF between P and Q, 44 fF of it inside M1's finger row (design note 19).
+The core measures 565.0 by 165.8 um (93,680 um², as LVS reports it in the run of revision
+eb45eb9 below). M1 is drawn in fingers with dummies; the trim legs and the mirrors are unit
+arrays in common centroid with dummies, the FAST boost units in columns of their own beside
+them; M2, M3 and the gate-bias diode strings share one common-centroid row, with the four VG
+boost strings below it in the same isolated p-well; C1 and C2 are interleaved arrays of equal MIM
+units with their bottom plates on VSSA. M2, M3 and the diode sit in isolated p-wells in deep
+n-well. Extraction gives 54.8 fF between P and Q, 44 fF of it inside M1's finger row (design
+note 19).
 
 `signoff run signoff/pertif_core.toml` checks DRC, LVS and extraction of the core and its row
 core_peak, the peak of v(P) - v(Q) over the photodiode current at code 8 (96 to 104 dBOhm), and
-catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. In the same CI
-run it ended SIGNOFF PASS with core_peak at 100.71, 101.06 and 100.51 dBOhm at tt, ss_cold and
-ff_hot.
+catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. On revision
+eb45eb9 (`-j 2`, 30 s) it ended SIGNOFF PASS with core_peak at 100.77, 101.12 and 100.58 dBOhm
+at tt, ss_cold and ff_hot, from the extracted core.
 
 ## 8 Use
 

@@ -685,3 +685,14 @@ five runs at a time) failed no figure:
 53 also explains the ring of note 42: the output error at READY falls from 3.21 to 1.10 mV at
 ss_cold as COUNT rises from 32 to 48, so it is the common-mode error that PRE leaves while the
 DAC's gate line is still settling, not a coupling in the layout.
+
+## 55 The FAST boost devices in the drawn core
+
+With the twelve-unit boost arrays, MSWP and the IREF kick chain added to the bias, the PMOS
+switch row found no place clear of the diode array's drops into the channel above it, because
+the lines of the array's own nets (VDDA, vbpd, VBCT, p2, VBPB) lay low in the channel and its
+tracks ran down across the row's drops. Those lines now sit at the top of the channel and the row
+places at once. The two new VG feeds, first drawn 19 um apart, left 1.2 um between their n-wells
+and failed nwell.2a (one error in KLayout and in Magic, `signoff run signoff/pertif_core.toml
+--only drc,lvs`); at 20 um they pass. The bias is now 158 um wide, 38 um wider than before, and
+the core's width grew from 527.0 to 565.0 um (run of revision eb45eb9).
