@@ -224,9 +224,11 @@ note 19).
 
 `signoff run signoff/pertif_core.toml` checks DRC, LVS and extraction of the core and its row
 core_peak, the peak of v(P) - v(Q) over the photodiode current at code 8 (96 to 104 dBOhm), and
-catches the planted layout fault tests/faults/trim_p_via_missing.patch by LVS. On revision
-eb45eb9 (`-j 2`, 30 s) it ended SIGNOFF PASS with core_peak at 100.77, 101.12 and 100.58 dBOhm
-at tt, ss_cold and ff_hot, from the extracted core.
+catches two planted faults: tests/faults/trim_p_via_missing.patch by LVS, and
+tests/faults/m3_q_end_open.patch, which leaves M3's Q ends open in the schematic and the layout
+alike, by core_peak. On revision 8a5dc5b (`-j 2`, 30 s) it ended SIGNOFF PASS with core_peak at
+100.77, 101.12 and 100.58 dBOhm at tt, ss_cold and ff_hot, from the extracted core, and at
+105.47, 105.90 and 105.17 dBOhm with the M3 fault applied (design note 56).
 
 ## 8 Use
 

@@ -696,3 +696,18 @@ places at once. The two new VG feeds, first drawn 19 um apart, left 1.2 um betwe
 and failed nwell.2a (one error in KLayout and in Magic, `signoff run signoff/pertif_core.toml
 --only drc,lvs`); at 20 um they pass. The bias is now 158 um wide, 38 um wider than before, and
 the core's width grew from 527.0 to 565.0 um (run of revision eb45eb9).
+
+## 56 A planted M3 fault that reaches the extracted core
+
+The retired fault m3_gate_on_body (note 38) tied M3's gates to R in the schematic only, and the
+filter rows simulate the extracted core, so it no longer reached them. It cannot be drawn as it
+stands: neighbouring triode rows share their gate contacts, so the M3 rows have no gate poly of
+their own to tie to R. The planted fault m3_q_end_open cuts M3 off in another way that both
+views can carry. The last source label of each M3 string reads m3a4 to m3e4 in place of Q, and
+the layout leaves out the via from each M3 row's Q end to the Q bus, so LVS still matches (320
+devices, on a copy of revision 8a5dc5b with the patch applied). With M3 carrying no current,
+core_peak reads 105.47, 105.90 and 105.17 dBOhm at tt, ss_cold and ff_hot against 100.77, 101.12
+and 100.58 dBOhm without it, so the row (at most 104 dBOhm) fails at every corner (`signoff run
+signoff/pertif_core.toml` of revision 8a5dc5b, extracted core). The rise is 4.6 to 4.8 dB, where the
+ideal peak formula gives 6 dB for a halved conductance. M1's output conductance at P, which that
+formula leaves out and which does not halve, is the likely reason; no run has separated it.
