@@ -239,7 +239,7 @@ proc draw_triode_block {x_left y0} {
 # ----------------------------------------------------------------------------
 # Rows 0 and 3 hold C1 (P), rows 1 and 2 hold C2 (Q); the P channels run
 # below row 0 and above row 3, the Q channel between rows 1 and 2.  The
-# three spare slots are dummies with both plates on VSSA.
+# five spare slots are dummies with both plates on VSSA.
 set cap_size      25.0
 set cap_pitch_x   27.5
 set cap_pitch_y   26.5
@@ -247,9 +247,9 @@ set cap_columns   9
 set channel_height 3.0
 set channel_gap   0.7
 set cap_owners [concat \
-    [lrepeat 9 C1] \
+    [lrepeat 4 C1] DUMMY [lrepeat 4 C1] \
     [lrepeat 4 C2] DUMMY [lrepeat 4 C2] \
-    [lrepeat 4 C2] DUMMY [lrepeat 4 C2] \
+    [lrepeat 4 C2] DUMMY [lrepeat 3 C2] DUMMY \
     [lrepeat 4 C1] DUMMY [lrepeat 4 C1]]
 
 # Unit geometry from the kit's cell, relative to the unit origin

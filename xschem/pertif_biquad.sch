@@ -219,11 +219,11 @@ C {devices/lab_pin.sym} 2020 430 0 1 {name=l42 sig_type=std_logic lab=m3e1,m3e2,
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l43 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l44 sig_type=std_logic lab=R}
 T {same string as M2A} 2090 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 650 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=17 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 650 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 0 620 0 1 {name=l45 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 0 680 0 1 {name=l46 sig_type=std_logic lab=VSSA}
-T {17 units of 1.27 pF; with the 5 pF photodiode C1 is about 27 pF} 60 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 650 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
+T {16 units of 1.27 pF; with the 5 pF photodiode C1 is about 25 pF; one unit less than 17 puts the trimmed code mid-range at every corner} 60 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 650 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 500 620 0 1 {name=l47 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 500 680 0 1 {name=l48 sig_type=std_logic lab=VSSA}
-T {16 units; Cb = C2 + Cgs1, so k = Cb/C1 is about 1} 560 630 0 0 0.2 0.2 {}
+T {15 units; Cb = C2 + Cgs1, so k = Cb/C1 is about 1} 560 630 0 0 0.2 0.2 {}
