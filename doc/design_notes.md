@@ -783,3 +783,18 @@ and 100.58 dBOhm without it, so the row (at most 104 dBOhm) fails at every corne
 signoff/pertif_core.toml` of revision 8a5dc5b, extracted core). The rise is 4.6 to 4.8 dB, where the
 ideal peak formula gives 6 dB for a halved conductance. M1's output conductance at P, which that
 formula leaves out and which does not halve, is the likely reason; no run has separated it.
+
+## 58 The trimmed code sat at the top of the range at ss_cold
+
+With C1 of 17 units and C2 of 16, the search picked codes 12 to 13 at ss_cold, 9 to 10 at tt and
+6 to 7 at ff_hot over 20 mismatch samples on the extracted core, so the slow corner kept no
+margin to the top of the range. The upward span (27.4 %) and the downward span (51 %) are both
+counted from code 8, and f0 at code 8 was too low at every corner. Raising Iu or the fixed leg of
+the DAC would have moved the codes down but raised the active current at the mid code, and a
+larger fixed leg also shrinks the upward span below its 25 % row. C1 and C2 now have one unit
+fewer each (16 and 15), so f0 rises by about two codes at every code and current. From the
+schematic the ss_cold codes fell from 11 to 12 to 9 to 10 over 10 samples, and peak (101.0 to
+101.9 dBOhm), bandwidth (45.6 to 60.3 kHz) and spans (27.35 % up) stayed inside their rows (ac
+and trim benches, `--schematic`, scratch copy). On the extracted core, `signoff sim
+signoff/pertif.toml trim --samples 10` of the change gave code 8 at tt, 10 to 11 at ss_cold and 6
+at ff_hot, and the row trim_code_mismatch now asks for 2 to 13.
