@@ -4,10 +4,9 @@
 source [file join [file dirname [info script]] lib pertif_bench.tcl]
 
 # code, wake count and timeline, seconds; the count is the system bench's,
-# because the bias gate line settles only while PRE is high (design notes,
-# "The gate line settles only while PRE is high")
+# so the bias has been boosted and released as in a real wake
 set code        8
-set count       48
+set count       24
 set period      1e-6
 set release     2e-6
 set from        60e-6

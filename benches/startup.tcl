@@ -8,7 +8,7 @@ set ramp        10e-6
 set stop        120e-6
 set final_from  110e-6
 set band        1e-3
-set count       48
+set count       24
 set code        8
 
 # Both supplies and every static pin ramp together from 0; the reference

@@ -4,11 +4,11 @@
 source [file join [file dirname [info script]] lib pertif_bench.tcl]
 
 # wake count and timeline, seconds.  The burst starts 47.6 us after the
-# earliest READY (at 110 us for COUNT = 48) and runs 70 us.  The tone is
+# earliest READY (at 86 us for COUNT = 24) and runs 70 us.  The tone is
 # taken from its last three periods, 40 us in, where the ring-up (time
 # constant 1/(pi BW), under 8 us) has decayed below 0.5 %.  make count-sweep
 # sets other counts through PERTIF_COUNT.
-set count       48
+set count       24
 set period      1e-6
 
 # PD falls 0.1 us before a rising clock edge.  The reset then comes free

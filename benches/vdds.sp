@@ -6,15 +6,15 @@ PERTIF vdds bench: switched sequencer supply through the wake count
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
 
-* count 48, as in the system bench
+* count 24, as in the system bench
 vc0    c0s 0 0
 rc0    c0s count0 1k
 rc1    c0s count1 1k
 rc2    c0s count2 1k
-rc3    c0s count3 1k
+rc5    c0s count5 1k
 vc1    c1s 0 {vddd}
+rc3    c1s count3 1k
 rc4    c1s count4 1k
-rc5    c1s count5 1k
 * CLK source, typed out by scripts/clock_pwl.tcl
 vclk  clks 0 pwl( 0 0 500n {vddd*0} 500.25n {vddd*0.05} 500.5n {vddd*0.1} 500.75n {vddd*0.15}
 + 501n {vddd*0.2} 501.25n {vddd*0.25} 501.5n {vddd*0.3} 501.75n {vddd*0.35} 502n {vddd*0.4}
