@@ -152,8 +152,8 @@ of which the higher VT of the short channel takes back about 3.5x
 L=0.5 keeps the input near 0.35 pF
 body on OUT (own well), so the gain is near 1} -160 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -260 60 0 0 {name=MSH
-L=2
-W=10
+L=4
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,9 +169,11 @@ C {devices/lab_pin.sym} -240 30 0 1 {name=l29 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -280 60 0 0 {name=l30 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} -240 90 0 1 {name=l31 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -240 60 0 1 {name=l32 sig_type=std_logic lab=VSSA}
-T {MSH: W=10 L=2, weak inversion at 0.3 uA
+T {MSH: W=12 L=4, weak inversion at 0.3 uA
 saturated from about 4 UT of VDS
-its VGS (X about 0.5 V) keeps MIN saturated} -160 20 0 0 0.3 0.3 {}
+its VGS (X about 0.5 V) keeps MIN saturated
+48 um2 of gate for low 1/f noise; W/L of 3 keeps X
+as high as W=10 L=2 did, so OUT does not drop} -160 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 60 0 0 {name=MPD
 L=0.5
 W=0.42
@@ -192,12 +194,14 @@ C {devices/lab_pin.sym} -680 90 0 1 {name=l35 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -680 60 0 1 {name=l36 sig_type=std_logic lab=VSSA}
 T {MPD: pulls X and SG to VSSA while PD is high
 minimum width, L=0.5 for low leakage on X} -880 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -120 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -120 0 0 {name=CC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -150 0 1 {name=l37 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 560 -90 0 1 {name=l38 sig_type=std_logic lab=VSSA}
-T {CC: 40 x 40 um, about 3.3 pF, dominant pole at X
+T {CC: 70 x 70 um, about 10 pF, dominant pole at X
 MIN and MSH carry the same current and so have the same gm,
-which needs CC well above the 2 pF load (52 deg margin)
+which needs CC well above the 2 pF load (70 deg margin)
+5x the load damps the loop's peak near 200 kHz, where
+MIN and MSH put most of their noise (3.3 pF: 106 uVrms)
 bottom plate (c1) on VSSA} 680 -150 0 0 0.3 0.3 {}
 C {devices/capa.sym} 560 100 0 0 {name=CW1
 m=1
