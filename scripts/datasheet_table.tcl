@@ -19,6 +19,7 @@ set rows {
     trim_span_up        "Trim span up"                    "f0(code 15) / f0(code 8) - 1"                "extracted core"
     thd                 "Total harmonic distortion"       "50 nA peak at 100 kHz, trimmed"              "extracted core"
     output_noise        "Output noise"                    "1 kHz to 1 MHz, .noise estimate"             "extracted core"
+    output_noise_goal   "Output noise, own goal"          "1 kHz to 1 MHz, .noise estimate"             "extracted core"
     main_corners        "Transimpedance at 100 kHz"       "whole IP woken by the sequencer"             "extracted core and schematics"
     main_typical        "Transimpedance at 100 kHz"       "the same, tt only"                           "extracted core and schematics"
     active_current      "Active supply current"           "tt, code 8, READY high, reference excluded"  "extracted core and schematics"
