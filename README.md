@@ -83,10 +83,12 @@ give the range over both.
 | sequencer_setup_fast, sequencer_hold_fast | at least 0 ns | 799.16 ns, 0.20 ns | flow |
 | output_noise (stretch) | at most 150 uVrms | 104.6 uVrms | noise |
 
-Six rows are the project's own, beside the specification's. Two guard the gate bias of the
+Seven rows are the project's own, beside the specification's. Two guard the gate bias of the
 triode strings (design review R-1) at codes 0, 8 and 15, one the trim range under mismatch, one
 the sequencer's switched supply, and two the followers: their gain, and the drain-source voltage
-of their shunt device over all 16 codes (design review RV-3). They come from the same run.
+of their shunt device over all 16 codes (design review RV-3). They come from the same run. The
+seventh, output_noise_goal, holds the output noise to 100 uVrms at every corner. It was added
+after that run and is not in the table below.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
@@ -97,6 +99,8 @@ of their shunt device over all 16 codes (design review RV-3). They come from the
 | buffer_gain, follower gain at 100 kHz | at least 0.9 | 1.031 | model |
 | buffer_headroom, shunt device VDS in thermal voltages | at least 4 | 3.28 (0 nA), 3.51 (100 nA), missed | buffer_dc |
 
+output_noise_goal is met at tt and ss_cold and missed at ff_hot, 109.5 uVrms on the schematic
+core (design note 55), and stands in signoff/pending with that figure.
 buffer_headroom is missed at codes 0 and 1 at every corner; codes 2 to 15 meet it. Three sizings
 of the follower were tried and each traded the row against the bandwidth spread (design note 50),
 so the row stands in signoff/pending with its best figure, and `signoff run signoff/pertif.toml`
@@ -171,6 +175,7 @@ benches on its schematic (design note 29).
 | input-referred VDDA ripple at 100 kHz, nA/V | present (extracted core) | 123.7 | 160.6 | 132.8 |
 | output noise, uVrms | first design (schematic) | 291.6 | 271.8 | 326.3 |
 | output noise, uVrms | present (extracted core) | 104.6 | 96.2 | 116.6 |
+| output noise, uVrms | larger follower CC, design note 55 (schematic) | 98.0 | 90.1 | 109.5 |
 
 Over 20 mismatch samples at ss_cold the untrimmed f0 at code 8 spread from 76 to 102 kHz in the
 first design, and spreads from 87.0 to 90.3 kHz now (scratch runs of the core and followers,

@@ -685,3 +685,79 @@ five runs at a time) failed no figure:
 53 also explains the ring of note 42: the output error at READY falls from 3.21 to 1.10 mV at
 ss_cold as COUNT rises from 32 to 48, so it is the common-mode error that PRE leaves while the
 DAC's gate line is still settling, not a coupling in the layout.
+
+## 55 The followers set the output noise
+
+The output noise was 106.1 uVrms at tt, 97.3 at ss_cold and 118.4 at ff_hot (noise bench,
+`signoff sim signoff/pertif.toml noise --schematic`, schematic core). A split by device, the same
+deck with the integrated contribution of every device printed (`noise ... 1` and the noise2
+plot, scratch run under build/), gave the two followers 69 % of the power at tt. The table gives
+the contributions at tt before and after the fix, in uV^2.
+
+| Device | Before | After |
+|---|---|---|
+| xbufn input device MIN | 2474.1 | 1902.0 |
+| xbufp input device MIN | 2298.3 | 1660.5 |
+| M1 | 1650.5 | 1599.8 |
+| xbufp shunt device MSH | 1185.1 | 1140.0 |
+| xbufn shunt device MSH | 1139.2 | 1206.6 |
+| xbufn current units MP1 to MP3 | 371.2 | 190.8 |
+| xbufp current units MP1 to MP3 | 340.9 | 159.7 |
+| M2 and M3, 20 devices | 1328.2 | 1331.9 |
+| pertif_trim | 249.6 | 241.9 |
+| pertif_bias | 165.9 | 130.6 |
+| pertif_gbias | 48.9 | 49.2 |
+| total | 11252 (106.1 uVrms) | 9613 (98.0 uVrms) |
+
+MIN and MSH each carry 0.3 uA in weak inversion, and the kit's model gives each about 1.9 times
+2qI of drain noise, 54 nV/rtHz at the output. MIN's noise reaches the output as if it were at
+the follower's input, so it follows the follower's gain, which peaked by 0.7 dB near 190 kHz.
+MSH's noise is held down by the loop below its crossover and shows above it. Both put most of
+their power between 100 and 400 kHz, outside the filter's band but inside the 1 MHz of the row.
+In a simple model the integrated noise of one follower is about (1.9 n kT / 2)(1/CC + 2/CL)
+whatever its current, so the current is no lever and only the capacitances are.
+
+The fix raises CC on X from 40 x 40 um (3.3 pF) to 63 x 63 um (8.2 pF), which damps the loop
+(phase margin 52.6 to 67.5 deg at tt) and removes the peak, and makes MSH 12/4 in place of
+10/2, which halves its 1/f noise (134 to 66 and 77 uV^2 at tt) and keeps X, and so OUT, where
+it was. The table compares the two designs (`signoff sim` at the three corners, schematic core,
+0 and 100 nA where the bench runs both; figures are tt / ss_cold / ff_hot, the worst over codes
+and ambient currents).
+
+| Figure | Before | After |
+|---|---|---|
+| output noise, uVrms | 106.08 / 97.31 / 118.43 | 98.05 / 90.07 / 109.49 |
+| follower phase margin, deg | 52.6 / 54.7 / 50.6 | 67.5 / 69.6 / 65.3 |
+| follower gain at 100 kHz (model bench) | 1.031 / 1.036 / 1.024 | 1.042 / 1.040 / 1.040 |
+| bandwidth spread, % | 3.52 / 3.77 / 2.72 | 6.44 / 4.51 / 9.08 |
+| bandwidth spread, tt, 20 samples, % | 0.47 to 3.26 | 2.94 to 8.01 |
+| THD, % | 0.617 / 0.639 / 0.582 | 0.537 / 0.536 / 0.527 |
+| model f0 error, % | 0.710 / 0.552 / 0.856 | 0.587 / 0.513 / 0.830 |
+| shunt device VDS at code 0, UT | 3.277 / 3.115 / 3.456 | 3.280 / 3.115 / 3.462 |
+| input-referred VDDA ripple, nA/V | 12.5 / 66.3 / 9.3 | 11.2 / 58.8 / 8.5 |
+| active current, uA | 4.819 / 4.377 / 5.567 | 4.819 / 4.377 / 5.567 |
+| output error at READY, 0 nA, mV | 0.240 / 0.221 / 0.270 | 0.228 / 0.223 / 0.258 |
+| output error after PRE, boost bench, mV | 0.247 / 0.440 / 0.279 | 0.235 / 0.421 / 0.265 |
+
+The bandwidth spread grows because the slower follower lags more at the upper codes, which gives
+a larger negative input conductance (note 50) and narrows their bandwidth. On the extracted core
+the bandwidth rises with the code instead (doc/trim_sweep.md), so the two trends oppose there;
+the extracted run was not made here.
+
+Row output_noise_goal holds the noise to 100 uVrms at every corner and misses at ff_hot. Three
+attempts were recorded with scratch copies of the noise, ac, boost and buffer_dc decks that
+signoff wrote, the follower's netlist edited and the core from its schematic:
+
+| Attempt | Change | Noise, tt / ss_cold / ff_hot, uVrms | Outcome |
+|---|---|---|---|
+| 1 | CC 8.2 pF on X, MSH 12/4 | 98.05 / 90.07 / 109.49 | kept |
+| 1 | CC 10 pF on X, MSH 12/4 | 96.60 / 88.86 / 107.76 | X still rings when PRE falls at ss_cold: 1.44 mV of output error in the boost bench |
+| 2 | CC 6.1 pF from X to OUT and 2.1 pF on OUT, a low-pass without the loop's zero | 88.07 / not run / 99.28 | bandwidth spread 43.8 % at tt and 50.2 % at ff_hot |
+| 3 | CC 20 pF on X, MSH 12/4 | 92.38 / 85.36 / 102.55 | X is at 0.31 of 0.54 V when PRE falls at ss_cold, 10.6 mV in the boost bench |
+| 3 | CC 40 pF on X, MSH 12/4 | 89.78 / 83.23 / 99.29 | X is at 0.46 of 0.54 V 78 us after PD release, past the 60 us wake |
+| 3 | attempt 1 and a half unit (50 nA) in each follower | 96.88 / 89.02 / 108.26 | OUT falls by 5 mV, shunt device VDS 2.90 UT at code 0, ss_cold |
+
+X starts from VSSA at each wake and only the follower's 0.3 uA charges CC, so CC is bounded by the
+25 us of FAST, and a larger current costs headroom that the row buffer_headroom already lacks.
+The core gives about 4400 uV^2 of the 12000 at ff_hot, so the followers would need less than half
+their present noise there. The row stands in signoff/pending with 109.5 uVrms at ff_hot.
