@@ -194,14 +194,15 @@ C {devices/lab_pin.sym} -680 90 0 1 {name=l35 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -680 60 0 1 {name=l36 sig_type=std_logic lab=VSSA}
 T {MPD: pulls X and SG to VSSA while PD is high
 minimum width, L=0.5 for low leakage on X} -880 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -120 0 0 {name=CC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -120 0 0 {name=CC model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -150 0 1 {name=l37 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 560 -90 0 1 {name=l38 sig_type=std_logic lab=VSSA}
-T {CC: 70 x 70 um, about 10 pF, dominant pole at X
+T {CC: 63 x 63 um, about 8.2 pF, dominant pole at X
 MIN and MSH carry the same current and so have the same gm,
-which needs CC well above the 2 pF load (70 deg margin)
-5x the load damps the loop's peak near 200 kHz, where
+which needs CC well above the 2 pF load (66 deg margin)
+4x the load damps the loop's peak near 200 kHz, where
 MIN and MSH put most of their noise (3.3 pF: 106 uVrms)
+no larger: 0.3 uA must charge X within the 25 us of FAST
 bottom plate (c1) on VSSA} 680 -150 0 0 0.3 0.3 {}
 C {devices/capa.sym} 560 100 0 0 {name=CW1
 m=1
