@@ -10,7 +10,7 @@ CORNER     ?= tt
 CONVERGENCE_CORNER ?= ss_cold
 
 .PHONY: all build netlists seq flow typical test signoff review crossings convergence count-sweep layout \
-        layout-check layout-png trim-sweep datasheet datasheet-table gnuplot clean
+        layout-check layout-png trim-sweep datasheet datasheet-figures datasheet-table gnuplot clean
 
 all: build
 
@@ -175,6 +175,23 @@ datasheet: trim-sweep gnuplot
 	@echo "datasheet: curves"
 	@tclsh scripts/datasheet_plots.tcl build/signoff/ds.sweep build/signoff/ds.response \
 	  build/signoff/ds.system doc/datasheet.md $(DATASHEET_COMMIT)
+
+# Output levels, offset, input-referred noise and untrimmed f0 for section 4 of
+# the datasheet; SIM_FLAGS=--schematic runs them without the extracted core.
+SIM_FLAGS ?=
+
+datasheet-figures: build
+	@mkdir -p $(DATASHEET_LOGS)
+	signoff sim review/datasheet.toml levels --corner $(DATASHEET_CORNERS) --at iamb=0,100n \
+	  --samples 0 -j 2 $(SIM_FLAGS) --out build/signoff/ds.levels > $(DATASHEET_LOGS)/levels.txt
+	signoff sim review/datasheet.toml levels --at iamb=0,100n --samples 20 -j 2 $(SIM_FLAGS) \
+	  --out build/signoff/ds.offset > $(DATASHEET_LOGS)/offset.txt
+	signoff sim signoff/pertif.toml noise --corner $(DATASHEET_CORNERS) -j 2 $(SIM_FLAGS) \
+	  --out build/signoff/ds.noise > $(DATASHEET_LOGS)/noise.txt
+	signoff sim review/datasheet.toml untrimmed --corner ss_cold --samples 20 -j 2 $(SIM_FLAGS) \
+	  --out build/signoff/ds.untrimmed > $(DATASHEET_LOGS)/untrimmed.txt
+	@grep -h -E '^(levels|noise|untrimmed|row)' $(DATASHEET_LOGS)/levels.txt \
+	  $(DATASHEET_LOGS)/offset.txt $(DATASHEET_LOGS)/noise.txt $(DATASHEET_LOGS)/untrimmed.txt
 
 # Electrical characteristics from a sign-off run folder, RUN=.../signoff/pertif
 datasheet-table:

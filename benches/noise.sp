@@ -44,5 +44,16 @@ noise v(outp,outn) iph dec 50 1k 1meg
 setplot noise2
 let vn = onoise_total*1e6
 echo "vn_uvrms = $&vn"
+set vn_uvrms = "$&vn"
+
+* input-referred: the band's output noise over the peak transimpedance
+save outp outn
+ac dec 400 10k 1meg
+let z = mag(v(outp)-v(outn))
+meas ac zpeak max z
+let zdb = db(zpeak)
+let in_na = $vn_uvrms*1e-6/zpeak*1e9
+echo "ztrans_peak_dbohm = $&zdb"
+echo "in_narms = $&in_na"
 .endc
 .end
