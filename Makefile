@@ -182,16 +182,18 @@ SIM_FLAGS ?=
 
 datasheet-figures: build
 	@mkdir -p $(DATASHEET_LOGS)
+	@status=0; \
 	signoff sim review/datasheet.toml levels --corner $(DATASHEET_CORNERS) --at iamb=0,100n \
-	  --samples 0 -j 2 $(SIM_FLAGS) --out build/signoff/ds.levels > $(DATASHEET_LOGS)/levels.txt
+	  --samples 0 -j 2 $(SIM_FLAGS) --out build/signoff/ds.levels > $(DATASHEET_LOGS)/levels.txt || status=1; \
 	signoff sim review/datasheet.toml levels --at iamb=0,100n --samples 20 -j 2 $(SIM_FLAGS) \
-	  --out build/signoff/ds.offset > $(DATASHEET_LOGS)/offset.txt
+	  --out build/signoff/ds.offset > $(DATASHEET_LOGS)/offset.txt || status=1; \
 	signoff sim signoff/pertif.toml noise --corner $(DATASHEET_CORNERS) -j 2 $(SIM_FLAGS) \
-	  --out build/signoff/ds.noise > $(DATASHEET_LOGS)/noise.txt
+	  --out build/signoff/ds.noise > $(DATASHEET_LOGS)/noise.txt || status=1; \
 	signoff sim review/datasheet.toml untrimmed --corner ss_cold --samples 20 -j 2 $(SIM_FLAGS) \
-	  --out build/signoff/ds.untrimmed > $(DATASHEET_LOGS)/untrimmed.txt
-	@grep -h -E '^(levels|noise|untrimmed|row)' $(DATASHEET_LOGS)/levels.txt \
-	  $(DATASHEET_LOGS)/offset.txt $(DATASHEET_LOGS)/noise.txt $(DATASHEET_LOGS)/untrimmed.txt
+	  --out build/signoff/ds.untrimmed > $(DATASHEET_LOGS)/untrimmed.txt || status=1; \
+	grep -h -E '^(levels|noise|untrimmed|row)' $(DATASHEET_LOGS)/levels.txt $(DATASHEET_LOGS)/offset.txt \
+	  $(DATASHEET_LOGS)/noise.txt $(DATASHEET_LOGS)/untrimmed.txt; \
+	exit $$status
 
 # Electrical characteristics from a sign-off run folder, RUN=.../signoff/pertif
 datasheet-table:
