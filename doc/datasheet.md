@@ -133,6 +133,53 @@ tt.
 The run did not meet buffer_headroom (missed on the schematic).
 <!-- end characteristics -->
 
+The figures below come from `make datasheet-figures SIM_FLAGS=--schematic` at commit 2f82890,
+whose runs are in build/signoff/ds.levels, ds.offset, ds.noise and ds.untrimmed. They simulate the
+core and the followers from their schematics. Without SIM_FLAGS the target runs the same benches
+on the extracted core, which was not done for these tables.
+
+### 4.1 Output level
+
+The DC level of OUTP and OUTN is the input common mode of the ADC. It is one VGS of the follower's
+input device below P and Q, so it rises with the trim code and the ambient current. The table gives
+it at codes 0, 8 and 15 from the levels bench (review/datasheet.toml). OUTP and OUTN agree to
+within 0.01 mV at every point without mismatch, so one value is given for both.
+
+| Corner  | Ambient, nA | Code 0, mV | Code 8, mV | Code 15, mV |
+| ------- | ----------: | ---------: | ---------: | ----------: |
+| tt      |           0 |      84.83 |     148.35 |      169.94 |
+| tt      |         100 |      90.80 |     149.68 |      170.73 |
+| ss_cold |           0 |      73.33 |     131.42 |      151.21 |
+| ss_cold |         100 |      79.31 |     132.75 |      152.01 |
+| ff_hot  |           0 |     102.38 |     174.69 |      199.18 |
+| ff_hot  |         100 |     108.39 |     176.00 |      199.97 |
+
+### 4.2 Output offset
+
+Over 20 fixed-seed mismatch samples at tt, code 8, the DC offset v(OUTP) - v(OUTN) spans -2.11 to
+2.75 mV with a mean of 0.08 mV and a standard deviation of 1.43 mV, at 0 and at 100 nA of ambient
+current alike (levels bench, row output_offset_mismatch of review/datasheet.toml). The offset
+comes from the followers' input devices, since P and Q sit at the same DC level.
+
+### 4.3 Input-referred noise
+
+The input-referred noise is the output noise from 1 kHz to 1 MHz (row output_noise) divided by the
+peak transimpedance at code 8, both from the same run of the noise bench. The noise is a .noise
+estimate.
+
+| Corner  | Output noise, uVrms | Peak transimpedance, dBOhm | Input-referred noise, nA rms |
+| ------- | ------------------: | -------------------------: | ---------------------------: |
+| tt      |               98.05 |                     101.61 |                        0.815 |
+| ss_cold |               90.07 |                     101.86 |                        0.727 |
+| ff_hot  |              109.49 |                     101.51 |                        0.920 |
+
+### 4.4 Centre frequency before trim
+
+Over 20 fixed-seed mismatch samples at ss_cold, f0 at code 8 before any trim spans 86.72 to
+91.23 kHz with a standard deviation of 1.25 kHz (untrimmed bench, row f0_untrimmed_mismatch of
+review/datasheet.toml). The trim must reach 100 kHz from every sample, which row
+trim_code_mismatch checks at every corner.
+
 ## 5 Typical performance curves
 
 `make datasheet` remakes the curves below from runs of its own.
