@@ -759,5 +759,5 @@ signoff wrote, the follower's netlist edited and the core from its schematic:
 
 X starts from VSSA at each wake and only the follower's 0.3 uA charges CC, so CC is bounded by the
 25 us of FAST, and a larger current costs headroom that the row buffer_headroom already lacks.
-The core gives about 4400 uV^2 of the 12000 at ff_hot, so the followers would need less than half
+The core gives about 4200 uV^2 of the 12000 at ff_hot, so the followers would need less than half
 their present noise there. The row stands in signoff/pending with 109.5 uVrms at ff_hot.
