@@ -206,9 +206,10 @@ proc via3_at {x y} {
 # Channels
 # ----------------------------------------------------------------------------
 # A channel is a stack of metal3 lines, one per net, given as a dict of net
-# and centre y.  Vertical wires land on a line with a via2 and leave their
-# x in the register; finish_lines paints every line over the x range that
-# was used, so no line runs further than its last landing.
+# and centre y; a net named "-" leaves its place empty.  Vertical wires land
+# on a line with a via2 and leave their x in the register; finish_lines
+# paints every line over the x range that was used, so no line runs further
+# than its last landing.
 set line_half  0.2
 set line_pitch 0.7
 set landings   [dict create]
@@ -218,7 +219,7 @@ proc channel {nets y0} {
     set lines [dict create]
     set y [expr {$y0 + $::line_pitch / 2.0}]
     foreach net $nets {
-        dict set lines $net [on_grid $y]
+        if {$net ne "-"} {dict set lines $net [on_grid $y]}
         set y [expr {$y + $::line_pitch}]
     }
     return $lines
@@ -262,7 +263,38 @@ proc drop_to_line {net x y lines} {
     vertical $x $y $line
 }
 
+# Shield lines are channel entries named after their supply with a suffix
+# (VSSA/1).  Each one runs as far as the lines on either side of it, and is
+# tied by a trunk of its supply or by the caller.  shield_lines lands the
+# shields of one channel, so that a trunk can find them; finish_lines
+# extends every shield again once the trunks have landed.
+proc shield_net {net} {
+    return [lindex [split $net /] 0]
+}
+
+proc shield_lines {lines} {
+    dict for {net y} $lines {
+        if {[string first / $net] >= 0} {extend_shield $net $y}
+    }
+}
+
+proc extend_shield {net y} {
+    set xs {}
+    dict for {key others} $::landings {
+        lassign $key neighbour yn
+        if {$neighbour eq $net || abs($yn - $y) > $::line_pitch + 0.01} continue
+        lappend xs {*}$others
+    }
+    if {[llength $xs] == 0} {error "shield $net has no line beside it"}
+    land $net $y [tcl::mathfunc::min {*}$xs]
+    land $net $y [tcl::mathfunc::max {*}$xs]
+}
+
 proc finish_lines {} {
+    dict for {key xs} $::landings {
+        lassign $key net y
+        if {[string first / $net] >= 0} {extend_shield $net $y}
+    }
     dict for {key xs} $::landings {
         lassign $key net y
         set low  [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
@@ -275,23 +307,29 @@ proc finish_lines {} {
 
 # Joins every line of the given nets by one metal2 trunk each, placed from
 # x0 on at the trunk pitch (negative to go left), and returns net ->
-# {x low high} of each trunk.
+# {x low high} of each trunk.  A net named "-" leaves its place empty.
 proc join_lines {nets x0 {pitch 0.6}} {
     set trunks [dict create]
     set x $x0
     foreach net $nets {
+        if {$net eq "-"} {
+            set x [expr {$x + $pitch}]
+            continue
+        }
         set ys {}
         dict for {key xs} $::landings {
-            if {[lindex $key 0] eq $net} {lappend ys [lindex $key 1]}
+            if {[shield_net [lindex $key 0]] eq $net} {lappend ys [lindex $key 1]}
         }
         if {[llength $ys] == 0} {error "no line of net $net to join"}
         set low  [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
         paint_rect m2 [expr {$x - 0.15}] [expr {$low - 0.19}] [expr {$x + 0.15}] [expr {$high + 0.19}]
         vertical $x $low $high
-        foreach y [lsort -unique -real $ys] {
+        dict for {key xs} $::landings {
+            lassign $key line y
+            if {[shield_net $line] ne $net} continue
             via2_at $x $y
-            land $net $y $x
+            land $line $y $x
         }
         dict set trunks $net [list [on_grid $x] $low $high]
         set x [expr {$x + $pitch}]

@@ -696,7 +696,7 @@ proc draw_pdsw {} {
 # Iu, one stack to a row, in a second array with the same row order.
 set trim_rows    {F D C D B D C D A D C D B D C D F}
 set trim_gates   {F VDDA A TRIM0 B TRIM1 C TRIM2 D TRIM3}
-set trim_trunks  {VBP VBPC VDDA VSSA TRIM0 TRIM1 TRIM2 TRIM3}
+set trim_trunks  {VDDA VBP VSSA VBPC TRIM0 TRIM1 TRIM2 TRIM3}
 
 # N-tap strips on both sides of the middle row keep every unit within the
 # 15 um of a tap that latch-up rule LU.3 allows, and keep the rows
@@ -848,7 +848,7 @@ set mirror_pairs {
     MN4T   VBP  n4 MN4B
     MN5T   VBPC n5 MN5B
 }
-set bias_trunks {VBPB vbpd VBPT VBCT VBP VBPC IREF PD FAST PDB VDDA VSSA VBNB}
+set bias_trunks {VBPT VDDA vbpd VBCT VBP VBPC IREF VSSA - VBNB - PD VBPB PDB FAST}
 
 # Gate-line low-pass: 20 units in series, four to a row in five rows,
 # with their bodies on vbpd in an isolated p-well
@@ -863,7 +863,8 @@ proc draw_bias {} {
     set x0 1.0
 
     # NMOS mirror rows, from the bottom up; the middle row's boost slots
-    # are dummies
+    # are dummies.  The inner boost unit is turned round, so that both nbs
+    # terminals share one track and none runs beside a vbpd track.
     set rows {}
     set pairs [lmap {top drain mid bottom} $mirror_pairs {list $top $drain $mid $bottom}]
     set boost 0
@@ -875,7 +876,7 @@ proc draw_bias {} {
             set boost_bottom {- -}
         } else {
             set outer [expr {$boost + 6}]
-            set boost_top [list [list MNBT_$outer vbpd nbs VBNB] [list MNBT_$boost vbpd nbs VBNB]]
+            set boost_top [list [list MNBT_$outer vbpd nbs VBNB] [list MNBT_$boost nbs vbpd VBNB]]
             set boost_bottom [list [list MNBB_$boost nbs VSSA VBNB] [list MNBB_$outer nbs VSSA VBNB]]
             incr boost
         }
@@ -905,11 +906,11 @@ proc draw_bias {} {
         {MKN  0.42 0.5  kick2 IREF  vbpd  {u d d}}
     }
     set switches_p {
-        {MSWP 0.42 0.15 vbpd VBPT  FASTB {u d d}}
+        {MSWP 0.42 0.15 vbpd VBPT  FASTB {u u d}}
         {MIP  0.42 0.5  VDDA FASTB FAST  {u d d}}
         {MZPB 0.42 0.5  VDDA VBPB  FAST  {u d d}}
         {MKP  0.42 1    VDDA kick1 FASTB {u d d}}
-        {MZT  1    0.5  VDDA VBPT  PDB   {u d u}}
+        {MZT  1    0.5  VDDA VBPT  PDB   {u u u}}
         {MZD  1    0.5  VDDA vbpd  PDB   {u u u}}
         {MZC  1    0.5  VDDA VBCT  PDB   {u u u}}
         {MZP  1    0.5  VDDA VBP   PDB   {u u u}}
@@ -924,21 +925,23 @@ proc draw_bias {} {
     }
 
     # from the bottom up: mirror, NMOS switches, PMOS switches and
-    # followers' bias, PMOS diodes, low-pass string, filter capacitor
+    # followers' bias, PMOS diodes, low-pass string, filter capacitor.  The
+    # lines that swing when FAST falls keep a shield or a free place between
+    # them and IREF, VBPT, vbpd and each other.
     set y 0.0
-    set c1 [channel {VSSA IREF VBNB nbs vbpd VBCT VBP VBPC} \
+    set c1 [channel {VSSA nbs VDDA/1 vbpd VBCT VBP VBPC VSSA/1 IREF VSSA/2 - VBNB} \
         [expr {$y + [unit_grid_height $nfet $unit_w [llength $rows]] + $row_spacing}]]
     set y [expr {[channel_top $c1] + $row_spacing}]
     set switch_n_y $y
     set y [expr {$y + [short_row_height $nfet $switches_n] + $row_spacing}]
-    set c2 [channel {PD PDB kick2 kick1 FASTB VBPT VBPB FAST} $y]
+    set c2 [channel {VDDA/2 VBPT VDDA/1 PD PDB kick2 kick1 VBPB FAST FASTB} $y]
     set y [expr {[channel_top $c2] + $row_spacing}]
     set switch_p_y $y
     set y [expr {$y + [short_row_height $pfet $switches_p] + $row_spacing}]
-    set c3 [channel {PDB VBP VBPC p4 dq1 dq2 dq3 VDDA vbpd VBCT p2 VBPB} $y]
+    set c3 [channel {PDB VDDA/1 VBP VBPC p4 dq1 dq2 dq3 VDDA VBPT vbpd VBCT VDDA/2 p2 VBPB} $y]
     set diode_y [expr {[channel_top $c3] + $row_spacing}]
     set y [expr {$diode_y + [unit_grid_height $pfet $unit_w [llength $diodes]] + $row_spacing}]
-    set c4 [channel {VDDA vbpd VBPT} $y]
+    set c4 [channel {vbpd VDDA VBPT} $y]
 
     set mirror [unit_grid $nfet $unit_w $unit_l $x0 0.0 $rows VSSA $c1 above n]
     set diode [unit_grid $pfet $unit_w $unit_l $x0 $diode_y $diodes VDDA $c3 below p]
@@ -951,6 +954,7 @@ proc draw_bias {} {
     set x_right [expr {max($x_right, [lindex [dict get $lowpass box] 2])}]
     draw_filter_cap $x0 [expr {[lindex [dict get $lowpass box] 3] + 2.0}]
 
+    foreach lines [list $c1 $c2 $c3] {shield_lines $lines}
     set trunks [join_lines $bias_trunks [expr {$x_right + 1.0}]]
     finish_lines
 
@@ -1109,9 +1113,9 @@ proc draw_filter_cap {x0 y0} {
 # draw_<block> into its own cell, whose outline is then placed on the
 # lower-left corner of its region.
 set floorplan {
-    bias   {0.0    20.0 159.0 132.0}
+    bias   {0.0    26.0 159.0 144.0}
     trim   {160.0  40.0 260.0 150.0}
-    pdsw   {236.0  21.0 260.0  34.0}
+    pdsw   {236.0  26.5 260.0  39.5}
     filter {262.0   2.0 565.0 170.0}
 }
 set core_cells {
@@ -1121,12 +1125,19 @@ set core_cells {
     filter pertif_filter
 }
 set core_rails     {VSSA {4.0 6.0} VDDA {7.0 9.0}}
-set core_nets      {VBPT IREF FAST VBPB VBNB VBCT PD PRE PDB TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC}
+
+# Core channel from the bottom up.  The boost lines (FAST, VBNB, VBPB) swing
+# by a volt at the end of the boost, so each is parted from IREF and VBPT by
+# a shield.  VBNB also has a free place on either side: while FAST is high
+# it is joined to IREF, and its capacitance slows the bias at the slow corner.
+set core_nets      {VBPT VDDA/1 FAST VSSA/1 IREF VSSA/2 - VBNB - VSSA/3 VBPB VDDA/2 PD PRE PDB
+                    TRIM0 TRIM1 TRIM2 TRIM3 VBCT VBP VBPC}
 set core_channel_y 10.0
 set core_ports     {IREF PD PRE FAST TRIM0 TRIM1 TRIM2 TRIM3 VBP VBPC}
 set trim_to_core   {VBP VBPT VBPC VBCT}
 set filter_to_core {VBP VBPT VBN IREF}
 set r_landing_y    14.0
+set shield_tie_x   2.0
 
 proc place_cell {cell name x y} {
     box values 0 0 0 0
@@ -1181,7 +1192,7 @@ proc check_floorplan {} {
 proc draw_core {} {
     global core_cells core_rails core_nets core_channel_y core_ports trim_to_core block_pins
     global p_spine q_spine m1_row_x m1_row_y gate_bar pdsw_lines pdsw_span
-    global filter_to_core strings_x r_landing_y
+    global filter_to_core strings_x strings_y r_landing_y shield_tie_x string_devices string_pitch
     foreach {block cell} $core_cells {
         dict set origins $block [place_block $block $cell]
     }
@@ -1272,6 +1283,33 @@ proc draw_core {} {
         land $net [dict get $lines $net] 0.5
         set y [dict get $lines $net]
         port_label $net m3 0.3 [expr {$y - 0.2}] 1.3 [expr {$y + 0.2}]
+    }
+
+    # shields down to their rails at the west edge
+    set x $shield_tie_x
+    dict for {net y} $lines {
+        if {[string first / $net] < 0} continue
+        via2_at $x $y
+        land $net $y $x
+        drop_to_line [shield_net $net] $x $y $rails
+        set x [expr {$x + 0.6}]
+    }
+
+    # The lines to the gate bias cross over the triode strings, whose VG gate
+    # bars and R dummies lie in metal1 under them: a VSSA plate in metal2
+    # between them, tied to a VSSA shield line.  It reaches past the strings
+    # on the left only below the P bus.
+    set x_left [expr {$fx + $strings_x}]
+    set x_right [expr {$x_left + $string_devices * $string_pitch}]
+    set plate_low [expr {[dict get $lines VBPT] - 1.0}]
+    set plate_high [expr {[dict get $lines VBPB] + 3.0}]
+    set bus_low [expr {$fy + $strings_y - 0.4}]
+    paint_rect m2 $x_left $plate_low [expr {$x_right + 0.3}] $plate_high
+    paint_rect m2 [expr {$x_left - 2.0}] $plate_low $x_left [expr {$bus_low - 0.3}]
+    set shield_y [dict get $lines VSSA/1]
+    for {set x [expr {$x_left + 1.0}]} {$x < $x_right - 0.5} {set x [expr {$x + 10.0}]} {
+        via2_at $x $shield_y
+        land VSSA/1 $shield_y $x
     }
     finish_lines
     port_label IN m4 $spine_x1 [expr {$py + 3.0}] $spine_x2 [expr {$py + 5.0}]
