@@ -220,15 +220,17 @@ them; M2, M3 and the gate-bias diode strings share one common-centroid row, with
 boost strings below it in the same isolated p-well; C1 and C2 are interleaved arrays of equal MIM
 units with their bottom plates on VSSA. M2, M3 and the diode sit in isolated p-wells in deep
 n-well. Extraction gives 54.8 fF between P and Q, 44 fF of it inside M1's finger row (design
-note 19).
+note 19). The boost lines FAST, VBNB and VBPB run between VSSA and VDDA shield lines, apart from
+IREF and the trim DAC's gate line, and cross the triode strings over a VSSA plate. No switching
+line couples more than 1 fF into IREF or VBPT in the extraction (design note 58).
 
 `signoff run signoff/pertif_core.toml` checks DRC, LVS and extraction of the core and its row
 core_peak, the peak of v(P) - v(Q) over the photodiode current at code 8 (96 to 104 dBOhm), and
 catches two planted faults: tests/faults/trim_p_via_missing.patch by LVS, and
 tests/faults/m3_q_end_open.patch, which leaves M3's Q ends open in the schematic and the layout
-alike, by core_peak. On revision 8a5dc5b (`-j 2`, 30 s) it ended SIGNOFF PASS with core_peak at
-100.77, 101.12 and 100.58 dBOhm at tt, ss_cold and ff_hot, from the extracted core, and at
-105.47, 105.90 and 105.17 dBOhm with the M3 fault applied (design note 57).
+alike, by core_peak. On revision 8fb649c (`-j 2`, 30 s) it ended SIGNOFF PASS with core_peak at
+100.79, 101.14 and 100.60 dBOhm at tt, ss_cold and ff_hot, from the extracted core, and at 105.14
+to 105.87 dBOhm with the M3 fault applied (design notes 57 and 58).
 
 ## 8 Use
 

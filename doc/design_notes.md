@@ -783,3 +783,61 @@ and 100.58 dBOhm without it, so the row (at most 104 dBOhm) fails at every corne
 signoff/pertif_core.toml` of revision 8a5dc5b, extracted core). The rise is 4.6 to 4.8 dB, where the
 ideal peak formula gives 6 dB for a halved conductance. M1's output conductance at P, which that
 formula leaves out and which does not halve, is the likely reason; no run has separated it.
+
+## 58 The boost lines coupled into IREF and the trim gate line
+
+On the extracted core of revision 901334f the boost bench (`signoff sim signoff/pertif.toml boost
+--corner tt,ss_cold,ff_hot`) left 2.28, 3.20 and 2.78 mV at the output after the boost (settle_mv,
+row boost_settled at most 1 mV), where the schematic core gives 0.25, 0.37 and 0.28 mV
+(`--schematic`). In the core channel FAST ran beside IREF for 348 um and IREF beside VBPT, and in
+the bias channels VBPB ran beside VBPT and VBNB beside IREF. When FAST falls, these lines swing by
+a volt or more, and the charge that reaches IREF and VBPT moves I1 for tens of microseconds behind
+the gate-line low-pass.
+
+Every channel now keeps the lines that swing at the end of the boost apart from IREF, VBPT and
+vbpd by a shield line (VSSA beside IREF and the NMOS lines, VDDA beside VBPT and vbpd). The shields
+are channel entries tied by the supply's trunk in the bias and by a drop to the rails at the west
+edge of the core. The trunks are reordered so that a supply trunk or a free place stands between
+the same groups, the inner NMOS boost unit is turned round so that nbs no longer shares a gap with
+vbpd, and VBPT gets a line of its own in the PMOS channel so that its drops no longer run beside
+FAST and FASTB. Where the lines to the gate bias cross the triode strings, a VSSA plate in metal2
+keeps them off the VG gate bars and the R dummies. The bias cell is 6.3 um taller and the core
+channel 4.9 um taller, and the core stays 565.0 by 165.8 um.
+
+A first pass with shields alone left 1.49 mV at ss_cold. Copies of the bench's ss_cold deck with
+the extracted netlist edited by hand (in build/, outside the project) separated the rest: with
+every wiring capacitor removed the error was 0.37 mV, as on the schematic, and with every
+coupling capacitor moved to ground it was 0.94 mV. The 32 fF between VBNB and VBPB of that pass
+alone, moved to ground, gave 0.98 mV. While FAST is high, VBNB is joined to IREF and VBPB to vbpd, so that pair
+coupled IREF to vbpd during the wake. A VSSA shield now parts them. What remains above the
+schematic comes from the capacitance of the lines to ground, which slows the bias at the slow
+corner. With every coupling moved to ground, removing the 255 fF of VBNB took the error from 0.99
+to 0.71 mV, and removing that of IREF, or of vbpd and VBCT, to 0.90 and 0.83 mV. VBNB therefore has a free place
+on either side in the core channel and in the mirror's channel, which takes its capacitance from
+255 to 210 fF.
+
+The table compares the coupling capacitances of the extracted core before and after, in fF.
+
+| Pair | 901334f | 8fb649c |
+|---|---|---|
+| FAST to IREF | 37.2 | 0.28 |
+| VBPB to VBPT | 16.8 | 0.27 |
+| VBNB to IREF | 16.4 | 0.84 |
+| IREF to VBPT | 21.9 | 0.25 |
+| VBCT to VBPT | 10.8 | 0.28 |
+| PDB to VBPT | 3.9 | 0.64 |
+| VBPB to IREF | 2.7 | 0.15 |
+| FASTB to VBPT | 1.9 | 0.12 |
+| FAST to VBPT | 1.7 | 0.83 |
+| VBNB to VBPB | 29.5 | 0.26 |
+| nbs to vbpd | 13.8 | 0.05 |
+| VBNB to VG | 4.4 | 0.11 |
+
+On revision 8fb649c the same bench on the extracted core gives 0.30, 0.97 and 0.34 mV at tt,
+ss_cold and ff_hot, so boost_settled is met with 0.025 mV to spare at ss_cold. The largest couplings
+left between a switching line and a bias node are p2 to VBCT (1.32 fF), VBNB and VBPB to vbpd
+(1.18 and 1.12 fF) and VBPB to VG (1.02 fF, at the feed devices). `signoff run
+signoff/pertif_core.toml` on 8fb649c ended SIGNOFF PASS, with core_peak at 100.79, 101.14 and
+100.60 dBOhm at tt, ss_cold and ff_hot and both planted faults caught. The planted fault
+short_gates_swapped, applied to a copy of 8fb649c, still leaves 402.8 mV at tt in the boost bench
+on the extracted core.
