@@ -6,7 +6,8 @@ The plan was reviewed before design work by reading and hand calculation, agains
 specification and its locked rows. Each finding was worked as a concrete failing case at the
 worst corner. The table below gives the case, its severity, the fix taken into the design (or
 the reason for none) and the run or row that shows it. A second review of the plan added the
-cases R-1 and R-2, and a review of the first cut the cases RV-1 to RV-6.
+cases R-1 and R-2, a review of the first cut the cases RV-1 to RV-6, and the review of release 2
+the cases R2-1 to R2-3 of its wake.
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +162,41 @@ cases R-1 and R-2, and a review of the first cut the cases RV-1 to RV-6.
      - minor
      - The premise no longer holds. With the present bias the gate line settles only while PRE
        is high, and COUNT = 16 and 24 leave 65 to 470 mV; the smallest working count is 40 at
-       tt and ss_cold and 32 at ff_hot (design note 53). The benches keep COUNT = 48. The
+       tt and ss_cold and 32 at ff_hot (design note 53). The benches kept COUNT = 48 until the
+       FAST boost of R2-2 and use COUNT = 24 since. The
        sequencer has no floor on the count, because the count needed depends on the corner and
        COUNT = 0 stays defined; the datasheet gives the smallest working count and says that a
        PD pulse while awake costs a whole wake.
      - ``make count-sweep``; rows wake_ready, wake_settled; row sequencer_bench (COUNT = 0, 1,
        16, 48, 63, PD in the count, a PD pulse shorter than a clock period)
+   * - R2-1
+     - The output error at READY fits to about 0.98 mV at an infinite count at ss_cold (1.10,
+       1.49 and 3.21 mV at COUNT 48, 40 and 32), so a 1 mV target cannot be reached by a faster
+       bias alone.
+     - serious
+     - The residual was traced on the extracted core before the change (design note 55): the
+       boost switches' gate wiring into VBPT and IREF gave most of it, the P to Q switch about
+       0.13 mV. The drawn core now shields every switching line from IREF, VBPT and vbpd
+       (design note 60), and the boost ends three cycles before PRE.
+     - ``make residual``; rows wake_settled_fast (own, 1 mV), boost_settled (own, 1 mV); fault
+       short_gates_swapped
+   * - R2-2
+     - COUNT 24 gives 26.5 to 28.4 us of PRE, but IREF needs about 8 us from VSSA at 100 nA and
+       VG, fed by one unit, about 18 us after the gate line is down.
+     - serious
+     - While FAST is high the IREF node is kicked, the gate line's low-pass is shorted by a
+       transmission gate and pulled by twelve more units, and VG is fed by three units into six
+       strings. COUNT 24 is chosen from a sweep in steps of one at ss_cold with the shortest
+       count phase of PD (datasheet section 6.2).
+     - ``make count-sweep``; rows wake_ready_fast (own, 30 us), wake_settled_fast, boost_settled
+   * - R2-3
+     - Steps of the boost switches at the PRE edge land on P alone, just after P leaves Q.
+     - serious
+     - The sequencer's output FAST falls three cycles before PRE, so diode-connected M1
+       absorbs the boost switches' steps while P and Q are still joined. On the schematic core
+       FAST falling with PRE would leave 0.76 mV against 0.22 mV (design note 55).
+     - row sequencer_bench (FAST edges at COUNT 0 to 3, 16, 24, 48, 63); ``make residual``
+       (variant fast_with_pre)
 
 Review runs
 ===========

@@ -39,7 +39,7 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has the following port
 | IN         | input        | photodiode node (core node P)                                 |
 | IREF       | input        | 100 nA PTAT reference current into the IP                     |
 | TRIM[3:0]  | static input | centre-frequency code, 0 to 15, mid code 8                    |
-| COUNT[5:0] | static input | precharge length in clock cycles, 48 recommended              |
+| COUNT[5:0] | static input | wake length in clock cycles, 24 recommended                   |
 | CLK        | input        | 1 MHz clock                                                   |
 | PD         | input        | power-down, high asleep, asynchronous                         |
 | READY      | output       | high once the output is valid                                 |
@@ -220,28 +220,41 @@ taken in this way, with the search made at each corner and ambient current.
 
 ### 6.2 Choosing COUNT
 
-COUNT[5:0] sets how many clock cycles PRE holds P and Q together after the sequencer starts.
-READY rises COUNT + 4 clock cycles after PD falls, within one clock period depending on the phase
-of PD, and must rise within 60 us, so at 1 MHz COUNT can be at most 55. COUNT must also be long
-enough for the bias to settle while PRE is high, because the gate line of the trim DAC settles
-only then. The table gives the output error at READY (largest |v(OUTP,OUTN)| deviation from the
-settled baseline until the input burst) and the 100 kHz transimpedance at each count of
-`make count-sweep`, at 0 nA and the code of the 27 C search, on the extracted core.
+COUNT[5:0] sets the length of the wake in clock cycles. While FAST is high the bias is boosted:
+the IREF node is kicked, the trim DAC's gate line is pulled down with its low-pass shorted, and VG
+is fed by three units into six diode strings. FAST falls at edge COUNT after the sequencer's
+reset comes free, PRE three cycles later at edge COUNT + 3, and READY at edge COUNT + 4. The reset
+comes free 0.5 us (ff_hot) to 1.4 us (ss_cold) after PD falls, so READY rises COUNT + 4 to
+COUNT + 5.4 us after PD at 1 MHz, depending on the phase of PD. COUNT must be short enough for
+READY within 30 us (row wake_ready_fast) and long enough for the bias to settle before FAST
+falls.
 
-| COUNT | Error, tt, mV | Error, ss_cold, mV | Error, ff_hot, mV | Transimpedance, tt / ss_cold / ff_hot, dBOhm |
-| ----: | ------------: | -----------------: | ----------------: | -------------------------------------------- |
-|     8 |          0.12 |               0.12 |              0.03 | 30.4 / 31.9 / 114.2                          |
-|    16 |         390.7 |               64.5 |             470.4 | 100.6 / 117.6 / 101.1                        |
-|    24 |         299.2 |              466.9 |              5.64 | 101.2 / 101.5 / 101.0                        |
-|    32 |          2.73 |               3.21 |              1.55 | 101.1 / 101.4 / 101.0                        |
-|    40 |          1.13 |               1.49 |              0.92 | 101.1 / 101.4 / 101.0                        |
-|    48 |          0.96 |               1.10 |              0.86 | 101.1 / 101.4 / 101.0                        |
+The table gives the whole-circuit wake at each count of `make count-sweep` (commit ef8715e,
+ss_cold, 0 nA, the code of the 27 C search, extracted core). PD falls 1.5 us before a rising clock
+edge, so the reset comes free just ahead of an edge and the count runs its shortest time. The
+error is the largest |v(OUTP,OUTN)| deviation from the settled baseline from READY until the
+input burst, and the charge is drawn from VDDA and VDDD together from PD falling to READY.
 
-The smallest working COUNT, with the error within 2 mV and the transimpedance within 0.1 dB of
-its value at COUNT = 48, is 40 at tt and ss_cold and 32 at ff_hot, to the 8-cycle step of the
-sweep. Below that the filter starts with I1 still moving, and at COUNT = 8 the error reads small
-only because the filter has not yet responded. COUNT = 48 is recommended and is the count of
-every figure in section 4. The sequencer holds PRE for exactly COUNT cycles and sets no floor.
+| COUNT | Wake time, us | Error, mV | Charge, nC | Transimpedance, dBOhm |
+| ----: | ------------: | --------: | ---------: | --------------------: |
+|    16 |         20.51 |    192.83 |      0.082 |                101.79 |
+|    17 |         21.51 |     98.18 |      0.089 |                101.75 |
+|    18 |         22.51 |     43.76 |      0.096 |                101.73 |
+|    19 |         23.51 |     20.72 |      0.102 |                101.71 |
+|    20 |         24.51 |      7.56 |      0.109 |                101.70 |
+|    21 |         25.51 |      1.46 |      0.115 |                101.70 |
+|    22 |         26.51 |      0.14 |      0.122 |                101.70 |
+|    23 |         27.51 |      0.14 |      0.128 |                101.69 |
+|    24 |         28.51 |      0.24 |      0.135 |                101.69 |
+|    25 |         29.51 |      0.29 |      0.141 |                101.69 |
+|    26 |         30.51 |      0.28 |      0.147 |                101.70 |
+
+The smallest count that keeps the error within 1 mV is 22. With PD falling just after an edge the
+wake takes about one clock period longer than in the table, so 24 is the largest count that keeps
+READY within 30 us at every phase. COUNT = 24 is recommended and is the count of every
+whole-circuit figure in section 4; it keeps two cycles above the smallest working count. Of the
+charge per wake, VDDD gives 0.016 nC at every count. The sequencer holds FAST and PRE for exactly
+the programmed cycles and sets no floor on the count.
 
 ### 6.3 Power-down
 
