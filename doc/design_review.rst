@@ -177,7 +177,7 @@ the cases R2-1 to R2-3 of its wake.
      - The residual was traced on the extracted core before the change (design note 55): the
        boost switches' gate wiring into VBPT and IREF gave most of it, the P to Q switch about
        0.13 mV. The drawn core now shields every switching line from IREF, VBPT and vbpd
-       (design note 60), and the boost ends three cycles before PRE.
+       (design note 61), and the boost ends three cycles before PRE.
      - ``make residual``; rows wake_settled_fast (own, 1 mV), boost_settled (own, 1 mV); fault
        short_gates_swapped
    * - R2-2

@@ -15,15 +15,18 @@ M3) set the bandwidth and the mid-band gain, so the 4-bit trim of M1's current m
                                                                  P: C1, M1 drain ──► pertif_fvf ──► OUTP
                                                                  Q: C2, M1 gate  ──► pertif_fvf ──► OUTN
     PD ──► pertif_pdsw: P and Q clamped, bias lines pulled off
-    PD ──► pertif_pgate: VDDD header off, PRE forced high, READY forced low
+    PD ──► pertif_pgate: VDDD header off, FAST and PRE forced high, READY forced low
     CLK ──► pertif_pgate clock buffer on the switched supply ──► CLKS
-    CLKS, COUNT[5:0] ──► pertif_seq ──► PRE (P shorted to Q, gate-line filter shorted), READY
+    CLKS, COUNT[5:0] ──► pertif_seq ──► FAST (bias boosted, gate-line filter shorted),
+                                        PRE (P shorted to Q), READY
 
 The signal is v(OUTP) - v(OUTN). P and Q sit at the same DC level, the VGS of M1 at I1 plus the
 ambient photocurrent, so the difference carries no ambient term. Every current of the bias comes
 from units of 0.42 by 16 um (two in series for NMOS), and the gate line of the trim DAC runs
 through a low-pass of about 3 kHz whose capacitor returns to VDDA, so that the DAC's PMOS gates
-follow supply ripple. PRE shorts that low-pass while the IP wakes.
+follow supply ripple. While the IP wakes, FAST shorts that low-pass and boosts the IREF node, the
+gate line and VG, and falls three cycles before PRE, so that diode-connected M1 absorbs the steps
+of the boost switches while P and Q are still joined.
 
 ## 2 Ports
 
@@ -36,7 +39,7 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 | IN | input | photodiode node (core node P) |
 | IREF | input | 100 nA PTAT reference current into the IP |
 | TRIM[3:0] | static input | centre-frequency code, 8 is the mid code |
-| COUNT[5:0] | static input | precharge length in clock cycles, 48 recommended (section 4) |
+| COUNT[5:0] | static input | wake length in clock cycles, 24 recommended (section 4) |
 | CLK | input | 1 MHz clock |
 | PD | input | power-down, high asleep |
 | READY | output | high once the output is valid |
@@ -100,7 +103,7 @@ after that run and is not in the table below.
 | buffer_headroom, shunt device VDS in thermal voltages | at least 4 | 3.28 (0 nA), 3.51 (100 nA), missed | buffer_dc |
 
 output_noise_goal is met at tt and ss_cold and missed at ff_hot, 109.5 uVrms on the schematic
-core (design note 59), and stands in signoff/pending with that figure.
+core (design note 60), and stands in signoff/pending with that figure.
 buffer_headroom is missed at codes 0 and 1 at every corner; codes 2 to 15 meet it. Three sizings
 of the follower were tried and each traded the row against the bandwidth spread (design note 50),
 so the row stands in signoff/pending with its best figure, and `signoff run signoff/pertif.toml`
@@ -151,13 +154,14 @@ counts from PD falling to READY rising. The sequencer's reset comes free 0.5 us 
 edge of CLK that follows, so the wake time varies by up to one clock period with the phase of PD.
 The system bench lets PD fall 0.1 us before a rising edge (design note 43).
 
-Every whole-circuit figure uses COUNT = 48. The bias settles only while PRE is high, so a short
-count releases the filter with I1 still moving. `make count-sweep` (system bench at COUNT = 8 to
-48 in steps of 8, 0 nA) gives 2.73, 3.21 and 1.55 mV of output error at READY at COUNT = 32 (tt,
-ss_cold, ff_hot) and 1.13, 1.49 and 0.92 mV at COUNT = 40, so the smallest count that meets row
-wake_settled is 40 at tt and ss_cold and 32 at ff_hot (design note 53, datasheet section 6.2).
-COUNT = 48 keeps eight cycles above the worst corner. A PD pulse while awake, even one shorter than
-a clock period, costs a whole wake: READY comes back COUNT + 4 cycles after PD falls again.
+Every whole-circuit figure uses COUNT = 24. While FAST is high the bias is boosted, and FAST
+falls at edge COUNT, three cycles before PRE. `make count-sweep` (system bench at COUNT = 16 to 26
+in steps of one, ss_cold, 0 nA, PD falling so that the count runs its shortest time, extracted
+core, commit ef8715e) gives 1.46 mV of output error at READY at COUNT = 21 and 0.14 mV at 22, so
+22 is the smallest count that meets row wake_settled_fast; COUNT = 24 gives 0.24 mV and is the
+largest count that keeps READY within 30 us at every phase of PD (datasheet section 6.2). A PD
+pulse while awake, even one shorter than a clock period, costs a whole wake: READY comes back
+COUNT + 4 cycles after PD falls again.
 
 ## 5 Noise and supply rejection
 
@@ -175,12 +179,13 @@ benches on its schematic (design note 29).
 | input-referred VDDA ripple at 100 kHz, nA/V | present (extracted core) | 123.7 | 160.6 | 132.8 |
 | output noise, uVrms | first design (schematic) | 291.6 | 271.8 | 326.3 |
 | output noise, uVrms | present (extracted core) | 104.6 | 96.2 | 116.6 |
-| output noise, uVrms | larger follower CC, design note 59 (schematic) | 98.0 | 90.1 | 109.5 |
+| output noise, uVrms | larger follower CC, design note 60 (schematic) | 98.0 | 90.1 | 109.5 |
 
 Over 20 mismatch samples at ss_cold the untrimmed f0 at code 8 spread from 76 to 102 kHz in the
-first design, and spreads from 87.0 to 90.3 kHz now (scratch runs of the core and followers,
-schematic, design note 34). The row trim_code_mismatch keeps the code that the search picks away
-from both ends of the range at every corner.
+first design. On the extracted core of the present design, whose C1 and C2 are one unit smaller
+than at design note 34 (design note 58), it spreads from 87.9 to 91.4 kHz (`make
+datasheet-figures` at commit f57c358, datasheet section 4.4). The row trim_code_mismatch keeps
+the code that the search picks at least two codes from either end of the range at every corner.
 
 ## 6 Crossings
 
@@ -227,7 +232,7 @@ units with their bottom plates on VSSA. M2, M3 and the diode sit in isolated p-w
 n-well. Extraction gives 54.8 fF between P and Q, 44 fF of it inside M1's finger row (design
 note 19). The boost lines FAST, VBNB and VBPB run between VSSA and VDDA shield lines, apart from
 IREF and the trim DAC's gate line, and cross the triode strings over a VSSA plate. No switching
-line couples more than 1 fF into IREF or VBPT in the extraction (design note 60).
+line couples more than 1 fF into IREF or VBPT in the extraction (design note 61).
 
 `signoff run signoff/pertif_core.toml` checks DRC, LVS and extraction of the core and its row
 core_peak, the peak of v(P) - v(Q) over the photodiode current at code 8 (96 to 104 dBOhm), and

@@ -799,7 +799,29 @@ and trim benches, `--schematic`, scratch copy). On the extracted core, `signoff 
 signoff/pertif.toml trim --samples 10` of the change gave code 8 at tt, 10 to 11 at ss_cold and 6
 at ff_hot, and the row trim_code_mismatch now asks for 2 to 13.
 
-## 59 The followers set the output noise
+## 59 The first cuts of the FAST boost
+
+The boost of R2-2 took four tries on the schematic core, each judged by the output error after
+PRE with FAST falling 22 us and PRE 25 us after PD release (scratch decks of the core and
+followers, ss_cold, code 11 unless given, not kept).
+
+| Try | Change | Failure | Fix |
+|---|---|---|---|
+| 1 | gate-line short left as one NMOS switch, now on FAST | the switch turned off near VDDA while the line came down from it, and the line finished through the low-pass | a PMOS half on FASTB (MSWP), so the short is a transmission gate |
+| 2 | two more feed units into VG's two diode strings | VG stood well above its settled value at the end of FAST, because three units into two strings triple the current density | four more strings, so that k feed units see 2k strings |
+| 3 | VG boost strings switched in and out by their gates | the gates' channel charge reached VG at the end of FAST | strings always gated by VG, with their foot switched (MVW) and left floating after FAST |
+| 4 | boost strings of longer L in place of more strings | VG 17 mV off again, since a longer string does not scale as its length | strings of the triode unit, 4 x 0.5/15, as the main strings |
+
+With the fourth cut the error after PRE was 0.25 mV at tt (code 8), 0.44 mV at ss_cold (code 11)
+and 0.28 mV at ff_hot (code 6). The boost bench (benches/boost.sp) keeps that check. At ss_cold
+the VG boost itself gains little at this timing: with its feeds and strings cut from VG, VG is
+7.6 mV short of its settled value when FAST falls and the error after PRE is 0.18 mV, against
+8.1 mV above it and 0.44 mV with the boost (boost bench, `--schematic`, scratch copy). VG rises
+past its final value in the last microseconds of FAST because R is still coming down with I1,
+and held with FAST high for 250 us it settles within 0.8 mV of its value after FAST. The boost is
+kept because it brings VG to 0.7 mV of its value at tt, against 3.0 mV without it.
+
+## 60 The followers set the output noise
 
 The output noise was 106.1 uVrms at tt, 97.3 at ss_cold and 118.4 at ff_hot (noise bench,
 `signoff sim signoff/pertif.toml noise --schematic`, schematic core). A split by device, the same
@@ -875,7 +897,7 @@ X starts from VSSA at each wake and only the follower's 0.3 uA charges CC, so CC
 The core gives about 4200 uV^2 of the 12000 at ff_hot, so the followers would need less than half
 their present noise there. The row stands in signoff/pending with 109.5 uVrms at ff_hot.
 
-## 60 The boost lines coupled into IREF and the trim gate line
+## 61 The boost lines coupled into IREF and the trim gate line
 
 On the extracted core of revision 901334f the boost bench (`signoff sim signoff/pertif.toml boost
 --corner tt,ss_cold,ff_hot`) left 2.28, 3.20 and 2.78 mV at the output after the boost (settle_mv,
