@@ -156,7 +156,7 @@ proc wake_plot {folder png} {
     global work
     set path [file join $folder system.dat]
     set release [datasheet::release_time [file join $folder system.sp]]
-    lassign [pertif::read_wave $path 3] times diff ready pre
+    lassign [pertif::read_wave $path 5] times diff ready pre
     set lines {}
     foreach t $times d $diff r $ready p $pre {
         lappend lines [format "%.5f %.6g %.4g %.4g" [expr {($t - $release) * 1e6}] \
