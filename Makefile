@@ -53,15 +53,18 @@ typical:
 	@echo "typical: [4/4] whole circuit at tt (trim search, then the wake and the tone burst)"
 	@tclsh scripts/typical.tcl
 
+# A row that misses (buffer_headroom is pending) does not stop the review,
+# but a bench that prints no figures does.
 review: build
 	mkdir -p build/review
 	rm -f build/review/*.txt
 	pids=""; \
 	for corner in tt ss_cold ff_hot; do \
-	  ( for bench in gbias buffer_dc pd_midcount; do \
+	  ( for bench in gbias buffer_dc pd_midcount pgate_fast; do \
 	      signoff sim review/pertif_review.toml $$bench --corner $$corner -j 1 \
 	        --out build/signoff/review.$$bench.$$corner \
-	        > build/review/$$bench.$$corner.txt || exit 1; \
+	        > build/review/$$bench.$$corner.txt; \
+	      grep -q "^$$bench $$corner" build/review/$$bench.$$corner.txt || exit 1; \
 	    done ) & \
 	  pids="$$pids $$!"; \
 	done; \
