@@ -48,8 +48,8 @@ The top-level subcircuit `pertif` in netlist/pertif.spice has these ports.
 ## 3 Results
 
 The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 C). All
-figures come from one run of `signoff run signoff/pertif.toml`, the one that .ci/run made on a clean
-clone of revision abb762e with 8 cores (its folders are build/signoff/pertif). In that run
+figures come from one run of `signoff run signoff/pertif.toml -j 4` at revision ef8715e (its
+folders are build/signoff/pertif). In that run
 pertif_core is simulated from its extracted layout with coupling capacitances, and the followers
 (pertif_fvf), pertif_pgate and pertif_seq from their schematics. In the whole-circuit benches the
 sequencer runs as logic (its synthesised netlist in Icarus through d_cosim), and its kit cells run
@@ -61,48 +61,54 @@ give the range over both.
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
 | f0_trimmed | 85 to 115 kHz | 98.7 to 101.3 kHz (0, 27 and 70 C) | trim |
-| peak_transimpedance | 96 to 104 dBOhm | 101.1 to 101.4 dBOhm | ac |
-| bandwidth | 35 to 70 kHz | 47.5 to 51.1 kHz | ac |
-| bandwidth_spread | at most 15 % | 4.2 % (0 nA), 7.2 % (100 nA) | ac |
-| trim_span_down | at least 25 % | 51.0 % | ac |
+| peak_transimpedance | 96 to 104 dBOhm | 101.2 to 101.6 dBOhm | ac |
+| bandwidth | 35 to 70 kHz | 48.4 to 51.2 kHz | ac |
+| bandwidth_spread | at most 15 % | 5.4 % (0 nA), 3.2 % (100 nA) | ac |
+| trim_span_down | at least 25 % | 50.7 % | ac |
 | trim_span_up | at least 25 % | 27.4 % | ac |
-| thd | at most 1 % | 0.56 % (0 nA), 0.58 % (100 nA) | thd |
-| powerdown_current | at most 50 nA | 0.15 nA | pd |
-| wake_ready | at most 60 us | 52.11 us | system |
-| wake_settled | at most 2 mV | 0.96 mV | system |
-| active_current | at most 6 uA | 4.77 uA | idd |
-| model_f0 | at most 3 % | 0.66 % (worst of codes 0, 8 and 15) | model |
-| main_typical | 96 to 104 dBOhm | 101.14 dBOhm (0 nA), 101.17 dBOhm (100 nA) | system |
-| buffer_stability | at least 45 deg | 52.6 deg (worse of the two buffers) | stab |
-| bias_startup | at most 60 us | 22.18 us | startup |
-| peak_transimpedance_mismatch | 96 to 104 dBOhm | 101.0 to 101.5 dBOhm, 20 samples | ac |
-| bandwidth_mismatch | 35 to 70 kHz | 47.1 to 51.8 kHz, 20 samples | ac |
-| bandwidth_spread_mismatch | at most 15 % | at most 5.8 %, 20 samples | ac |
-| f0_trimmed_mismatch | 85 to 115 kHz | 97.4 to 102.2 kHz, 10 samples at 0 and 70 C | trim |
+| thd | at most 1 % | 0.53 % (0 nA), 0.54 % (100 nA) | thd |
+| powerdown_current | at most 50 nA | 0.17 nA | pd |
+| wake_ready | at most 60 us | 28.11 us (COUNT = 24) | system |
+| wake_settled | at most 2 mV | 0.27 mV | system |
+| active_current | at most 6 uA | 4.81 uA | idd |
+| model_f0 | at most 3 % | 0.75 % (worst of codes 0, 8 and 15) | model |
+| main_typical | 96 to 104 dBOhm | 101.48 dBOhm (0 nA), 101.52 dBOhm (100 nA) | system |
+| buffer_stability | at least 45 deg | 67.5 deg (worse of the two buffers) | stab |
+| bias_startup | at most 60 us | 16.64 us | startup |
+| peak_transimpedance_mismatch | 96 to 104 dBOhm | 101.0 to 101.7 dBOhm, 20 samples | ac |
+| bandwidth_mismatch | 35 to 70 kHz | 47.7 to 52.3 kHz, 20 samples | ac |
+| bandwidth_spread_mismatch | at most 15 % | at most 9.3 %, 20 samples | ac |
+| f0_trimmed_mismatch | 85 to 115 kHz | 97.2 to 102.4 kHz, 10 samples at 0 and 70 C | trim |
 | sequencer_bench | no failure | 0 failures | seq |
 | sequencer_reset | no unknown output | 0 unknown outputs (RTL and gate netlist) | seq |
 | sequencer_routed | no violation | 0 route violations | flow |
-| sequencer_setup_slow, sequencer_hold_slow | at least 0 ns | 797.34 ns, 0.62 ns | flow |
-| sequencer_setup_fast, sequencer_hold_fast | at least 0 ns | 799.16 ns, 0.20 ns | flow |
-| output_noise (stretch) | at most 150 uVrms | 104.6 uVrms | noise |
+| sequencer_setup_slow, sequencer_hold_slow | at least 0 ns | 797.1 ns, 0.65 ns | flow |
+| sequencer_setup_fast, sequencer_hold_fast | at least 0 ns | 799.2 ns, 0.21 ns | flow |
+| output_noise (stretch) | at most 150 uVrms | 97.8 uVrms | noise |
 
-Seven rows are the project's own, beside the specification's. Two guard the gate bias of the
+Eleven rows are the project's own, beside the specification's. Two guard the gate bias of the
 triode strings (design review R-1) at codes 0, 8 and 15, one the trim range under mismatch, one
 the sequencer's switched supply, and two the followers: their gain, and the drain-source voltage
-of their shunt device over all 16 codes (design review RV-3). They come from the same run. The
-seventh, output_noise_goal, holds the output noise to 100 uVrms at every corner. It was added
-after that run and is not in the table below.
+of their shunt device over all 16 codes (design review RV-3). Three hold the wake of release 2
+(design review R2-1 to R2-3): READY within 30 us and the output error at READY within 1 mV in
+the whole circuit, and the output error after PRE within 1 mV in the short boost bench, which
+wakes the core and followers from sources. output_noise_goal holds the output noise to 100 uVrms
+at every corner. They come from the same run.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
-| triode_overdrive, VGS - VT of M2 and M3 | at least 200 mV | 251.9 to 259.6 mV | gbias |
+| triode_overdrive, VGS - VT of M2 and M3 | at least 200 mV | 251.9 to 259.5 mV | gbias |
 | diode_feed_headroom, VDDA - VG | at least 200 mV | 545.6 to 630.9 mV | gbias |
-| trim_code_mismatch, code that the search picks | 1 to 14 | codes 9 and 10, 10 samples | trim |
-| vdds_droop, largest dip of VDDS over the wake | at most 50 mV | 26.8 mV | vdds |
-| buffer_gain, follower gain at 100 kHz | at least 0.9 | 1.031 | model |
+| trim_code_mismatch, code that the search picks | 2 to 13 | code 8, 10 samples | trim |
+| vdds_droop, largest dip of VDDS over the wake | at most 50 mV | 32.6 mV | vdds |
+| buffer_gain, follower gain at 100 kHz | at least 0.9 | 1.042 | model |
 | buffer_headroom, shunt device VDS in thermal voltages | at least 4 | 3.28 (0 nA), 3.51 (100 nA), missed | buffer_dc |
+| wake_ready_fast, PD release to READY | at most 30 us | 28.11 us | system |
+| wake_settled_fast, output error at READY | at most 1 mV | 0.27 mV | system |
+| boost_settled, output error after PRE | at most 1 mV | 0.27 mV | boost |
+| output_noise_goal, output noise | at most 100 uVrms | 97.8 uVrms | noise |
 
-output_noise_goal is met at tt and ss_cold and missed at ff_hot, 109.5 uVrms on the schematic
+output_noise_goal is met at tt and ss_cold and missed at ff_hot, 109.0 uVrms on the extracted
 core (design note 60), and stands in signoff/pending with that figure.
 buffer_headroom is missed at codes 0 and 1 at every corner; codes 2 to 15 meet it. Three sizings
 of the follower were tried and each traded the row against the bandwidth spread (design note 50),
@@ -125,34 +131,38 @@ specification run at tt only, and active_current and main_typical are defined th
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0_trimmed | 85 to 115 kHz | 98.7 to 101.3 | 98.3 to 101.0 | 99.9 to 102.7 |
-| peak_transimpedance | 96 to 104 dBOhm | 101.1 to 101.4 | 101.4 to 101.7 | 101.0 to 101.2 |
-| bandwidth | 35 to 70 kHz | 47.5 to 51.1 | 41.8 to 44.9 | 53.4 to 57.1 |
-| bandwidth_spread | at most 15 % | 4.2 to 7.2 | 3.9 to 7.0 | 4.2 to 6.7 |
-| trim_span_down | at least 25 % | 51.0 to 53.2 | 50.7 to 53.2 | 51.0 to 53.2 |
-| trim_span_up | at least 25 % | 27.4 to 28.1 | 27.4 to 28.1 | 28.1 |
-| thd | at most 1 % | 0.56 to 0.58 | 0.58 to 0.59 | 0.54 to 0.55 |
-| powerdown_current | at most 50 nA | 0.15 | 0.12 | 0.22 |
-| wake_ready | at most 60 us | 52.11 | 53.11 | 52.11 |
-| wake_settled | at most 2 mV | 0.96 | 1.10 | 0.85 to 0.86 |
-| model_f0 | at most 3 % | 0.66 | 0.52 | 0.80 |
-| main_corners | 96 to 104 dBOhm | 101.1 to 101.2 | 101.4 | 101.0 |
-| buffer_stability | at least 45 deg | 52.6 | 54.7 | 50.6 |
-| bias_startup | at most 60 us | 22.18 | 29.72 | 15.70 |
-| output_noise (stretch) | at most 150 uVrms | 104.6 | 96.2 | 116.6 |
-| triode_overdrive (own row) | at least 200 mV | 251.9 to 259.6 | 234.7 to 242.4 | 289.3 to 296.9 |
-| diode_feed_headroom (own row) | at least 200 mV | 545.6 to 630.9 | 306.2 to 382.7 | 796.2 to 892.8 |
-| trim_code_mismatch (own row) | 1 to 14 | 9 to 10 | 12 to 13 | 6 to 7 |
-| vdds_droop (own row) | at most 50 mV | 26.8 | 20.2 | 37.0 |
-| buffer_gain (own row) | at least 0.9 | 1.031 | 1.036 | 1.024 |
+| f0_trimmed | 85 to 115 kHz | 98.7 to 101.3 | 99.4 to 102.0 | 99.0 to 101.7 |
+| peak_transimpedance | 96 to 104 dBOhm | 101.2 to 101.6 | 101.5 to 101.9 | 101.1 to 101.5 |
+| bandwidth | 35 to 70 kHz | 48.4 to 51.2 | 43.3 to 45.0 | 53.1 to 57.4 |
+| bandwidth_spread | at most 15 % | 3.2 to 5.4 | 1.8 to 3.6 | 5.2 to 7.7 |
+| trim_span_down | at least 25 % | 50.7 to 53.0 | 50.5 to 53.2 | 51.0 to 52.7 |
+| trim_span_up | at least 25 % | 27.4 to 28.1 | 26.6 to 27.4 | 26.6 to 27.4 |
+| thd | at most 1 % | 0.53 to 0.54 | 0.54 to 0.55 | 0.52 to 0.53 |
+| powerdown_current | at most 50 nA | 0.17 | 0.14 | 0.25 |
+| wake_ready | at most 60 us | 28.11 | 29.11 | 28.11 |
+| wake_settled | at most 2 mV | 0.27 | 0.24 to 0.28 | 0.30 |
+| model_f0 | at most 3 % | 0.75 | 0.56 | 0.98 |
+| main_corners | 96 to 104 dBOhm | 101.5 | 101.7 | 101.3 to 101.4 |
+| buffer_stability | at least 45 deg | 67.5 to 67.6 | 69.6 to 69.7 | 65.3 to 65.4 |
+| bias_startup | at most 60 us | 16.64 | 32.28 | 10.94 |
+| output_noise (stretch) | at most 150 uVrms | 97.8 | 90.0 | 109.0 |
+| triode_overdrive (own row) | at least 200 mV | 251.9 to 259.5 | 234.7 to 242.3 | 289.2 to 296.9 |
+| diode_feed_headroom (own row) | at least 200 mV | 545.6 to 630.9 | 306.3 to 382.8 | 796.2 to 892.9 |
+| trim_code_mismatch (own row) | 2 to 13 | 8 | 10 to 11 | 6 |
+| vdds_droop (own row) | at most 50 mV | 32.6 | 24.3 | 45.1 |
+| buffer_gain (own row) | at least 0.9 | 1.042 | 1.040 | 1.040 |
 | buffer_headroom (own row) | at least 4 | 3.28 to 3.51 | 3.13 to 3.39 | 3.45 to 3.65 |
+| wake_ready_fast (own row) | at most 30 us | 28.11 | 29.11 | 28.11 |
+| wake_settled_fast (own row) | at most 1 mV | 0.27 | 0.24 to 0.28 | 0.30 |
+| boost_settled (own row) | at most 1 mV | 0.27 | 0.94 | 0.31 |
+| output_noise_goal (own row) | at most 100 uVrms | 97.8 | 90.0 | 109.0 |
 
-Every row of the specification is met at the three corners on the extracted core, the stretch
-row output_noise too, and so are the project's own rows except buffer_headroom. The wake time
-counts from PD falling to READY rising. The sequencer's reset comes free 0.5 us (ff_hot) to
-1.4 us (ss_cold) after PD falls, and READY rises COUNT + 3 clock cycles after the first rising
-edge of CLK that follows, so the wake time varies by up to one clock period with the phase of PD.
-The system bench lets PD fall 0.1 us before a rising edge (design note 43).
+Every row of the specification is met at the three corners on the extracted core, the stretch row
+output_noise too, and so are the project's own rows except buffer_headroom and, at ff_hot,
+output_noise_goal. The wake time counts from PD falling to READY rising. The sequencer's reset comes
+free 0.5 us (ff_hot) to 1.4 us (ss_cold) after PD falls, and READY rises COUNT + 3 clock cycles
+after the first rising edge of CLK that follows, so the wake time varies by up to one clock period
+with the phase of PD. The system bench lets PD fall 0.1 us before a rising edge (design note 43).
 
 Every whole-circuit figure uses COUNT = 24. While FAST is high the bias is boosted, and FAST
 falls at edge COUNT, three cycles before PRE. `make count-sweep` (system bench at COUNT = 16 to 26
@@ -169,17 +179,17 @@ The bias chain of the first design set the output noise, the supply rejection an
 f0 at once (design review RV-1). The table below gives the figures of the first design, from the
 schematic, and of the present one, from the extracted core. Supply rejection is the 100 kHz
 ripple on VDDA referred to the input, in nA per volt, from `signoff sim signoff/pertif.toml psrr
---corner tt,ss_cold,ff_hot`; the specification has no limit on it. Noise is the .noise estimate
-integrated over the band (row output_noise). The first design's figures come from the same
-benches on its schematic (design note 29).
+--corner tt,ss_cold,ff_hot` at revision ef8715e; the specification has no limit on it. Noise is
+the .noise estimate integrated over the band (row output_noise, run of section 3). The followers'
+larger compensation capacitor took 7 to 9 uVrms off it on the schematic (design note 60). The first design's
+figures come from the same benches on its schematic (design note 29).
 
 | Figure | Design | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | input-referred VDDA ripple at 100 kHz, nA/V | first design (schematic) | 592 | 614 | 572 |
-| input-referred VDDA ripple at 100 kHz, nA/V | present (extracted core) | 123.7 | 160.6 | 132.8 |
+| input-referred VDDA ripple at 100 kHz, nA/V | present (extracted core) | 78.9 | 111.3 | 86.3 |
 | output noise, uVrms | first design (schematic) | 291.6 | 271.8 | 326.3 |
-| output noise, uVrms | present (extracted core) | 104.6 | 96.2 | 116.6 |
-| output noise, uVrms | larger follower CC, design note 60 (schematic) | 98.0 | 90.1 | 109.5 |
+| output noise, uVrms | present (extracted core) | 97.8 | 90.0 | 109.0 |
 
 Over 20 mismatch samples at ss_cold the untrimmed f0 at code 8 spread from 76 to 102 kHz in the
 first design. On the extracted core of the present design, whose C1 and C2 are one unit smaller
