@@ -250,7 +250,7 @@ catches two planted faults: tests/faults/trim_p_via_missing.patch by LVS, and
 tests/faults/m3_q_end_open.patch, which leaves M3's Q ends open in the schematic and the layout
 alike, by core_peak. On revision 8fb649c (`-j 2`, 30 s) it ended SIGNOFF PASS with core_peak at
 100.79, 101.14 and 100.60 dBOhm at tt, ss_cold and ff_hot, from the extracted core, and at 105.14
-to 105.87 dBOhm with the M3 fault applied (design notes 57 and 58).
+to 105.87 dBOhm with the M3 fault applied (design notes 57 and 61).
 
 ## 8 Use
 
@@ -291,9 +291,11 @@ The tools are ngspice, xschem, Magic, KLayout, Yosys, Icarus Verilog, OpenROAD w
 | `make review` | the design-review runs of doc/design_review.rst at three corners |
 | `make crossings` | the crossings of section 6 |
 | `make convergence` | the whole-circuit benches against clock edge grid and time step (design note 42) |
-| `make count-sweep` | the system bench at several wake counts (section 4) |
+| `make count-sweep` | the system bench at COUNT = 16 to 26, ss_cold, shortest count phase (section 4) |
+| `make residual` | the output error after PRE with one cause removed at a time (design note 55) |
 | `make trim-sweep` | every trim code at 0, 27 and 70 C at every corner, into doc/trim_sweep.md |
 | `make datasheet` | the trim sweep and the curves of doc/datasheet.md (installs gnuplot-nox) |
+| `make datasheet-figures` | output levels, offset, input-referred noise and untrimmed f0 of datasheet section 4 |
 | `make datasheet-table RUN=...` | the characteristics of doc/datasheet.md from a sign-off run folder |
 
 ## 9 Layout of the repository
