@@ -61,8 +61,8 @@ follows. The table gives the edge on which each event takes place.
 Edge 3 is the first counting edge, the first on which the count runs with the synchronised PD
 low. COUNT = 0 releases PRE on that edge. A COUNT below 3 leaves too few cycles for FAST to fall
 three edges ahead of PRE, so FAST falls on the first counting edge and PRE alone holds for COUNT
-cycles: none at COUNT = 0, one at 1 and two at 2. The whole-circuit benches use COUNT = 48, so
-FAST falls 48 cycles and READY rises 51 cycles after the first edge. The stand-in testbench
+cycles: none at COUNT = 0, one at 1 and two at 2. The whole-circuit benches use COUNT = 24, so
+FAST falls on edge 24 and READY rises on edge 28. The stand-in testbench
 tests/cases/seq_tb_count.sv checks these edges on the RTL at COUNT = 0, 1, 2, 3, 5, 48 and 63 in
 `make test`.
 
