@@ -203,10 +203,11 @@ Review runs
 
 ``make review`` runs, with ``signoff sim`` at tt, ss_cold and ff_hot, the benches gbias (rows
 triode_overdrive and diode_feed_headroom) and buffer_dc (row buffer_headroom) of
-signoff/pertif.toml and the bench pd_midcount of review/pertif_review.toml, and keeps the printed
-figures in build/review. In the figures
-below pertif_core is simulated from its extracted layout, and the followers, pertif_pgate and the
-sequencer from their schematics. The code is 8 unless the run sets the codes.
+signoff/pertif.toml and the benches pd_midcount and pgate_fast of review/pertif_review.toml, and
+keeps the printed figures in build/review. The figures below come from its run on the circuits
+and benches of revision ef8715e, with COUNT = 24. pertif_core is simulated from its extracted layout, and the followers,
+pertif_pgate and the sequencer from their schematics (the sequencer as transistors of its kit
+cells in pgate_fast). The code is 8 unless the run sets the codes.
 
 .. list-table::
    :header-rows: 1
@@ -244,13 +245,13 @@ sequencer from their schematics. The code is 8 unless the run sets the codes.
      - 132.6
    * - pd_midcount
      - READY after the second release of PD, which was raised 20 us into the count (DR-3), us
-     - 52.50
-     - 52.51
-     - 52.50
+     - 28.50
+     - 28.51
+     - 28.50
    * - pd_midcount
      - highest READY before the second release, mV
      - 0.10
-     - 0.08
+     - 0.18
      - 0.11
    * - pd_midcount
      - PRE 5 us after PD rose again, V
@@ -259,9 +260,24 @@ sequencer from their schematics. The code is 8 unless the run sets the codes.
      - 1.98
    * - pd_midcount
      - switched supply VDDS and sequencer reset 8 us after PD rose again, V
-     - 1.66, 0.00
-     - 1.51, 0.00
-     - 1.75, 0.00
+     - 1.65, 0.00
+     - 1.50, 0.00
+     - 1.74, 0.00
+   * - pgate_fast
+     - FAST and PRE asleep, V
+     - 1.80, 1.80
+     - 1.62, 1.62
+     - 1.98, 1.98
+   * - pgate_fast
+     - reset release, FAST falling, PRE falling and READY rising after PD release (R2-3), us
+     - 0.79, 24.50, 27.50, 28.50
+     - 1.39, 24.51, 27.51, 28.51
+     - 0.51, 24.50, 27.50, 28.50
+   * - pgate_fast
+     - FAST and PRE after PD rose again, V
+     - 1.80, 1.80
+     - 1.62, 1.62
+     - 1.98, 1.98
 
 DR-2: VG - V(P) moves by about 6 mV over the codes at every corner, against 27 to 77 mV in the
 plan's circuit. R-1: with the triode pair's bodies on R, M2 and M3 keep at least 234.7 mV of
