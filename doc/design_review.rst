@@ -202,12 +202,12 @@ Review runs
 ===========
 
 ``make review`` runs, with ``signoff sim`` at tt, ss_cold and ff_hot, the benches gbias (rows
-triode_overdrive and diode_feed_headroom) and buffer_dc (row buffer_headroom) of
-signoff/pertif.toml and the benches pd_midcount and pgate_fast of review/pertif_review.toml, and
-keeps the printed figures in build/review. The figures below come from its run on the circuits
-and benches of revision ef8715e, with COUNT = 24. pertif_core is simulated from its extracted layout, and the followers,
-pertif_pgate and the sequencer from their schematics (the sequencer as transistors of its kit
-cells in pgate_fast). The code is 8 unless the run sets the codes.
+triode_overdrive and diode_feed_headroom) and buffer_dc (row buffer_headroom) of signoff/pertif.toml
+and the benches pd_midcount and pgate_fast of review/pertif_review.toml, and keeps the printed
+figures in build/review. The figures below come from its run on the circuits and benches of revision
+ef8715e, with COUNT = 24. pertif_core is simulated from its extracted layout, and the followers,
+pertif_pgate and the sequencer from their schematics (the sequencer as transistors of its kit cells
+in pgate_fast). The code is 8 unless the run sets the codes.
 
 .. list-table::
    :header-rows: 1
