@@ -78,8 +78,7 @@ set variants {
     no_vbnb_coupling {uncouple {{vbnb IREF IREF VSSA}}}
     no_fast_coupling {uncouple {{FAST vbpt vbpt VDDA} {FAST IREF IREF VSSA}
                                 {FAST xbias_vbpd xbias_vbpd VDDA}}}
-    no_pre_coupling  {uncouple {{PRE vbpt vbpt VDDA} {PRE IREF IREF VSSA}
-                                {PRE xbias_vbpd xbias_vbpd VDDA}}}
+    no_pre_coupling  {uncouple {{PRE vbpt vbpt VDDA} {PRE IREF IREF VSSA}}}
     wake_28          {start 28.1}
     wake_36          {start 36.1}
     wake_44          {start 44.1}

@@ -754,9 +754,14 @@ add nothing, and COUNT = 24 is enough. The gate-line and VG boosts share VBPB an
 either released alone leaves 3.2 to 5.2 mV, so they are only read together. Falling with PRE,
 FAST would leave 0.76 mV. The wiring that dominated the old design is not in these figures. On
 the old extracted core a boost released 3 us early still left 0.47 mV (bias_early), so the
-extracted run decides. It waits for the drawn FAST devices, and `make residual
-RESIDUAL_CORE=extracted` then adds the variants that move the capacitors from VBPB to VBPT and
-from VBNB to IREF.
+extracted run decides.
+
+On the drawn FAST devices with the shields of note 61, `make residual RESIDUAL_CORE=extracted`
+(revision 4640d4d, ss_cold, 0 nA, code 11) gave 0.242 mV settled and 0.279 mV at the PRE timing
+of COUNT = 24 (wake_28). The P to Q switch alone leaves 0.130 mV, FAST falling with PRE 0.614 mV,
+and moving the remaining couplings from VBPB, VBNB, FAST and PRE changes the error by at most
+0.007 mV, so the wiring no longer shows. The old design's 1.05 mV is down to 0.24 mV, of which
+about half is the P to Q switch's own charge.
 
 ## 56 The FAST boost devices in the drawn core
 
