@@ -757,7 +757,7 @@ the old extracted core a boost released 3 us early still left 0.47 mV (bias_earl
 extracted run decides.
 
 On the drawn FAST devices with the shields of note 61, `make residual RESIDUAL_CORE=extracted`
-(revision 4640d4d, ss_cold, 0 nA, code 11) gave 0.242 mV settled and 0.279 mV at the PRE timing
+(revision 61b8456, ss_cold, 0 nA, code 11) gave 0.242 mV settled and 0.279 mV at the PRE timing
 of COUNT = 24 (wake_28). The P to Q switch alone leaves 0.130 mV, FAST falling with PRE 0.614 mV,
 and moving the remaining couplings from VBPB, VBNB, FAST and PRE changes the error by at most
 0.007 mV, so the wiring no longer shows. The old design's 1.05 mV is down to 0.24 mV, of which
