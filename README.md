@@ -199,31 +199,29 @@ the code that the search picks at least two codes from either end of the range a
 
 ## 6 Crossings
 
-`make crossings` runs the shortest bench of each block once at nine crossings of the
-specification's ranges (review/crossings.toml), with the extracted core and no mismatch: ac for
-the filter, gbias for the triode gate bias, stab for the followers, pd for the power-down switches,
-vdds for the sequencer's supply and startup for the bias. Every row of those benches was met at
-every crossing. The table gives the figures of that run. The run came before design notes 41
-to 43: the startup bench then used the 0.25 ns clock edge grid and a 5 ns step, the pd bench the
-0.25 ns grid, and the vdds bench released PD at 10 us with a 5 ns step.
+`make crossings` runs the shortest bench of each block once at nine crossings of the specification's
+ranges (review/crossings.toml), with the extracted core and no mismatch: ac for the filter, gbias
+for the triode gate bias, stab for the followers, pd for the power-down switches, vdds for the
+sequencer's supply and startup for the bias. Every row of those benches was met at every crossing.
+The table gives the figures of its run on the circuits and benches of revision ef8715e (`make
+crossings JOBS=4`).
 
 | Crossing | Peak, dBOhm | Bandwidth, kHz | Spread, % | Span up, % | PM, deg | Start-up, us | Overdrive, mV | Feed headroom, mV | VDDS dip, mV | PD current, nA |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 70 C | 101.6 to 101.9 | 40.7 to 43.6 | 6.73 | 28.08 | 54.54 | 23.08 | 323.6 | 343.6 | 20.6 | 0.14 |
-| ff, 1.98 V, 0 C | 100.7 to 101.0 | 54.5 to 58.4 | 6.80 | 28.09 | 50.63 | 51.12 | 205.9 | 753.9 | 35.3 | 0.19 |
-| ff, 1.62 V, 70 C | 101.0 to 101.3 | 53.0 to 56.8 | 6.90 | 27.35 | 50.57 | 52.42 | 287.4 | 438.0 | 28.1 | 0.15 |
-| sf, 1.8 V, 27 C | 101.1 to 101.4 | 47.7 to 51.6 | 7.95 | 28.09 | 52.44 | 21.50 | 252.3 | 611.6 | 26.0 | 0.15 |
-| fs, 1.8 V, 27 C | 101.1 to 101.4 | 47.3 to 50.5 | 6.48 | 28.09 | 52.80 | 24.30 | 251.8 | 479.4 | 27.5 | 0.15 |
-| ss, 1.62 V, 0 C, low passives | 101.5 to 101.8 | 49.7 to 53.0 | 6.12 | 27.35 | 50.75 | 25.48 | 234.7 | 306.2 | 25.3 | 0.12 |
-| ff, 1.98 V, 70 C, high passives | 100.8 to 101.1 | 44.8 to 48.3 | 7.51 | 28.09 | 54.52 | 18.70 | 289.3 | 796.2 | 29.6 | 0.22 |
-| tt, VDDA 1.98 V, VDDD 1.62 V | 101.1 to 101.4 | 47.7 to 51.2 | 7.07 | 28.09 | 52.61 | 21.74 | 252.7 | 724.9 | 23.4 | 0.19 |
-| tt, VDDA 1.62 V, VDDD 1.98 V | 101.2 to 101.4 | 47.2 to 50.7 | 7.16 | 27.35 | 52.62 | 22.78 | 250.5 | 367.3 | 30.4 | 0.13 |
+| ss, 1.62 V, 70 C | 101.8 to 102.1 | 42.2 to 43.8 | 3.51 | 26.62 | 69.29 | 19.68 | 323.5 | 343.7 | 25.4 | 0.16 |
+| ff, 1.98 V, 0 C | 100.8 to 101.3 | 54.1 to 58.8 | 8.11 | 26.62 | 65.57 | 14.52 | 205.9 | 754.0 | 43.1 | 0.21 |
+| ff, 1.62 V, 70 C | 101.1 to 101.5 | 52.9 to 57.0 | 7.48 | 27.35 | 65.30 | 13.72 | 287.3 | 438.1 | 34.3 | 0.17 |
+| sf, 1.8 V, 27 C | 101.2 to 101.5 | 49.1 to 51.5 | 4.53 | 26.62 | 67.58 | 15.52 | 252.2 | 611.7 | 31.6 | 0.17 |
+| fs, 1.8 V, 27 C | 101.2 to 101.6 | 47.8 to 50.8 | 5.91 | 26.62 | 67.51 | 18.06 | 251.7 | 479.4 | 33.0 | 0.18 |
+| ss, 1.62 V, 0 C, low passives | 101.6 to 102.1 | 49.2 to 53.4 | 7.96 | 25.89 | 65.56 | 22.02 | 234.7 | 306.3 | 30.2 | 0.14 |
+| ff, 1.98 V, 70 C, high passives | 100.9 to 101.2 | 46.6 to 48.3 | 3.36 | 27.35 | 69.35 | 13.00 | 289.2 | 796.2 | 36.3 | 0.25 |
+| tt, VDDA 1.98 V, VDDD 1.62 V | 101.2 to 101.6 | 48.5 to 51.3 | 5.49 | 26.62 | 67.52 | 15.10 | 252.7 | 725.0 | 28.2 | 0.21 |
+| tt, VDDA 1.62 V, VDDD 1.98 V | 101.3 to 101.6 | 48.1 to 50.9 | 5.36 | 26.62 | 67.53 | 18.70 | 250.5 | 367.4 | 36.5 | 0.15 |
 
-The span down is 50.4 % or more at every crossing. Spread is the larger of the two ambient
-currents; span up, phase margin, overdrive and feed headroom are the lowest over the codes and
-ambient currents. The start-up at ff with 1.98 V and 0 C and at ff with 1.62 V and 70 C is
-slower (51 to 52 us) than at the three sign-off corners, and still within the 60 us of row
-bias_startup.
+The span down is 50.1 % or more at every crossing. Spread is the larger of the two ambient currents;
+span up, phase margin, overdrive and feed headroom are the lowest over the codes and ambient
+currents. The span up comes closest to its row at ss with 1.62 V, 0 C and low passives (25.9 %
+against 25 %), and the overdrive of M2 and M3 at ff with 1.98 V and 0 C (205.9 mV against 200 mV).
 
 ## 7 Layout
 
