@@ -271,11 +271,12 @@ Run the tests:
     make test
 
 CI (.ci/run) builds everything, runs the tests and then `signoff run` on signoff/pertif.toml and
-signoff/pertif_core.toml. On a clean clone of revision abb762e with an empty HOME it took 1507 s
-(25.1 minutes) on 8 cores: 1086 s of specification rows and 370 s of the four planted faults in
-signoff/pertif.toml, and about a minute for signoff/pertif_core.toml. A run of revision ca0e3bc,
-whose whole-circuit benches stepped at 10 ns, gave the same figures to the digits shown and took
-1384 s of specification rows.
+signoff/pertif_core.toml. On a clean clone of revision ab858bf with an empty HOME it took 877 s
+(14.6 minutes) on 8 cores: 459 s of specification rows and 383 s of the five planted faults in
+signoff/pertif.toml (fvf_comp_cap_small, vdds_decap_on_vdds, fvf_body_on_vssa, seq_count_short and
+short_gates_swapped), and under a minute for signoff/pertif_core.toml. signoff/pertif.toml ended
+SIGNOFF OPEN with buffer_headroom and output_noise_goal pending, and signoff/pertif_core.toml
+SIGNOFF PASS.
 
 The tools are ngspice, xschem, Magic, KLayout, Yosys, Icarus Verilog, OpenROAD with its stock flow
 (ORFS, under $FLOW_HOME), Tcl and the sky130A PDK under $PDK_ROOT (default /opt/pdk). Other targets:
