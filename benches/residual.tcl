@@ -246,9 +246,7 @@ proc finished {name channel log} {
 proc run_decks {decks jobs} {
     global running failed
     set dir [pertif::setting DIR]
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $init
+    pertif::spiceinit $dir
 
     set running 0
     set failed {}
@@ -273,17 +271,7 @@ proc run_decks {decks jobs} {
     cd $here
 
     foreach {name text} $decks {
-        set channel [open [file join $dir $name.log]]
-        set output [read $channel]
-        close $channel
-        if {$name in $failed} {
-            error "ngspice failed on $name, see $name.log"
-        }
-        foreach line [split $output \n] {
-            if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|aborted|no such vector} $line]} {
-                error "ngspice reported '[string trim $line]' in $name, see $name.log"
-            }
-        }
+        pertif::checked_log $dir $name [expr {$name in $failed}]
     }
 }
 

@@ -248,6 +248,15 @@ proc core_text {} {
     return $text
 }
 
+test span-1 {header with its continuation, body up to .ends} -body {
+    lassign [pertif::cell_span ".subckt a p q\n+ r\nX1 p g q b n\n.ends\nX2 p g q b n" a] lines header body
+    list $header $body
+} -result {1 2}
+
+test span-2 {a cell defined twice fails} -body {
+    pertif::cell_span ".subckt a p\n.ends\n.subckt A p\n.ends" a
+} -returnCodes error -result {subcircuit a defined 2 times}
+
 test devices-1 {devices of the named cell only, with drain, gate and source} -body {
     lmap device [pertif::cell_devices [core_text] pertif_core] {lindex $device 2}
 } -result {PRE PRE pre PRE IN}
@@ -456,6 +465,30 @@ test event-1 {times, net and never pass} -body {
 test event-2 {a garbled time fails} -body {
     pertif::event_time soon fast
 } -returnCodes error -result {fast 'soon' is neither a time in us, net nor never}
+
+# ----------------------------------------------------------------------------
+# ngspice logs
+# ----------------------------------------------------------------------------
+set log_dir [makeDirectory logs]
+
+test log-1 {a clean log comes back whole} -body {
+    makeFile "Circuit: deck\nDone" clean.log $log_dir
+    pertif::checked_log $log_dir clean 0
+} -result "Circuit: deck\nDone\n"
+
+test log-2 {an error line in the log fails} -body {
+    makeFile "Circuit: deck\nError: no such vector v(x)" bad.log $log_dir
+    pertif::checked_log $log_dir bad 0
+} -returnCodes error -match glob -result {ngspice reported 'Error: no such vector v(x)' in bad*}
+
+test log-3 {a failed run fails even with a clean log} -body {
+    makeFile "Circuit: deck" failed.log $log_dir
+    pertif::checked_log $log_dir failed 1
+} -returnCodes error -match glob -result {ngspice failed on failed*}
+
+test log-4 {a missing log fails} -body {
+    pertif::checked_log $log_dir absent 0
+} -returnCodes error -match glob -result {couldn't open*}
 
 # ----------------------------------------------------------------------------
 # Files and environment

@@ -156,22 +156,16 @@ proc pertif::seq_logic {} {
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
-proc pertif::run {name text} {
-    set dir [pertif::setting DIR]
+proc pertif::spiceinit {dir} {
     set init [open [file join $dir .spiceinit] w]
     puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $init
+}
 
-    set deck [file join $dir $name.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
+# Output of the run of deck name in dir; a run that failed or whose log
+# reports an error stops the bench.
+proc pertif::checked_log {dir name status} {
     set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck >& $log}]
-    cd $here
     set channel [open $log]
     set output [read $channel]
     close $channel
@@ -184,6 +178,23 @@ proc pertif::run {name text} {
         }
     }
     return $output
+}
+
+proc pertif::run {name text} {
+    set dir [pertif::setting DIR]
+    pertif::spiceinit $dir
+
+    set deck [file join $dir $name.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck >& $log}]
+    cd $here
+    return [pertif::checked_log $dir $name $status]
 }
 
 # Value of each line "name = number" for the names asked; a name that is
@@ -692,46 +703,16 @@ proc pertif::kick {times values at to} {
 # ----------------------------------------------------------------------------
 # Netlist rewrites for diagnostic runs
 # ----------------------------------------------------------------------------
-# Device lines of subcircuit cell: {name drain gate source} for each, the
-# nets as written.
-proc pertif::cell_devices {text cell} {
-    set inside 0
-    set found 0
-    set devices {}
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} {
-            set inside [string equal -nocase [lindex $fields 1] $cell]
-            if {$inside} {
-                incr found
-            }
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-        } elseif {[regexp -nocase {^[xm]} $first] && [llength $fields] >= 6} {
-            lappend devices [lrange $fields 0 3]
-        }
-    }
-    if {$found != 1} {
-        error "subcircuit $cell defined $found times"
-    }
-    return $devices
-}
-
-# Move the gate of every device of cell whose gate is net gate and whose
-# drain and source are one of pairs (either way round, any case) to a new
-# port of cell.  Returns {text names}; a rewrite that moves nothing fails.
-proc pertif::regate {text cell gate pairs port} {
-    set names {}
-    set header -1
-    set found 0
-    set inside 0
+# Lines of text and where subcircuit cell sits in them: {lines header body},
+# header the index of its last header line (continuations included) and
+# body the indices of the lines after it up to .ends.  The cell must be
+# defined exactly once.
+proc pertif::cell_span {text cell} {
     set lines [split $text \n]
+    set header -1
+    set body {}
+    set found 0
+    set inside 0
     set index 0
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
@@ -740,33 +721,75 @@ proc pertif::regate {text cell gate pairs port} {
             set inside [string equal -nocase [lindex $fields 1] $cell]
             if {$inside} {
                 incr found
-                if {[lsearch -nocase -exact [lrange $fields 2 end] $port] >= 0} {
-                    error "$cell already has a port $port"
-                }
                 set header $index
             }
-        } elseif {$inside && [string index $first 0] eq "+" && $header == $index - 1} {
-            set header $index
         } elseif {$inside && $first eq ".ends"} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^[xm]} $first] && [llength $fields] >= 6
-                  && [string equal -nocase [lindex $fields 2] $gate]} {
-            set terminals [lsort [string tolower [list [lindex $fields 1] [lindex $fields 3]]]]
-            foreach pair $pairs {
-                if {[llength $pair] != 2} {
-                    error "not a pair of nets: '$pair'"
-                }
-                if {$terminals eq [lsort [string tolower $pair]]} {
-                    lset lines $index [join [lreplace $fields 2 2 $port] " "]
-                    lappend names [lindex $fields 0]
-                    break
-                }
-            }
+        } elseif {$inside && [string index $first 0] eq "+" && $header == $index - 1} {
+            set header $index
+        } elseif {$inside} {
+            lappend body $index
         }
         incr index
     }
     if {$found != 1} {
         error "subcircuit $cell defined $found times"
+    }
+    return [list $lines $header $body]
+}
+
+# Device lines of subcircuit cell: {name drain gate source} for each, the
+# nets as written.
+proc pertif::cell_devices {text cell} {
+    lassign [pertif::cell_span $text $cell] lines header body
+    set devices {}
+    foreach index $body {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {[regexp -nocase {^[xm]} [lindex $fields 0]] && [llength $fields] >= 6} {
+            lappend devices [lrange $fields 0 3]
+        }
+    }
+    return $devices
+}
+
+# Move the gate of every device of cell whose gate is net gate and whose
+# drain and source are one of pairs (either way round, any case) to a new
+# port of cell.  Returns {text names}; a rewrite that moves nothing fails.
+proc pertif::regate {text cell gate pairs port} {
+    lassign [pertif::cell_span $text $cell] lines header body
+    set ports {}
+    for {set index $header} {$index >= 0} {incr index -1} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {[string tolower [lindex $fields 0]] eq ".subckt"} {
+            lappend ports {*}[lrange $fields 2 end]
+            break
+        }
+        lappend ports {*}[lrange $fields 1 end]
+    }
+    if {[lsearch -nocase -exact $ports $port] >= 0} {
+        error "$cell already has a port $port"
+    }
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "not a pair of nets: '$pair'"
+        }
+    }
+
+    set names {}
+    foreach index $body {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {![regexp -nocase {^[xm]} [lindex $fields 0]] || [llength $fields] < 6
+            || ![string equal -nocase [lindex $fields 2] $gate]} {
+            continue
+        }
+        set terminals [lsort [string tolower [list [lindex $fields 1] [lindex $fields 3]]]]
+        foreach pair $pairs {
+            if {$terminals eq [lsort [string tolower $pair]]} {
+                lset lines $index [join [lreplace $fields 2 2 $port] " "]
+                lappend names [lindex $fields 0]
+                break
+            }
+        }
     }
     if {[llength $names] == 0} {
         error "no device of $cell with its gate on $gate between [join $pairs {, }]"
@@ -782,37 +805,22 @@ proc pertif::recouple {text cell pair from to} {
     if {[llength $pair] != 2} {
         error "not a pair of nets: '$pair'"
     }
-    set side [lsearch -nocase -exact $pair $from]
-    if {$side < 0} {
+    if {[lsearch -nocase -exact $pair $from] < 0} {
         error "$from is not one of $pair"
     }
+    lassign [pertif::cell_span $text $cell] lines header body
     set names {}
-    set found 0
-    set inside 0
-    set lines [split $text \n]
-    set index 0
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} {
-            set inside [string equal -nocase [lindex $fields 1] $cell]
-            if {$inside} {
-                incr found
-            }
-        } elseif {$inside && $first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string index $first 0] eq "c" && [llength $fields] >= 4} {
-            set ends [string tolower [lrange $fields 1 2]]
-            if {[lsort $ends] eq [lsort [string tolower $pair]]} {
-                set position [expr {1 + [lsearch -exact $ends [string tolower $from]]}]
-                lset lines $index [join [lreplace $fields $position $position $to] " "]
-                lappend names [lindex $fields 0]
-            }
+    foreach index $body {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {[string tolower [string index [lindex $fields 0] 0]] ne "c" || [llength $fields] < 4} {
+            continue
         }
-        incr index
-    }
-    if {$found != 1} {
-        error "subcircuit $cell defined $found times"
+        set ends [string tolower [lrange $fields 1 2]]
+        if {[lsort $ends] eq [lsort [string tolower $pair]]} {
+            set position [expr {1 + [lsearch -exact $ends [string tolower $from]]}]
+            lset lines $index [join [lreplace $fields $position $position $to] " "]
+            lappend names [lindex $fields 0]
+        }
     }
     if {[llength $names] == 0} {
         error "no capacitor of $cell between [join $pair { and }]"
