@@ -7,7 +7,7 @@ S {}
 E {}
 T {pertif_pgate.sch   Sequencer power gate, clock buffer, reset delay and output isolation} -420 -820 0 0 0.4 0.4 {}
 T {Sequencer supply header} -20 -720 0 0 0.3 0.3 {}
-T {Reset release after VDDS is up} -20 -420 0 0 0.3 0.3 {}
+T {Reset release, delayed from PD falling} -20 -420 0 0 0.3 0.3 {}
 T {PRE, FAST and READY forced from VDDA} -20 -100 0 0 0.3 0.3 {}
 T {Powered nets enter the VDDS domain on gates only, to avoid feeding the off rail through a diffusion.} -420 760 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -740 0 0 {name=p1 lab=VDDA}

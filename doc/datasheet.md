@@ -60,6 +60,11 @@ The IP is specified over the conditions in the following table.
 | Ambient photocurrent              |    0 |     |  100 | nA   |
 | Sample load on each output        |      |   2 |      | pF   |
 
+Hold PD high while VDDA and VDDD come up, and release it once both are within 1.62 to 1.98 V. The
+reset of the sequencer is timed from PD falling and watches no supply level, so it is no power-on
+reset. The slowest supply ramp run with PD low is the 10 us ramp of the start-up bench (row
+bias_startup).
+
 The testbenches model the photodiode as a current source from ground into IN with the capacitance
 and the shunt resistance above. IREF is fed from its own bench supply, so the supply currents in
 section 4 exclude it. CLK, PD, TRIM and COUNT are driven through 1 kOhm with 5 ns edges.
@@ -257,12 +262,15 @@ The smallest count that keeps the error within 1 mV is 22. With PD falling just 
 wake takes about one clock period longer than in the table, so 24 is the largest count that keeps
 READY within 30 us at every phase. COUNT = 24 is recommended and is the count of every
 whole-circuit figure in section 4; it keeps two cycles above the smallest working count. Of the
-charge per wake, VDDD gives 0.016 nC at every count. The sequencer holds FAST and PRE for exactly
+charge per wake in the table, VDDD gives 0.016 nC. The sequencer holds FAST and PRE for exactly
 the programmed cycles and sets no floor on the count.
 
 The table gives the charge per wake at COUNT = 24 from PD falling to READY rising, with PD falling
 0.1 us before a rising clock edge, from the system bench of the sign-off run of section 4 (commit
-ef8715e, extracted core, 0 and 100 nA alike to within 0.001 nC).
+ef8715e, extracted core, 0 and 100 nA alike to within 0.001 nC). The VDDD column, like the charge
+of the count table above, leaves out the sequencer's own flip-flops, which run as logic in the
+system bench and draw no current there. They draw current on every clock cycle of the count, so
+the VDDD charge of the IP is larger than the column and grows with COUNT.
 
 | Corner  | VDDA, nC | VDDD, nC | Total, nC |
 | ------- | -------: | -------: | --------: |

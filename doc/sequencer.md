@@ -2,9 +2,11 @@
 
 ## 1 Design
 
-pertif_seq (rtl/pertif_seq.sv) times the wake of the filter after power-down. It runs on
-VDDS, the supply that pertif_pgate switches off in power-down, and pertif_pgate also holds its
-asynchronous reset until VDDS is up. PD passes a two-flip-flop synchroniser. While the
+pertif_seq (rtl/pertif_seq.sv) times the wake of the filter after power-down. It runs on VDDS,
+the supply that pertif_pgate switches off in power-down. pertif_pgate holds the sequencer's
+asynchronous reset while PD is high and releases it 0.5 to 1.4 us after PD falls, through an RC
+delay and a Schmitt trigger supplied from VDDS; the delay watches no supply level, so it is no
+power-on reset (datasheet, section 3). PD passes a two-flip-flop synchroniser. While the
 synchronised PD is high, FAST and PRE are held high, READY low and the six-bit count at zero.
 Once it is low, the count advances on each rising clock edge until it equals COUNT. PRE then
 falls, and READY rises one cycle later. FAST falls three cycles before PRE, so that the bias
