@@ -60,10 +60,9 @@ The IP is specified over the conditions in the following table.
 | Ambient photocurrent              |    0 |     |  100 | nA   |
 | Sample load on each output        |      |   2 |      | pF   |
 
-Hold PD high while VDDA and VDDD come up, and release it once both are within 1.62 to 1.98 V. The
-reset of the sequencer is timed from PD falling and watches no supply level, so it is no power-on
-reset. The slowest supply ramp run with PD low is the 10 us ramp of the start-up bench (row
-bias_startup).
+Hold PD high while VDDA and VDDD come up, and release it once both are within 1.62 to 1.98 V,
+since the sequencer has no power-on reset (PERTIF wake-up sequencer, section 1). The slowest
+supply ramp run with PD low is the 10 us ramp of the start-up bench (row bias_startup).
 
 The testbenches model the photodiode as a current source from ground into IN with the capacitance
 and the shunt resistance above. IREF is fed from its own bench supply, so the supply currents in
